@@ -1,0 +1,47 @@
+// Sequencer behind one input vector and one output vector for ngspice d_cosim.
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+    input  logic [6:0]  din,   // clk rst_n start tm[1] tm[0] comp_hi comp_lo
+    output logic [31:0] dout   // 20 switch controls, code[9:0], done, busy
+);
+
+    logic [9:0] code;
+    logic       done, busy;
+    logic [19:0] controls;
+
+    sequencer sequencer (
+        .clk        (din[6]),
+        .rst_n      (din[5]),
+        .start      (din[4]),
+        .tm         (din[3:2]),
+        .comp_hi    (din[1]),
+        .comp_lo    (din[0]),
+        .s1_unity   (controls[19]),
+        .s1_join    (controls[18]),
+        .c0_in      (controls[17]),
+        .c0_cm      (controls[16]),
+        .c0_tap_pos (controls[15]),
+        .c0_tap_neg (controls[14]),
+        .c0_ref_pos (controls[13]),
+        .c0_ref_neg (controls[12]),
+        .c1_fb      (controls[11]),
+        .c1_cm      (controls[10]),
+        .c1_out2    (controls[9]),
+        .c2_fb      (controls[8]),
+        .c2_cm      (controls[7]),
+        .s2_unity   (controls[6]),
+        .c3_in      (controls[5]),
+        .c3_fb      (controls[4]),
+        .comp_en    (controls[3]),
+        .cm1        (controls[2]),
+        .cm2        (controls[1]),
+        .cm_preset  (controls[0]),
+        .code       (code),
+        .done       (done),
+        .busy       (busy)
+    );
+
+    assign dout = {controls, code, done, busy};
+
+endmodule
