@@ -5,9 +5,23 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer_cosim.vvp
 LOGIC_TB := $(BUILD)/rtl/sequencer_tb.vvp
 
-.PHONY: all rtl clean
+.PHONY: all rtl setup test convert signoff clean
 
 all: rtl
+
+setup:
+	bash scripts/setup.sh
+
+test: rtl
+	python3 -m pytest -q tests
+	vvp -n $(LOGIC_TB)
+
+# Four DC inputs through the whole converter at the typical corner
+convert: setup rtl
+	signoff sim signoff/adc.toml convert --corner tt
+
+signoff: rtl
+	signoff run signoff/adc.toml
 
 rtl: $(COSIM) $(LOGIC_TB)
 

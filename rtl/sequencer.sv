@@ -5,7 +5,7 @@ module sequencer (
     input  logic       clk,
     input  logic       rst_n,       // asynchronous, active low
     input  logic       start,
-    input  logic [1:0] tm,          // test mode, read at start
+    input  logic [1:0] tm,          // test mode, latched at start
     input  logic       comp_hi,     // residue above +alpha Vref / 4
     input  logic       comp_lo,     // residue above -alpha Vref / 4
 
@@ -123,10 +123,24 @@ module sequencer (
             sum          <= sum_next;
         end
 
-    // The final sum spans -2047 to 2047, so the shifted code spans 0 to 1023 without a clamp.
-    logic [12:0] code_next;
+    // The final sum spans -2047 to 2047, so the normal code spans 0 to 1023 without a clamp.
+    // With the input shorted the code carries the sum itself plus 512, a quarter LSB a step, so
+    // a tester can read noise well below one LSB.
+    logic [1:0]         mode;
+    logic [12:0]        normal_code;
+    logic signed [12:0] fine_code;
+    logic [9:0]         code_next;
 
-    assign code_next = 13'(sum_next + 13'sd2048);
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)              mode <= 2'b00;
+        else if (begin_conversion) mode <= tm;
+
+    assign normal_code = 13'(sum_next + 13'sd2048);
+    assign fine_code   = sum_next + 13'sd512;
+
+    assign code_next = mode != 2'b01    ? normal_code[11:2] :
+                       fine_code < 0     ? 10'd0 :
+                       fine_code > 1023  ? 10'd1023 : fine_code[9:0];
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -134,7 +148,7 @@ module sequencer (
             done <= 1'b0;
         end else begin
             done <= busy && count == LAST;
-            if (busy && count == LAST) code <= code_next[11:2];
+            if (busy && count == LAST) code <= code_next;
         end
 
     // SWITCH CONTROLS

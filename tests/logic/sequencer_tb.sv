@@ -26,6 +26,7 @@ module sequencer_tb;
     // Differential voltages about VCM; the summing node is an ideal virtual ground.
     real c0 = 1.0, c1 = 1.5, c2 = 1.5, c3 = 1.5;
     real vin = 0.0;
+    real analog_offset = 0.0;  // input-referred, added to what C0 samples
     real threshold_hi = 0.2, threshold_lo = -0.2;
     real q0, q1, q2, q3, out1, out2;
 
@@ -56,7 +57,7 @@ module sequencer_tb;
         real total;
         #1;
         if (s1_unity) begin
-            q0 = -c0 * c0_plate();
+            q0 = -c0 * (c0_plate() + (dut.count == 0 ? analog_offset : 0.0));
             q1 = c1_out2 ? -c1 * out2 : 0.0;
             if (s1_join) q2 = 0.0;
             out1 = 0.0;
@@ -145,6 +146,8 @@ module sequencer_tb;
 
     // Quantization error is at most half an LSB plus the fixed 1/8 LSB shift of the mapping.
     localparam real TOLERANCE = 0.625 + 1e-6;
+    localparam real FINE_TOLERANCE = 0.5 + 1e-6;
+    real shorted_offsets[4] = '{0.7, -0.3, 5.1, -20.4};
 
     initial begin : stimulus
         int seed;
@@ -162,7 +165,18 @@ module sequencer_tb;
         repeat (3) @(negedge clk);
 
         // TEST MODES
-        convert_once(0.0, 2'b01, 511.5, TOLERANCE, "shorted");
+        // With the input shorted the code steps a quarter LSB, and its edges are not shifted.
+        convert_once(0.0, 2'b01, 512.0, FINE_TOLERANCE, "shorted");
+        foreach (shorted_offsets[i]) begin
+            analog_offset = shorted_offsets[i] * LSB;
+            convert_once(0.0, 2'b01, 512.0 + 4 * shorted_offsets[i], FINE_TOLERANCE,
+                         $sformatf("shorted with %.2f LSB offset", shorted_offsets[i]));
+        end
+        analog_offset = 300 * LSB;
+        convert_once(0.0, 2'b01, 1023.0, 0.0, "shorted above the fine range");
+        analog_offset = -300 * LSB;
+        convert_once(0.0, 2'b01, 0.0, 0.0, "shorted below the fine range");
+        analog_offset = 0.0;
         convert_once(0.0, 2'b10, 767.5, TOLERANCE, "plus half reference");
         convert_once(0.0, 2'b11, 255.5, TOLERANCE, "minus half reference");
 
@@ -232,9 +246,10 @@ module sequencer_tb;
         convert_once(-0.05, 2'b00, ideal_code(-0.05), TOLERANCE, "after reset");
 
         $display("conversions = %0d", conversions);
-        $display("worst_error_lsb = %.4f", worst_error);
+        $display("worst_error_codes = %.4f", worst_error);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0) $fatal(1, "sequencer bench failed");
         $finish;
     end
 
@@ -243,7 +258,7 @@ module sequencer_tb;
         $display("FAIL time-out");
         $display("failures = %0d", failures + 1);
         $display("unknown_outputs = %0d", unknown_outputs);
-        $finish;
+        $fatal(1, "sequencer bench timed out");
     end
 
 endmodule

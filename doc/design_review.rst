@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation only. A second
+review of the plan and the specification followed later (cases S1 to S4). Each finding below has
+its failing case, its severity, the fix now in the design, and the bench or run that covers it.
+The status column says what the latest runs show, and names what is still missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - C2's plate switch opens while C2 still touches the summing node, so a signal-dependent
+       3 to 8 fF/V of channel charge reaches C1 (1,500 to 5,600 ppm of cycle gain).
+     - serious
+     - C2 reaches the summing node through its own join switch, which opens first at the end of
+       refuge and closes again in add.
+     - ``residue`` (inputs of both signs, every corner), ``convert``
+     - see the results table in the README
+   * - R2
+     - At a 2 kohm unity-feedback switch the pole sits near the loop crossover and leaves 36 to
+       44 deg of phase margin in sample and store.
+     - serious
+     - Unity-feedback switches at most 200 ohm at VCM at both ss corners, with balanced channel
+       charge; feedback switches at most 1 kohm.
+     - ``loop1`` sample and store rows, ``loop2`` sample row, with the real switches; ``offset``
+     - see the results table in the README
+   * - R3
+     - Every control changes on one edge through equal drivers, so the widest switch opens last
+       and its charge stays on C0 (8 LSB at full scale).
+     - serious
+     - Three ordered events per edge (summing-node switches open, plate switches open at least
+       3 ns later, new switches close at least 3 ns after that), made by fast-off and late-off
+       driver variants.
+     - ``drivers`` (rows ``switch_order_plate``, ``switch_order_close``, ``driver_delay``),
+       ``residue``, ``convert``
+     - crossing runs not yet made
+   * - R4
+     - Test modes 10 and 11 sampled a reference against VCM, so the common-mode buffer offset
+       moved both codes.
+     - serious
+     - The half-scale inputs come from ladder taps 9/12 and 3/12, symmetric about the midpoint.
+     - ``testmodes`` at the typical corner
+     - tester procedure not built yet
+   * - R5
+     - The CMFB control node touches only capacitors and a gate, so ``op`` has no DC point and
+       the first conversion is spoiled.
+     - serious
+     - The node is preset while reset is asserted and the CMFB clocks run in reset and idle.
+       Transient decks start in reset and disable gmin and source stepping, so an operating
+       point that needs stepping voids the run. AC decks settle the node with a short transient
+       and hold it through 1 Tohm.
+     - ``cmfb``, the AC decks, the first conversion of ``convert``
+     - see the results table in the README
+   * - R6
+     - The noise budget left out the noise gain (C0 + C1 + C2 + Cp)/C0 of the sampled noise,
+       which gave ENOB 9.24 at ff_hot.
+     - serious
+     - alpha = 2/3 with C0 = 1.0 pF and C1 to C3 = 1.5 pF, thresholds at 0.2 V from taps 5/12
+       and 7/12.
+     - ``model`` (ENOB and code noise) and a model test with a known noise answer
+     - capacitors built; model not built yet
+   * - R7
+     - A model built from OTA gain and capacitors alone cannot see switch charge injection.
+     - minor
+     - The model takes one-cycle gain and offset from a short transient of both stages with
+       their drivers.
+     - ``convert`` model agreement, the model fault
+     - model not built yet
+   * - R8
+     - The offset figure left out the fixed 1/8 LSB shift of the code mapping.
+     - minor
+     - ``offset.offset_abs_lsb`` adds the quantizer term with its sign.
+     - ``offset``, ``tests/test_figures.py``
+     - built
+   * - R9
+     - AVDD 3.6 V with DVDD 1.08 V at -40 C makes the shifters' cross-coupled PMOS strongest
+       while the input NMOS has 0.3 V of overdrive.
+     - minor
+     - That pair at ss and sf joins the crossings, and the shifters keep 2x pull-down margin.
+     - crossing run of ``drivers`` and one conversion
+     - not yet run
+   * - R10
+     - Faults run last and rerun their row at every corner, so a fault aimed at a long bench
+       adds half an hour to CI.
+     - minor
+     - Circuit faults aim at loop rows, the model fault at the model bench; ``offset`` and
+       ``residue`` stop after five cycles.
+     - CI wall time recorded in the README
+     - faults not built yet
+   * - R11
+     - The finite-gain arithmetic (5/A0 at 86 dB) did not close.
+     - minor
+     - 3/A0 with the summing-node parasitics counted, and A0 at least 88 dB at ss_hot.
+     - ``residue`` at ss_hot, the OTA gain printed by ``loop1``
+     - see the results table in the README
+   * - S1
+     - With the CMFB node preset in reset, the common-mode loop is open while the unity switches
+       tie the OTA inputs to its outputs, so a long reset may run the outputs to a rail.
+     - serious
+     - To be decided by the simulation in the status column.
+     - 20 us reset transient of the OTA in unity feedback
+     - see the status in the README
+   * - S2
+     - Noise far below one LSB cannot be read from 10-bit codes, since two codes give one ratio
+       for two unknowns.
+     - serious
+     - Planned: in mode 01 the code output carries D + 512, so one step is 1/4 LSB, and the
+       tester corrects for quantization.
+     - tester tests with quantized Gaussian codes of 0.15 to 0.35 LSB rms
+     - not built yet (tester procedure)
+   * - S3
+     - Every bench runs with C1 equal to C2, so a control slip that charges C2 from out1 gives a
+       gain of exactly 2 and passes.
+     - serious
+     - The RTL bench converts with C2 5% above and below C1 on an ideal charge model;
+       ``stage1`` has a ``c2_scale`` parameter for the same run on transistors.
+     - ``logic``; ``residue`` with C2 at plus and minus 5% still to be added
+     - partly built
+   * - S4
+     - The ladder current pulls single-stage reference buffers off by about I/gm, 3.6 LSB at a
+       1.1 V input.
+     - serious
+     - DC error of VREFP - VREFN with the ladder connected budgeted at 1 mV; two ``convert``
+       inputs lie at plus and minus 1.1 V.
+     - ``refbuf`` (``dc_error_mv``), ``convert``
+     - see the results table in the README

@@ -1,0 +1,254 @@
+"""Figures of the conversion benches, from the raw file that each deck writes.
+
+usage: python3 scripts/figures.py convert|testmodes|residue|offset [RAWFILE]
+
+The raw file defaults to $SIGNOFF_DIR/BENCH.raw. Each figure is printed as 'name = number'.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from rawfile import RawFileError, read_raw
+
+VREF = 1.2
+LSB = 2 * VREF / 1024
+ALPHA = 2 / 3
+QUANTIZER_OFFSET_LSB = 0.125  # code edges sit 1/8 LSB low, so codes read that much high
+CODE_DELAY = 100e-9           # read the code half a clock after done rises
+RESIDUE_LEAD = 2e-9           # read a residue just before its add phase ends
+DOUBLING_LIMIT = 0.18         # residues above this may have met a comparator threshold
+
+# Ideal code and LSB per code step of each test mode, by the C0 switch closed in its sample phase.
+# With the input shorted the code steps a quarter LSB about 512.
+TEST_MODE_IDEAL = {"c0_cm": (512.0, 0.25), "c0_tap_pos": (767.5, 1.0), "c0_tap_neg": (255.5, 1.0)}
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+# WAVEFORM HELPERS
+
+def vector(waves, name):
+    try:
+        return waves[name]
+    except KeyError:
+        raise FigureError(f"the raw file has no vector {name}") from None
+
+
+def logic_level(waves, name):
+    """Logic vector as booleans, split at half of its own swing."""
+    values = vector(waves, name)
+    high = max(values.max(), 1e-3)
+    return values > high / 2
+
+
+def rising_edges(time, level):
+    index = np.flatnonzero(~level[:-1] & level[1:]) + 1
+    return time[index]
+
+
+def falling_edges(time, level):
+    index = np.flatnonzero(level[:-1] & ~level[1:]) + 1
+    return time[index]
+
+
+def value_at(time, values, moment):
+    if moment < time[0] or moment > time[-1]:
+        raise FigureError(f"no data at {moment * 1e9:.1f} ns")
+    return float(np.interp(moment, time, values))
+
+
+def mean_over(time, values, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise FigureError(f"no data between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+# CONVERSIONS
+
+def codes_at_done(waves):
+    """Codes read half a clock after each rising edge of done."""
+    time = vector(waves, "time")
+    readings = []
+    for edge in rising_edges(time, logic_level(waves, "v(done)")):
+        moment = edge + CODE_DELAY
+        code = 0
+        for bit in range(10):
+            values = vector(waves, f"v(code{bit})")
+            swing = max(values.max(), 1e-3)
+            if value_at(time, values, moment) > swing / 2:
+                code |= 1 << bit
+        readings.append((edge, code))
+    if not readings:
+        raise FigureError("done never rose")
+    return readings
+
+
+def ideal_code(volts):
+    """Ideal code of a differential input, as a real number with its edges at whole codes."""
+    return float(np.clip(511.5 + volts / LSB, 0.0, 1023.0))
+
+
+def sampled_inputs(waves):
+    """Differential input of the sources in each sample phase (while c0_in is high)."""
+    time = vector(waves, "time")
+    level = logic_level(waves, "v(c0_in)")
+    difference = vector(waves, "v(vip_src)") - vector(waves, "v(vin_src)")
+    begins = rising_edges(time, level)
+    ends = falling_edges(time, level)
+    ends = ends[ends > begins[0]] if begins.size else ends
+    return [(begin, mean_over(time, difference, begin, end)) for begin, end in zip(begins, ends)]
+
+
+def worst_error(pairs):
+    """Largest |code - ideal| over (code, ideal) pairs."""
+    if not pairs:
+        raise FigureError("no conversion to judge")
+    return max(abs(code - ideal) for code, ideal in pairs)
+
+
+def average_power_mw(waves, begin, end):
+    """Mean power drawn from AVDD and DVDD between two moments, in mW."""
+    time = vector(waves, "time")
+    power = (-vector(waves, "v(avdd)") * vector(waves, "i(vavdd)")
+             - vector(waves, "v(dvdd)") * vector(waves, "i(vdvdd)"))
+    return mean_over(time, power, begin, end) * 1e3
+
+
+def convert_figures(waves):
+    readings = codes_at_done(waves)
+    inputs = sampled_inputs(waves)
+    if len(inputs) != len(readings):
+        raise FigureError(f"{len(inputs)} sample phases for {len(readings)} codes")
+    figures = {}
+    pairs = []
+    for index, ((_, code), (_, volts)) in enumerate(zip(readings, inputs)):
+        figures[f"code_{index}"] = code
+        figures[f"ideal_{index}"] = ideal_code(volts)
+        pairs.append((code, ideal_code(volts)))
+    figures["code_error_max_lsb"] = worst_error(pairs)
+    figures["power_mw"] = average_power_mw(waves, inputs[0][0], readings[-1][0])
+    return figures
+
+
+def testmodes_figures(waves):
+    """Each conversion's ideal code follows the C0 switch that was closed in its sample phase."""
+    time = vector(waves, "time")
+    busy_edges = rising_edges(time, logic_level(waves, "v(busy)"))
+    readings = codes_at_done(waves)
+    figures = {}
+    pairs = []
+    for index, (done_edge, code) in enumerate(readings):
+        starts = busy_edges[busy_edges < done_edge]
+        if not starts.size:
+            raise FigureError("a code came before busy rose")
+        moment = starts[-1] + 100e-9
+        closed = [name for name in TEST_MODE_IDEAL
+                  if value_at(time, vector(waves, f"v({name})"), moment)
+                  > vector(waves, f"v({name})").max() / 2]
+        if len(closed) != 1:
+            raise FigureError(f"conversion {index} sampled through {closed or 'no test-mode switch'}")
+        ideal, step = TEST_MODE_IDEAL[closed[0]]
+        figures[f"code_{closed[0]}"] = code
+        pairs.append((code * step, ideal * step))
+    figures["code_error_max_lsb"] = worst_error(pairs)
+    return figures
+
+
+# RESIDUES
+
+def residues_by_conversion(waves, cycles):
+    """Stage 1 residue (o1p - o1n) at the end of the first add phases of each conversion."""
+    time = vector(waves, "time")
+    residue = vector(waves, "v(xadc.o1p)") - vector(waves, "v(xadc.o1n)")
+    starts = rising_edges(time, logic_level(waves, "v(busy)"))
+    add_ends = falling_edges(time, logic_level(waves, "v(c1_fb)"))
+    if not starts.size:
+        raise FigureError("busy never rose")
+    conversions = []
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < starts.size else time[-1] + 1
+        ends = add_ends[(add_ends > start) & (add_ends < stop)][:cycles]
+        if ends.size < cycles:
+            raise FigureError(f"conversion {index} has {ends.size} add phases, {cycles} expected")
+        conversions.append(np.array([value_at(time, residue, end - RESIDUE_LEAD) for end in ends]))
+    return conversions
+
+
+def gain_error_ppm(positive, negative):
+    """Worst one-cycle gain error from two residue sequences of inputs of opposite sign."""
+    difference = np.asarray(positive) - np.asarray(negative)
+    if np.any(difference[:-1] == 0):
+        raise FigureError("equal residues for both inputs")
+    gains = difference[1:] / difference[:-1]
+    return float(np.max(np.abs(gains / 2 - 1)) * 1e6), gains
+
+
+def residue_figures(waves):
+    conversions = residues_by_conversion(waves, 5)
+    if len(conversions) != 2:
+        raise FigureError(f"{len(conversions)} conversions, 2 expected")
+    first, second = conversions
+    if first[0] * second[0] >= 0:
+        raise FigureError("the two inputs do not have opposite signs")
+    positive, negative = (first, second) if first[0] > 0 else (second, first)
+    error, gains = gain_error_ppm(positive, negative)
+    figures = {f"gain_cycle{index + 1}": float(gain) for index, gain in enumerate(gains)}
+    figures["residue_first_mv"] = float(positive[0] - negative[0]) * 1e3
+    figures["gain_error_ppm"] = error
+    return figures
+
+
+def input_offset(residues):
+    """Input-referred offset from residues that double each cycle while every decision is 0."""
+    offset = residues[0] / ALPHA
+    for cycle in range(1, len(residues)):
+        if abs(residues[cycle]) >= DOUBLING_LIMIT:
+            break
+        offset = residues[cycle] / (ALPHA * 2 ** cycle)
+    return float(offset)
+
+
+def offset_figures(waves):
+    conversions = residues_by_conversion(waves, 5)
+    if len(conversions) != 1:
+        raise FigureError(f"{len(conversions)} conversions, 1 expected")
+    offset = input_offset(conversions[0])
+    offset_lsb = offset / LSB + QUANTIZER_OFFSET_LSB
+    return {"analog_offset_mv": offset * 1e3, "offset_lsb": offset_lsb,
+            "offset_abs_lsb": abs(offset_lsb)}
+
+
+BENCHES = {
+    "convert": convert_figures,
+    "testmodes": testmodes_figures,
+    "residue": residue_figures,
+    "offset": offset_figures,
+}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    if len(arguments) > 1:
+        path = arguments[1]
+    else:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.raw")
+    try:
+        figures = BENCHES[bench](read_raw(path))
+    except (OSError, RawFileError, FigureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

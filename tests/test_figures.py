@@ -1,0 +1,230 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import figures  # noqa: E402
+from rawfile import RawFileError, read_raw  # noqa: E402
+
+DVDD = 1.2
+STEP = 1e-9
+CLOCK = 200e-9
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        lines.append(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}")
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(table.tobytes())
+
+
+def pulse(time, begin, end):
+    return np.where((time >= begin) & (time < end), DVDD, 0.0)
+
+
+def conversion_waves(codes, inputs):
+    """Synthetic converter: conversion n samples at 1 us + 7 us n and shows its code at 6 us + 7 us n."""
+    time = np.arange(0, 7e-6 * len(codes) + 1e-6, STEP)
+    waves = {"time": time, "v(done)": np.zeros_like(time), "v(busy)": np.zeros_like(time),
+             "v(c0_in)": np.zeros_like(time), "v(vip_src)": np.full_like(time, 1.5),
+             "v(vin_src)": np.full_like(time, 1.5)}
+    for bit in range(10):
+        waves[f"v(code{bit})"] = np.zeros_like(time)
+    for index, (code, volts) in enumerate(zip(codes, inputs)):
+        origin = 7e-6 * index
+        waves["v(c0_in)"] += pulse(time, origin + 1e-6, origin + 1e-6 + CLOCK)
+        waves["v(busy)"] += pulse(time, origin + 1e-6, origin + 6e-6)
+        waves["v(done)"] += pulse(time, origin + 6e-6, origin + 6e-6 + CLOCK)
+        window = (time >= origin) & (time < origin + 7e-6)
+        waves["v(vip_src)"][window] = 1.5 + volts / 2
+        waves["v(vin_src)"][window] = 1.5 - volts / 2
+        shown = time >= origin + 6e-6
+        for bit in range(10):
+            waves[f"v(code{bit})"][shown] = DVDD if code >> bit & 1 else 0.0
+    return waves
+
+
+# CODES AND INPUTS
+
+def test_codes_read_with_bit_order():
+    waves = conversion_waves([0b1000000001, 0b0000000010], [0.5, -0.5])
+    codes = [code for _, code in figures.codes_at_done(waves)]
+    assert codes == [513, 2]
+
+
+def test_ideal_code_sign_and_scale():
+    assert figures.ideal_code(0.0) == pytest.approx(511.5)
+    assert figures.ideal_code(0.6) == pytest.approx(767.5)
+    assert figures.ideal_code(-0.6) == pytest.approx(255.5)
+    assert figures.ideal_code(5.0) == 1023.0
+
+
+def test_sampled_inputs_keep_sign():
+    waves = conversion_waves([700, 300], [0.3, -0.9])
+    inputs = [volts for _, volts in figures.sampled_inputs(waves)]
+    assert inputs == pytest.approx([0.3, -0.9])
+
+
+def test_convert_error_is_the_worst_in_either_order():
+    inputs = [0.3, -0.9]
+    exact = [int(figures.ideal_code(volts)) for volts in inputs]
+    for codes in ([exact[0] + 3, exact[1]], [exact[0], exact[1] - 3]):
+        waves = conversion_waves(codes, inputs)
+        waves.update({"v(avdd)": np.full_like(waves["time"], 3.3),
+                      "v(dvdd)": np.full_like(waves["time"], DVDD),
+                      "i(vavdd)": np.full_like(waves["time"], -2e-3),
+                      "i(vdvdd)": np.full_like(waves["time"], -0.1e-3)})
+        result = figures.convert_figures(waves)
+        worst = max(abs(code - figures.ideal_code(volts)) for code, volts in zip(codes, inputs))
+        assert result["code_error_max_lsb"] == pytest.approx(worst)
+        assert result["code_error_max_lsb"] >= 2.5
+
+
+def test_power_counts_both_supplies():
+    time = np.arange(0, 1e-6, STEP)
+    waves = {"time": time, "v(avdd)": np.full_like(time, 3.3), "v(dvdd)": np.full_like(time, 1.2),
+             "i(vavdd)": np.full_like(time, -2e-3), "i(vdvdd)": np.full_like(time, -0.5e-3)}
+    assert figures.average_power_mw(waves, 0.1e-6, 0.9e-6) == pytest.approx(3.3 * 2 + 1.2 * 0.5)
+
+
+def test_worst_error_of_nothing_fails():
+    with pytest.raises(figures.FigureError):
+        figures.worst_error([])
+
+
+# RESIDUES
+
+def residue_waves(sequences):
+    """Synthetic stage 1: each sequence is one conversion's residues at the ends of its add phases."""
+    time = np.arange(0, 4e-6 * len(sequences), STEP)
+    waves = {"time": time, "v(busy)": np.zeros_like(time), "v(c1_fb)": np.zeros_like(time),
+             "v(xadc.o1p)": np.full_like(time, 1.5), "v(xadc.o1n)": np.full_like(time, 1.5)}
+    for index, residues in enumerate(sequences):
+        origin = 4e-6 * index + 0.5e-6
+        waves["v(busy)"] += pulse(time, origin, origin + 3.4e-6)
+        for cycle, residue in enumerate(residues):
+            begin = origin + CLOCK + 3 * CLOCK * cycle
+            waves["v(c1_fb)"] += pulse(time, begin, begin + CLOCK)
+            held = (time >= begin) & (time < begin + CLOCK)
+            waves["v(xadc.o1p)"][held] = 1.5 + residue / 2
+            waves["v(xadc.o1n)"][held] = 1.5 - residue / 2
+    return waves
+
+
+def test_gain_error_of_known_gain():
+    gain = 2 * (1 + 300e-6)
+    positive = [0.008 * gain ** cycle + 0.001 for cycle in range(5)]
+    negative = [-0.008 * gain ** cycle + 0.001 for cycle in range(5)]
+    for order in ((positive, negative), (negative, positive)):
+        result = figures.residue_figures(residue_waves(order))
+        assert result["gain_error_ppm"] == pytest.approx(300, rel=1e-3)
+
+
+def test_gain_error_picks_the_worst_cycle_in_either_order():
+    base = [0.008 * 2 ** cycle for cycle in range(5)]
+    for bad in (1, 4):
+        positive = list(base)
+        for cycle in range(bad, 5):
+            positive[cycle] *= 1.001
+        negative = [-value for value in base]
+        error, _ = figures.gain_error_ppm(positive, negative)
+        assert error == pytest.approx(500, rel=1e-2)
+
+
+def test_residue_needs_two_conversions():
+    with pytest.raises(figures.FigureError):
+        figures.residue_figures(residue_waves([[0.008 * 2 ** cycle for cycle in range(5)]]))
+
+
+def test_offset_sign_includes_quantizer_term():
+    lsb = figures.LSB
+    for offset_lsb in (0.5, -0.5):
+        volts = offset_lsb * lsb
+        residues = [figures.ALPHA * volts * 2 ** cycle for cycle in range(5)]
+        result = figures.offset_figures(residue_waves([residues]))
+        assert result["offset_lsb"] == pytest.approx(offset_lsb + 0.125, abs=1e-6)
+        assert result["offset_abs_lsb"] == pytest.approx(abs(offset_lsb + 0.125), abs=1e-6)
+
+
+def test_offset_stops_before_a_decision():
+    volts = 0.02
+    residues = [figures.ALPHA * volts * 2 ** cycle for cycle in range(5)]
+    assert residues[3] < figures.DOUBLING_LIMIT < residues[4]
+    assert figures.input_offset(residues) == pytest.approx(volts)
+
+
+# RAW FILES
+
+def test_raw_round_trip(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(out)": time * 2, "vsupply#branch": -time})
+    waves = read_raw(tmp_path / "a.raw")
+    assert waves["v(out)"] == pytest.approx(time * 2)
+    assert waves["i(vsupply)"] == pytest.approx(-time)
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(b"Title: test\nNo. Variables: 2\nNo. Points: 5\nVariables:\n\t0\ttime\ttime\nBinary:\n\x00")
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_truncated_raw_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(out)": time})
+    content = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "a.raw").write_bytes(content[:-16])
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "a.raw")
+
+
+def test_missing_vector_fails():
+    waves = conversion_waves([500], [0.0])
+    del waves["v(code3)"]
+    with pytest.raises(figures.FigureError):
+        figures.codes_at_done(waves)
+
+
+def test_command_fails_on_missing_file(tmp_path, capsys):
+    assert figures.main(["convert", str(tmp_path / "none.raw")]) == 1
+    assert figures.main(["nobench"]) == 2
+
+
+def mode_waves(codes):
+    """Synthetic test-mode run: shorted, plus half reference, minus half reference."""
+    waves = conversion_waves(codes, [0.0] * len(codes))
+    time = waves["time"]
+    for index, name in enumerate(["c0_cm", "c0_tap_pos", "c0_tap_neg"]):
+        origin = 7e-6 * index
+        waves[f"v({name})"] = pulse(time, origin + 1e-6, origin + 1e-6 + CLOCK)
+    return waves
+
+
+def test_testmodes_scale_the_shorted_code():
+    result = figures.testmodes_figures(mode_waves([516, 768, 255]))
+    assert result["code_c0_cm"] == 516
+    assert result["code_error_max_lsb"] == pytest.approx(1.0)
+
+
+def test_testmodes_worst_in_either_order():
+    assert figures.testmodes_figures(mode_waves([512, 770, 255]))["code_error_max_lsb"] == \
+        pytest.approx(2.5)
+    assert figures.testmodes_figures(mode_waves([512, 768, 253]))["code_error_max_lsb"] == \
+        pytest.approx(2.5)
+
+
+def test_testmodes_need_one_switch_per_sample():
+    waves = mode_waves([512, 768, 255])
+    waves["v(c0_cm)"] = np.maximum(waves["v(c0_cm)"], waves["v(c0_tap_pos)"])
+    with pytest.raises(figures.FigureError):
+        figures.testmodes_figures(waves)
