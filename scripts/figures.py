@@ -2,7 +2,8 @@
 
 usage: python3 scripts/figures.py convert|testmodes|residue|offset [RAWFILE]
 
-The raw file defaults to $SIGNOFF_DIR/BENCH.raw. Each figure is printed as 'name = number'.
+The raw file defaults to $SIGNOFF_DIR/BENCH.raw, and the deck's run.log must lie beside it. Each
+figure is printed as 'name = number'.
 """
 
 import os
@@ -22,11 +23,23 @@ DOUBLING_LIMIT = 0.18         # residues above this may have met a comparator th
 
 # Ideal code and LSB per code step of each test mode, by the C0 switch closed in its sample phase.
 # With the input shorted the code steps a quarter LSB about 512.
+# ngspice notes that an operating point needed more than plain Newton iteration
+STEPPING_NOTES = ("gmin stepping", "source stepping", "Transient op started")
+
 TEST_MODE_IDEAL = {"c0_cm": (512.0, 0.25), "c0_tap_pos": (767.5, 1.0), "c0_tap_neg": (255.5, 1.0)}
 
 
 class FigureError(RuntimeError):
     pass
+
+
+# RUN LOG
+
+def check_operating_point(log_text):
+    """Fail if the deck's operating point fell back to stepping or to a transient start."""
+    for note in STEPPING_NOTES:
+        if note.lower() in log_text.lower():
+            raise FigureError(f"the operating point fell back to stepping ({note})")
 
 
 # WAVEFORM HELPERS
@@ -240,7 +253,10 @@ def main(arguments):
         path = arguments[1]
     else:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.raw")
+    log_path = os.path.join(os.path.dirname(path) or ".", "run.log")
     try:
+        with open(log_path, encoding="utf-8", errors="replace") as log:
+            check_operating_point(log.read())
         figures = BENCHES[bench](read_raw(path))
     except (OSError, RawFileError, FigureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -228,3 +228,19 @@ def test_testmodes_need_one_switch_per_sample():
     waves["v(c0_cm)"] = np.maximum(waves["v(c0_cm)"], waves["v(c0_tap_pos)"])
     with pytest.raises(figures.FigureError):
         figures.testmodes_figures(waves)
+
+
+# OPERATING POINT
+
+def test_stepping_fails_the_run():
+    for note in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                 "Note: Transient op started"):
+        with pytest.raises(figures.FigureError):
+            figures.check_operating_point(f"Circuit: test\n{note}\nNo. of Data Rows : 10\n")
+    figures.check_operating_point("Circuit: test\nNo. of Data Rows : 10\n")
+
+
+def test_command_needs_the_run_log(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "offset.raw", {"time": time, "v(out)": time})
+    assert figures.main(["offset", str(tmp_path / "offset.raw")]) == 1
