@@ -4,12 +4,14 @@
 .include cells/stage2.spice
 
 * SUPPLIES
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* Every bench source rises from 0 V in the first microsecond, so the operating point is the
+* trivial one at zero and the converter powers up in reset, as on the chip.
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 
 * REFERENCE THROUGH 1 KOHM
-vrefp_src vrefp_pin 0 2.1
-vrefn_src vrefn_pin 0 0.9
+vrefp_src vrefp_pin 0 pwl(0 0 1u 2.1)
+vrefn_src vrefn_pin 0 pwl(0 0 1u 0.9)
 rrefp vrefp_pin vrefp_ext 1k
 rrefn vrefn_pin vrefn_ext 1k
 
@@ -18,17 +20,19 @@ rinp vip_src vip 1k
 rinn vin_src vin 1k
 
 * CLOCK THROUGH 1 KOHM INTO A KIT BUFFER
-vclk clk_pin 0 pulse(0 {dvdd} 100n 1n 1n 99n 200n)
+vclk clk_pin 0 pulse(0 {dvdd} 1.1u 1n 1n 99n 200n)
 rclk clk_pin clk_pad 1k
 xclk clk_core clk_pad dvdd 0 sg13g2_buf_1
 
 * SEQUENCER
+* The wrapper sends the controls that are high in reset inverted, and the ports marked ~ invert
+* them back, so that the operating point sees the reset state.
 abridge_in [clk_core rst_n start tm1 tm0 comp_hi comp_lo] [d_clk d_rst_n d_start d_tm1 d_tm0 d_hi d_lo] bridge_in
 .model bridge_in adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=10p fall_delay=10p
 
 asequencer [d_clk d_rst_n d_start d_tm1 d_tm0 d_hi d_lo]
-+ [d_s1_unity d_s1_join d_c0_in d_c0_cm d_c0_tap_pos d_c0_tap_neg d_c0_ref_pos d_c0_ref_neg d_c1_fb d_c1_cm
-+  d_c1_out2 d_c2_fb d_c2_cm d_s2_unity d_c3_in d_c3_fb d_comp_en d_cm1 d_cm2 d_cm_preset
++ [~d_s1_unity ~d_s1_join d_c0_in ~d_c0_cm d_c0_tap_pos d_c0_tap_neg d_c0_ref_pos d_c0_ref_neg d_c1_fb ~d_c1_cm
++  d_c1_out2 d_c2_fb ~d_c2_cm ~d_s2_unity ~d_c3_in d_c3_fb d_comp_en d_cm1 ~d_cm2 ~d_cm_preset
 +  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_busy] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 

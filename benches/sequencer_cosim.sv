@@ -42,6 +42,11 @@ module sequencer_cosim (
         .busy       (busy)
     );
 
-    assign dout = {controls, code, done, busy};
+    // Outputs read 0 before Icarus first runs, so the operating point would see every switch open.
+    // Controls that are high in reset leave inverted, and the deck inverts them back, so the
+    // operating point sees the reset state.
+    localparam logic [19:0] HIGH_IN_RESET = 20'b1101_0000_0100_1110_0011;
+
+    assign dout = {controls ^ HIGH_IN_RESET, code, done, busy};
 
 endmodule
