@@ -1,5 +1,5 @@
 Common-mode loop gain of the stage 1 OTA in each phase
-.option itl1=1000
+.option itl1=1000 rshunt=1e12
 .include cells/stage2.spice
 
 * SUPPLIES AND REFERENCES

@@ -4,14 +4,14 @@
 .include cells/stage2.spice
 
 * SUPPLIES
-* Every bench source rises from 0 V in the first microsecond, so the operating point is the
+* Every bench source rises from 0 V in the first 0.4 us, so the operating point is the
 * trivial one at zero and the converter powers up in reset, as on the chip.
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vavdd avdd 0 pwl(0 0 0.4u {vdd})
+vdvdd dvdd 0 pwl(0 0 0.4u {dvdd})
 
 * REFERENCE THROUGH 1 KOHM
-vrefp_src vrefp_pin 0 pwl(0 0 1u 2.1)
-vrefn_src vrefn_pin 0 pwl(0 0 1u 0.9)
+vrefp_src vrefp_pin 0 pwl(0 0 0.4u 2.1)
+vrefn_src vrefn_pin 0 pwl(0 0 0.4u 0.9)
 rrefp vrefp_pin vrefp_ext 1k
 rrefn vrefn_pin vrefn_ext 1k
 
@@ -20,7 +20,7 @@ rinp vip_src vip 1k
 rinn vin_src vin 1k
 
 * CLOCK THROUGH 1 KOHM INTO A KIT BUFFER
-vclk clk_pin 0 pulse(0 {dvdd} 1.1u 1n 1n 99n 200n)
+vclk clk_pin 0 pulse(0 {dvdd} 0.5u 1n 1n 99n 200n)
 rclk clk_pin clk_pad 1k
 xclk clk_core clk_pad dvdd 0 sg13g2_buf_1
 

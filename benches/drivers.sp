@@ -16,8 +16,8 @@ rfall fall_source fall 1k
 
 * LOADS
 .subckt unity_pair en enb avdd avss cm
-x1 cm plate1 en enb avdd avss tgate wn=32u wp=32u l=0.45u
-x2 cm plate2 en enb avdd avss tgate wn=32u wp=32u l=0.45u
+x1 cm plate1 en enb avdd avss tgate wn=36u wp=36u l=0.45u
+x2 cm plate2 en enb avdd avss tgate wn=36u wp=36u l=0.45u
 xc1 plate1 avss cap_cmim w=12.85u l=12.85u
 xc2 plate2 avss cap_cmim w=12.85u l=12.85u
 xcc en avss cparasitic c=20f    ; OTA cc_hi switch gate
@@ -26,8 +26,8 @@ xwire2 enb avss cparasitic c=30f
 .ends unity_pair
 
 .subckt plate_pair en enb avdd avss cm
-x1 cm plate1 en enb avdd avss tgate wn=7u wp=7u l=0.45u    ; 2 kohm at 2.1 V at ss_hot
-x2 cm plate2 en enb avdd avss tgate wn=7u wp=7u l=0.45u
+x1 cm plate1 en enb avdd avss tgate wn=6u wp=10u l=0.45u    ; smallest switch pair, the C0 plate switches
+x2 cm plate2 en enb avdd avss tgate wn=6u wp=10u l=0.45u
 xc1 plate1 avss cap_cmim w=12.85u l=12.85u
 xc2 plate2 avss cap_cmim w=12.85u l=12.85u
 xwire1 en avss cparasitic c=30f

@@ -1,5 +1,5 @@
 Stage 1 differential loop gain in each phase
-.option itl1=1000
+.option itl1=1000 rshunt=1e12
 .include cells/stage2.spice
 
 * SUPPLIES AND REFERENCES

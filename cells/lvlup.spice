@@ -12,42 +12,23 @@ xshiftn2 shift inb avss avss sg13_hv_nmos w=6u l=0.45u ng=1    ; matched to xshi
 xshiftp1 shiftb shift avdd avdd sg13_hv_pmos w=1u l=2u ng=1    ; long to stay weak against 0.3 V of pull-down overdrive
 xshiftp2 shift shiftb avdd avdd sg13_hv_pmos w=1u l=2u ng=1    ; matched to xshiftp1
 
-* RESTORE
-xlevelbn levelb shift avss avss sg13_hv_nmos w=1u l=0.45u ng=1    ; small load on the shifter
-xlevelbp levelb shift avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1    ; balanced rise and fall
-xdummyn dummy shiftb avss avss sg13_hv_nmos w=1u l=0.45u ng=1    ; equal load on both shifter nodes
-xdummyp dummy shiftb avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1    ; mirror of xlevelbp
-xleveln level levelb avss avss sg13_hv_nmos w=1u l=0.45u ng=1    ; drives both delay chains
-xlevelp level levelb avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1    ; balanced rise and fall
+* DELAY NODE
+* Every edge of the driver comes from this one node. shift falls fast on turn-off, so the
+* PMOS charges the gate capacitor in 0.6 ns for late=0 and about 4 ns later for late=1.
+* The turn-on discharges it through a weak stack and is slower than both.
+* Keep the weak devices at minimum length. In this kit the current at -40 C over that at
+* 125 C grows quickly above it (1.27 at 0.45u, 1.95 at 3u for the NMOS at ss), and that
+* ratio sets how far the delay at ss_hot exceeds what the margins at ss_cold need.
+xdelayp delay shift avdd avdd sg13_hv_pmos w={late>0.5 ? 0.3u : 4u} l=0.4u ng=1    ; minimum for late=1, fast charge for late=0
+xdelayn1 delay shift stack avss sg13_hv_nmos w={late>0.5 ? 0.3u : 0.37u} l=0.45u ng=1    ; wider for late=0 to win sooner against its strong PMOS
+xdelayn2 stack shift avss avss sg13_hv_nmos w={late>0.5 ? 0.3u : 0.37u} l=0.45u ng=1    ; stack halves the current at minimum length
+xdelayc avss delay avss avss sg13_hv_nmos w=15u l=5u ng=1    ; 3.2 ns turn-on margin at ss_cold, inverted over the turn-on swing
 
-* TURN-OFF DELAY
-* Weak inverters into 80 fF of gate add about 3.5 ns for late=1, and strong ones make it
-* negligible for late=0. Gate capacitors are used because MIM would add 10% of corner spread.
-xoff1n off1 level avss avss sg13_hv_nmos w={late>0.5 ? 0.5u : 2u} l={late>0.5 ? 1u : 0.45u} ng=1    ; weak for late=1, strong for late=0
-xoff1p off1 level avdd avdd sg13_hv_pmos w={late>0.5 ? 1u : 5u} l={late>0.5 ? 1u : 0.4u} ng=1    ; weak for late=1, strong for late=0
-xoff1c avdd off1 avdd avdd sg13_hv_pmos w=9.2u l=2u ng=1    ; inverted while off1 rises
-xoff2n off off1 avss avss sg13_hv_nmos w={late>0.5 ? 0.5u : 2u} l={late>0.5 ? 1u : 0.45u} ng=1    ; weak for late=1, strong for late=0
-xoff2p off off1 avdd avdd sg13_hv_pmos w={late>0.5 ? 1u : 5u} l={late>0.5 ? 1u : 0.4u} ng=1    ; weak for late=1, strong for late=0
-xoff2c avss off avss avss sg13_hv_nmos w=9.2u l=2u ng=1    ; inverted while off falls
-
-* TURN-ON DELAY
-xon1n on1 level avss avss sg13_hv_nmos w=0.5u l=1u ng=1    ; weak, sets the turn-on delay
-xon1p on1 level avdd avdd sg13_hv_pmos w=1u l=1u ng=1    ; weak, sets the turn-on delay
-xon1c avss on1 avss avss sg13_hv_nmos w=19.5u l=2u ng=1    ; 3.5 ns past the late turn-off at tt, inverted while on1 falls
-xon2n on on1 avss avss sg13_hv_nmos w=0.5u l=1u ng=1    ; weak, sets the turn-on delay
-xon2p on on1 avdd avdd sg13_hv_pmos w=1u l=1u ng=1    ; weak, sets the turn-on delay
-xon2c avdd on avdd avdd sg13_hv_pmos w=19.5u l=2u ng=1    ; inverted while on rises
-
-* GATE AND SWITCH DRIVERS
-* en falls with the turn-off path and rises with the turn-on path.
-xnandn1 gate off stack avss sg13_hv_nmos w=2u l=0.45u ng=1    ; stacked pair twice the inverter width
-xnandn2 stack on avss avss sg13_hv_nmos w=2u l=0.45u ng=1    ; stacked pair twice the inverter width
-xnandp1 gate off avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1    ; drives the output pair in 0.3 ns
-xnandp2 gate on avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1    ; drives the output pair in 0.3 ns
-xoutn out gate avss avss sg13_hv_nmos w=4u l=0.45u ng=1    ; 200 fF of unity switch gates in 0.3 ns
-xoutp out gate avdd avdd sg13_hv_pmos w=10u l=0.4u ng=1    ; 2.5x NMOS for equal edges
-xgatebn gateb gate avss avss sg13_hv_nmos w=1u l=0.45u ng=1    ; one stage of skew on outb, about 0.1 ns
-xgatebp gateb gate avdd avdd sg13_hv_pmos w=2.5u l=0.4u ng=1    ; balanced rise and fall
-xoutbn outb gateb avss avss sg13_hv_nmos w=4u l=0.45u ng=1    ; 200 fF of unity switch gates in 0.3 ns
-xoutbp outb gateb avdd avdd sg13_hv_pmos w=10u l=0.4u ng=1    ; 2.5x NMOS for equal edges
+* SWITCH DRIVERS
+* The out inverter switches near 1.3 V, so the turn-on swing from AVDD is longer than the
+* turn-off swing from ground. Its PMOS is weak, so en rises in about 1.6 ns on the unity load.
+xoutn out delay avss avss sg13_hv_nmos w=13u l=0.45u ng=1    ; low threshold, en falls in 0.35 ns on the unity load
+xoutp out delay avdd avdd sg13_hv_pmos w=7u l=0.4u ng=1    ; half the NMOS strength for the low threshold
+xoutbn outb out avss avss sg13_hv_nmos w=8u l=0.45u ng=1    ; one stage of skew on outb, about 0.2 ns
+xoutbp outb out avdd avdd sg13_hv_pmos w=18u l=0.4u ng=1    ; strong because enb rising ends the fast turn-off
 .ends lvlup

@@ -39,3 +39,52 @@ References and bias
   source follower inside each buffer's loop, which leaves at most 0.31 mV of DC error.
 - Decoupling capacitors on taps 3 and 9 slowed their settling, because the charge-sharing step
   then recovers with the ladder's Thevenin resistance. Fix: no tap decoupling.
+
+OTA and stages
+--------------
+
+- A0 was 79 dB at ss_hot with the input pair in triode. Cause: the cascode gate came from an
+  NMOS diode that did not track the PMOS pair. Fix: the cascode gate comes from a PMOS level
+  shifter referred to VCM.
+- The output common mode sat 250 mV low. Cause: the two parts of the load mirror saw different
+  drain voltages. Fix: low-voltage cascode references for both parts and a wider CMFB pair.
+- A0 was 85 dB at ff_hot with the NMOS cascode near triode. Fix: output device lengthened to
+  0.7 um, the cascode bias lowered and the loads lengthened to 1.5 um.
+- The operating point did not converge with cc_hi open. Cause: the switched compensation
+  capacitor's plate floated. Fix: the switch sits on the output side, and the open plate is held
+  at VCM through an inverter.
+- Sample-phase UGB was 24.9 MHz at ss_hot and PM 59.7 deg at ff_hot. Fix: nulling resistor
+  raised from 500 ohm to 1 kohm.
+- In a 20 us reset with the CMFB control node preset to VCM, both outputs of a stage in unity
+  feedback ran to AVDD and stayed there after the preset ended, with the PMOS input pair off.
+  Cause: the preset opens the common-mode loop while the unity switches close a non-inverting
+  common-mode path of gain above 1. Fix: the preset ties the control node to both outputs, so
+  the common-mode loop stays closed in reset. The outputs then held 1.522 V within 2 mV for
+  20 us at tt and were within 1.5 mV two clocks after the preset fell (scratch run at tt only).
+- The first common-mode loop measurement showed 180 deg at DC in the unity phases. Cause: the
+  reference run still held the positive path through the tail. Fix: that run grounds both
+  first-stage outputs, so the figure covers both common-mode loops.
+- Holding floating nodes through 1 Tohm moved them by volts. Cause: ngspice's gmin across the
+  junctions draws more than the hold resistor. Fix: the loop decks hold through 1 Gohm.
+- The loop gain cannot be broken by Middlebrook's or Tian's injection, because the stage has no
+  node that can be split from outside and cc_hi follows the unity switch. The loop decks use
+  Blackman's formula at the output ports, T = Zdead/Zlive - 1, with every switch and capacitor in
+  place.
+
+Switches, shifters and comparator
+---------------------------------
+
+- The operating point of the drivers bench failed. Cause: ``sg13g2_buf_1`` was wired with A
+  and X swapped. Fix: port order X A VDD VSS.
+- Newton iteration failed from the zero guess with the shifters at full supply, partly through
+  a floating NAND stack node. Fix: the drivers and comparator benches ramp every source from
+  0 V, and so do the conversion benches.
+- Delay chains loaded by cap_cmim gave 15.35 ns at ss_hot, because the MIM capacitance moves by
+  10% with the corner. Fix: MOS gate capacitors.
+- The comparator output inverter loaded one latch node only and made more than 1 mV of offset.
+  Fix: equal inverters on both latch nodes, then the output buffer.
+- Kickback was 4.8 mV at the evaluation edge. Fix: weak tail switches and weak precharge
+  devices, which give 3.1 mV and a decision time of 0.77 ns at tt.
+- The switch order held at the four corners but missed both 3 ns margins by 0.2 to 0.7 ns at the
+  crossings (ss, sf and ff at -40 C with AVDD 3.6 V). Cause: the delay chains vary about 2.4
+  times between ff at -40 C and ss_hot. Not fixed yet; listed in ``signoff/pending``.

@@ -1,9 +1,11 @@
 """Figures of the conversion benches, from the raw file that each deck writes.
 
 usage: python3 scripts/figures.py convert|testmodes|residue|offset [RAWFILE]
+       python3 scripts/figures.py oplog [RUNLOG]
 
-The raw file defaults to $SIGNOFF_DIR/BENCH.raw, and the deck's run.log must lie beside it. Each
-figure is printed as 'name = number'.
+The raw file defaults to $SIGNOFF_DIR/BENCH.raw, and the deck's run.log must lie beside it. A
+conversion bench fails if its operating point needed stepping; oplog prints op_stepped = 1 or 0
+for a deck that writes no raw file. Each figure is printed as 'name = number'.
 """
 
 import os
@@ -35,11 +37,19 @@ class FigureError(RuntimeError):
 
 # RUN LOG
 
-def check_operating_point(log_text):
-    """Fail if the deck's operating point fell back to stepping or to a transient start."""
+def stepping_note(log_text):
+    """The first note showing that an operating point fell back to stepping, or None."""
     for note in STEPPING_NOTES:
         if note.lower() in log_text.lower():
-            raise FigureError(f"the operating point fell back to stepping ({note})")
+            return note
+    return None
+
+
+def check_operating_point(log_text):
+    """Fail if the deck's operating point fell back to stepping or to a transient start."""
+    note = stepping_note(log_text)
+    if note:
+        raise FigureError(f"the operating point fell back to stepping ({note})")
 
 
 # WAVEFORM HELPERS
@@ -244,7 +254,25 @@ BENCHES = {
 }
 
 
+def read_log(path):
+    with open(path, encoding="utf-8", errors="replace") as log:
+        text = log.read()
+    if "Circuit:" not in text:
+        raise FigureError(f"{path} is no ngspice log")
+    return text
+
+
 def main(arguments):
+    if arguments and arguments[0] == "oplog":
+        path = arguments[1] if len(arguments) > 1 else os.path.join(
+            os.environ.get("SIGNOFF_DIR", "."), "run.log")
+        try:
+            note = stepping_note(read_log(path))
+        except (OSError, FigureError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"op_stepped = {0 if note is None else 1}")
+        return 0
     if not arguments or arguments[0] not in BENCHES:
         print(__doc__, file=sys.stderr)
         return 2
@@ -255,8 +283,7 @@ def main(arguments):
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.raw")
     log_path = os.path.join(os.path.dirname(path) or ".", "run.log")
     try:
-        with open(log_path, encoding="utf-8", errors="replace") as log:
-            check_operating_point(log.read())
+        check_operating_point(read_log(log_path))
         figures = BENCHES[bench](read_raw(path))
     except (OSError, RawFileError, FigureError) as error:
         print(f"error: {error}", file=sys.stderr)

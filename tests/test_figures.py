@@ -244,3 +244,18 @@ def test_command_needs_the_run_log(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     write_raw(tmp_path / "offset.raw", {"time": time, "v(out)": time})
     assert figures.main(["offset", str(tmp_path / "offset.raw")]) == 1
+
+
+def test_oplog_reports_stepping(tmp_path, capsys):
+    (tmp_path / "plain.log").write_text("Circuit: loop\nNo. of Data Rows : 1\n")
+    (tmp_path / "stepped.log").write_text("Circuit: loop\nNote: Starting true gmin stepping\n")
+    assert figures.main(["oplog", str(tmp_path / "plain.log")]) == 0
+    assert "op_stepped = 0" in capsys.readouterr().out
+    assert figures.main(["oplog", str(tmp_path / "stepped.log")]) == 0
+    assert "op_stepped = 1" in capsys.readouterr().out
+
+
+def test_oplog_fails_without_a_log(tmp_path):
+    (tmp_path / "empty.log").write_text("")
+    assert figures.main(["oplog", str(tmp_path / "none.log")]) == 1
+    assert figures.main(["oplog", str(tmp_path / "empty.log")]) == 1
