@@ -6,17 +6,25 @@ module sequencer_cosim (
     output logic [31:0] dout   // 20 switch controls, code[9:0], done, busy
 );
 
+    // d_cosim passes each input change through an unknown value, so a rising clock would give
+    // two posedge events (0 to x, x to 1). Only known levels reach the sequencer.
+    logic [6:0] inputs;
+
+    always @(din)
+        for (int i = 0; i < 7; i++)
+            if (din[i] === 1'b0 || din[i] === 1'b1) inputs[i] = din[i];
+
     logic [9:0] code;
     logic       done, busy;
     logic [19:0] controls;
 
     sequencer sequencer (
-        .clk        (din[6]),
-        .rst_n      (din[5]),
-        .start      (din[4]),
-        .tm         (din[3:2]),
-        .comp_hi    (din[1]),
-        .comp_lo    (din[0]),
+        .clk        (inputs[6]),
+        .rst_n      (inputs[5]),
+        .start      (inputs[4]),
+        .tm         (inputs[3:2]),
+        .comp_hi    (inputs[1]),
+        .comp_lo    (inputs[0]),
         .s1_unity   (controls[19]),
         .s1_join    (controls[18]),
         .c0_in      (controls[17]),

@@ -88,3 +88,21 @@ Switches, shifters and comparator
 - The switch order held at the four corners but missed both 3 ns margins by 0.2 to 0.7 ns at the
   crossings (ss, sf and ff at -40 C with AVDD 3.6 V). Cause: the delay chains vary about 2.4
   times between ff at -40 C and ss_hot. Not fixed yet; listed in ``signoff/pending``.
+
+Co-simulation
+-------------
+
+- Under d_cosim the sequencer counted two phases at every rising clock edge, so the first
+  conversions ran add, store, refuge instead of sample, add, refuge, store. Cause: d_cosim hands
+  each input change to Icarus through an unknown value, and 0 to x and x to 1 are both posedge
+  events. Fix: the bench-side wrapper passes only known levels to the sequencer. A digital-only
+  deck with an ideal clock then gave done 33 clocks after start, as the RTL bench does.
+- The co-simulated outputs read 0 at the operating point, before Icarus first runs, so the
+  operating point saw every switch open and the summing nodes floating. Fix: the wrapper sends
+  the controls that are high in reset inverted, and the deck inverts them back on the d_cosim
+  ports, so the operating point sees the reset state. The conversion decks also ramp every
+  source from 0 V, so the operating point is the trivial one.
+- A transient at 1,000 PSP transistors cost about 25 ms per time point, and a 4 us offset run took
+  over 10 minutes. Cause: the 20 shifters held 680 transistors with slow internal edges. Fix: a
+  14-transistor shifter, a 5 ns step limit in the flat part of each clock, and ``reltol=1e-3`` in
+  the code benches; the offset run then took 5.5 minutes at tt.
