@@ -22,6 +22,7 @@ QUANTIZER_OFFSET_LSB = 0.125  # code edges sit 1/8 LSB low, so codes read that m
 CODE_DELAY = 100e-9           # read the code half a clock after done rises
 RESIDUE_LEAD = 2e-9           # read a residue just before its add phase ends
 DOUBLING_LIMIT = 0.18         # residues above this may have met a comparator threshold
+MIN_CONVERSION = 1e-6         # a conversion takes 6.6 us; done never follows its start sooner
 
 # Ideal code and LSB per code step of each test mode, by the C0 switch closed in its sample phase.
 # With the input shorted the code steps a quarter LSB about 512.
@@ -158,18 +159,32 @@ def convert_figures(waves):
     return figures
 
 
+def conversion_starts(waves):
+    """Clock edges that begin a conversion: busy rising, or done rising while start is held."""
+    time = vector(waves, "time")
+    starts = rising_edges(time, logic_level(waves, "v(busy)"))
+    if "v(done)" in waves:
+        starts = np.union1d(starts, rising_edges(time, logic_level(waves, "v(done)")))
+    return starts
+
+
+def start_before(starts, done_edge):
+    """The start of the conversion whose code appears at done_edge."""
+    earlier = starts[starts < done_edge - MIN_CONVERSION]
+    if not earlier.size:
+        raise FigureError("a code came before any conversion began")
+    return earlier[-1]
+
+
 def testmodes_figures(waves):
     """Each conversion's ideal code follows the C0 switch that was closed in its sample phase."""
     time = vector(waves, "time")
-    busy_edges = rising_edges(time, logic_level(waves, "v(busy)"))
+    starts = conversion_starts(waves)
     readings = codes_at_done(waves)
     figures = {}
     pairs = []
     for index, (done_edge, code) in enumerate(readings):
-        starts = busy_edges[busy_edges < done_edge]
-        if not starts.size:
-            raise FigureError("a code came before busy rose")
-        moment = starts[-1] + 100e-9
+        moment = start_before(starts, done_edge) + 100e-9
         closed = [name for name in TEST_MODE_IDEAL
                   if value_at(time, vector(waves, f"v({name})"), moment)
                   > vector(waves, f"v({name})").max() / 2]
@@ -188,7 +203,7 @@ def residues_by_conversion(waves, cycles):
     """Stage 1 residue (o1p - o1n) at the end of the first add phases of each conversion."""
     time = vector(waves, "time")
     residue = vector(waves, "v(xadc.o1p)") - vector(waves, "v(xadc.o1n)")
-    starts = rising_edges(time, logic_level(waves, "v(busy)"))
+    starts = conversion_starts(waves)
     add_ends = falling_edges(time, logic_level(waves, "v(c1_fb)"))
     if not starts.size:
         raise FigureError("busy never rose")

@@ -259,3 +259,16 @@ def test_oplog_fails_without_a_log(tmp_path):
     (tmp_path / "empty.log").write_text("")
     assert figures.main(["oplog", str(tmp_path / "none.log")]) == 1
     assert figures.main(["oplog", str(tmp_path / "empty.log")]) == 1
+
+
+def test_testmodes_back_to_back():
+    """Start held high: busy rises once and each done begins the next conversion."""
+    waves = mode_waves([512, 768, 255])
+    time = waves["time"]
+    waves["v(busy)"] = np.where(time >= 1e-6, DVDD, 0.0)
+    for index, name in enumerate(["c0_cm", "c0_tap_pos", "c0_tap_neg"]):
+        origin = 7e-6 * index
+        begin = 1e-6 if index == 0 else origin - 1e-6
+        waves[f"v({name})"] = pulse(time, begin, begin + CLOCK)
+    result = figures.testmodes_figures(waves)
+    assert (result["code_c0_cm"], result["code_c0_tap_pos"], result["code_c0_tap_neg"]) == (512, 768, 255)

@@ -1,0 +1,101 @@
+# Sourceprobe ADC
+
+Sourceprobe is a 10-bit cyclic ADC for DC housekeeping inside a microcontroller on IHP SG13G2.
+It converts a differential input of ±1.2 V (1 LSB = 2.34 mV) at 151.5 kS/s from a 5 MHz clock,
+in 33 clocks. The analog part runs on sg13_hv devices from AVDD (3.0 to 3.6 V) and the sequencer
+on sg13g2_stdcell logic from DVDD (1.08 to 1.32 V), from -40 to 125 C.
+
+The core is the ratio-independent multiply-by-two of Onodera, Tateishi and Tamaru ("A cyclic A/D
+converter that does not require ratio-matched components", IEEE Journal of Solid-State
+Circuits, February 1988), as described in "Design and measurement of a cyclic ADC in 65 nm CMOS"
+(section 2.1.2). Stage 1 moves the residue charge from C1 to C2 and back while stage 2 holds a
+copy, so the residue doubles whatever C1/C2 is. Every charge is referred to a virtual ground that
+was sampled with the OTA in unity feedback, so the OTA offset cancels. Two comparators at
+±alpha·Vref/4 give 1.5 bits a cycle, and the sequencer corrects the redundant decisions into the
+10-bit code.
+
+## Block diagram
+
+```
+ vip, vin --1k--> C0 switches --> STAGE 1 ----out1----> STAGE 2 ----out2----+--> comparators --> lvldn --+
+                   ^  ^  ^        OTA, C0, C1, C2        OTA, C3            |    (taps 5/12, 7/12)        |
+                   |  |  |        C2 join switch                            +--> C1 in store              |
+                   |  |  +-- taps 3/12, 9/12 (test modes)                                                  |
+ vrefp, vrefn --1k--> refbuf --> vrefp, vrefn --> ladder (12 x rsil) --> tap 6/12 --> cmbuf --> VCM        |
+                                                                                                          |
+ bias (constant gm) --> OTAs, refbuf, cmbuf                                                               |
+                                                                                                          |
+ clk --1k--> sequencer (RTL) --> sg13g2 buffers --> lvlup, fast-off and late-off --> switch gates <-------+
+```
+
+| block | file | contents |
+|---|---|---|
+| OTA | `cells/ota.spice` | two-stage Miller OTA with switched CMFB and switched compensation |
+| stage 1 | `cells/stage1.spice` | OTA, C0 (1.0 pF), C1 and C2 (1.5 pF), switches with the C2 join switch |
+| stage 2 | `cells/stage2.spice` | OTA, C3 (1.5 pF), flip-around switches |
+| comparator | `cells/comparator.spice` | dynamic latch with a differential-difference input |
+| switch | `cells/tgate.spice` | transmission gate |
+| level up and driver | `cells/lvlup.spice` | shifter and driver, fast-off (`late=0`) and late-off (`late=1`) |
+| level down | `cells/lvldn.spice` | comparator output to DVDD |
+| reference buffer | `cells/refbuf.spice` | two folded-cascode buffers with source followers and 10 pF each |
+| ladder | `cells/refladder.spice` | 12 rsil segments, taps at 3, 5, 6, 7 and 9 twelfths |
+| common-mode buffer | `cells/cmbuf.spice` | folded-cascode buffer with 20 pF |
+| bias | `cells/bias.spice` | constant-gm reference with start-up, four 10 uA outputs |
+| top | `cells/adc_core.spice` | every analog block and the drivers |
+| sequencer | `rtl/sequencer.sv` | phases, test modes, decisions and digital correction |
+
+## Ports
+
+| port | domain | direction | function |
+|---|---|---|---|
+| vip, vin | AVDD | in | differential input, common mode 1.5 V ± 0.15 V |
+| vrefp_ext, vrefn_ext | AVDD | in | 2.1 V and 0.9 V reference, buffered on chip |
+| avdd, avss | | supply | 3.0 to 3.6 V |
+| dvdd | | supply | 1.08 to 1.32 V, ground shared with avss |
+| clk | DVDD | in | 5 MHz clock |
+| rst_n | DVDD | in | asynchronous reset, active low |
+| start | DVDD | in | starts a conversion; held high, conversions follow back to back |
+| tm[1:0] | DVDD | in | test mode, latched at start |
+| code[9:0] | DVDD | out | result, valid from done until the next done |
+| done | DVDD | out | one-clock pulse at the end of a conversion |
+| busy | DVDD | out | high from start to done |
+
+| tm[1:0] | input sampled | code |
+|---|---|---|
+| 00 | vip - vin | (D + 2048) >> 2, 0 to 1023 |
+| 01 | shorted (both plates on VCM) | D + 512, clamped to 0 to 1023, a quarter LSB a step |
+| 10 | +Vref/2 from taps 9/12 and 3/12 | ideal 767.5 |
+| 11 | -Vref/2 from taps 3/12 and 9/12 | ideal 255.5 |
+
+D is the sum of the eleven decisions d(k)·2^(11-k). In the normal mapping every code edge sits
+1/8 LSB below its ideal place, so the offset figure carries +1/8 LSB. With the input shorted the
+code carries D itself about 512, so a tester can read offset and noise well below one LSB.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs `signoff`, the sign-off command of this flow (`signoff help`), besides ngspice
+with d_cosim, Icarus Verilog and Python 3 with numpy and scipy. The last line of `signoff run`
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
+
+On a fresh machine, from the project's root:
+
+```
+make convert     # converts the four DC inputs at the typical corner and prints the codes
+bash .ci/run     # everything CI runs: build, tests and the whole signoff run
+```
+
+`make test` runs the figure-script tests and the sequencer's self-checking bench on their own.
+
+## Layout of the project
+
+- `cells/` holds one block a file, as hand-written SPICE.
+- `benches/` holds the ngspice decks, the converter bench include and the d_cosim wrapper.
+- `rtl/` holds the sequencer; `tests/logic/` its self-checking bench around an ideal charge model.
+- `scripts/figures.py` turns the conversion decks' raw files into figures; `tests/` tests it.
+- `signoff/adc.toml` lists the cells and benches and includes the specification's limits.
+- `doc/design_review.rst` tables the review findings, `doc/design_notes.rst` the design failures.
