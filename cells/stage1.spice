@@ -29,7 +29,7 @@ xc1p5 xp c1p cap_cmim w=12.85u l=12.85u                                         
 xc1p6 xp c1p cap_cmim w=12.85u l=12.85u                                              ; C1 unit
 xs1fbp c1p o1p c1fb c1fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xs1cmp c1p vcm c1cm c1cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
-xs1o2p c1p o2p c1o2 c1o2_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
+xs1o2p c1p o2p c1o2 c1o2_b avdd avss tgate wn=12u wp=36u l=0.45u                    ; flat Ron over the signal: the E0 edge current leaves less charge
 
 xc2p1 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2, 6 units scaled by c2_scale
 xc2p2 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
@@ -70,7 +70,7 @@ xc1n5 xn c1n cap_cmim w=12.85u l=12.85u                                         
 xc1n6 xn c1n cap_cmim w=12.85u l=12.85u                                              ; C1 unit
 xs1fbn c1n o1n c1fb c1fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xs1cmn c1n vcm c1cm c1cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
-xs1o2n c1n o2n c1o2 c1o2_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
+xs1o2n c1n o2n c1o2 c1o2_b avdd avss tgate wn=12u wp=36u l=0.45u                    ; flat Ron over the signal: the E0 edge current leaves less charge
 
 xc2n1 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2, 6 units scaled by c2_scale
 xc2n2 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit

@@ -11,7 +11,7 @@ xc3p3 x2p c3p cap_cmim w=12.85u l=12.85u                                        
 xc3p4 x2p c3p cap_cmim w=12.85u l=12.85u                                             ; C3 unit
 xc3p5 x2p c3p cap_cmim w=12.85u l=12.85u                                             ; C3 unit
 xc3p6 x2p c3p cap_cmim w=12.85u l=12.85u                                             ; C3 unit
-xs3inp c3p o1p c3in c3in_b avdd avss tgate wn=6u wp=10u l=0.45u                      ; at most 1.4 kohm over 0.9 to 2.1 V
+xs3inp c3p o1p c3in c3in_b avdd avss tgate wn=12u wp=36u l=0.45u                    ; flat Ron over the signal: the E0 edge current leaves less charge
 xs3fbp c3p o2p c3fb c3fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xwx2p x2p avss cparasitic c=60f                                                      ; summing-node routing and switch junctions
 xwc3p c3p avss cparasitic c=30f                                                      ; plate routing to its switch bank
@@ -25,7 +25,7 @@ xc3n3 x2n c3n cap_cmim w=12.85u l=12.85u                                        
 xc3n4 x2n c3n cap_cmim w=12.85u l=12.85u                                             ; C3 unit
 xc3n5 x2n c3n cap_cmim w=12.85u l=12.85u                                             ; C3 unit
 xc3n6 x2n c3n cap_cmim w=12.85u l=12.85u                                             ; C3 unit
-xs3inn c3n o1n c3in c3in_b avdd avss tgate wn=6u wp=10u l=0.45u                      ; at most 1.4 kohm over 0.9 to 2.1 V
+xs3inn c3n o1n c3in c3in_b avdd avss tgate wn=12u wp=36u l=0.45u                    ; flat Ron over the signal: the E0 edge current leaves less charge
 xs3fbn c3n o2n c3fb c3fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xwx2n x2n avss cparasitic c=60f                                                      ; summing-node routing and switch junctions
 xwc3n c3n avss cparasitic c=30f                                                      ; plate routing to its switch bank

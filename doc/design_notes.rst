@@ -106,3 +106,21 @@ Co-simulation
   over 10 minutes. Cause: the 20 shifters held 680 transistors with slow internal edges. Fix: a
   14-transistor shifter, a 5 ns step limit in the flat part of each clock, and ``reltol=1e-3`` in
   the code benches; the offset run then took 5.5 minutes at tt.
+
+Residue gain
+------------
+
+- The first transistor runs gave a one-cycle gain of 1.9966 at tt, 1,707 ppm of gain error
+  against the 300 ppm row (residue run at tt). The residue lost 0.21% in stage 2 and 0.06% in
+  stage 1. Cause: when a unity-feedback switch opens (E0), the current of its gate edge flows
+  through the sampling capacitor and the plate switch that still joins it to the signal. The
+  plate switches (6u/10u for C3, 12u/20u for C1 on out2) were NMOS-heavy, so their resistance
+  differed between the two halves by an amount that follows the signal, and the summing node
+  froze a signal-dependent share of that current. Halving the unity switch halved the error,
+  and half-size dummy switches on the summing node changed nothing, which points to the edge
+  current rather than the channel charge.
+- Fix, second attempt: C3's input switch and C1's switch to out2 became balanced 12u/36u
+  tgates. The gain error at tt fell to about 510 ppm (scratch transient of one conversion, five
+  cycles). A third attempt at 24u/72u gave about 455 ppm, so most of what is left has another
+  cause; the 12u/36u sizes were kept for their smaller load on the OTA outputs. The residue
+  row stays open in ``signoff/pending``.

@@ -143,14 +143,22 @@ def average_power_mw(waves, begin, end):
     return mean_over(time, power, begin, end) * 1e3
 
 
+def input_of(inputs, start):
+    """The input sampled in the first clock of the conversion that began at start."""
+    for begin, volts in inputs:
+        if start - 10e-9 <= begin <= start + 300e-9:
+            return volts
+    raise FigureError(f"no sample phase at the start at {start * 1e9:.0f} ns")
+
+
 def convert_figures(waves):
     readings = codes_at_done(waves)
     inputs = sampled_inputs(waves)
-    if len(inputs) != len(readings):
-        raise FigureError(f"{len(inputs)} sample phases for {len(readings)} codes")
+    starts = conversion_starts(waves)
     figures = {}
     pairs = []
-    for index, ((_, code), (_, volts)) in enumerate(zip(readings, inputs)):
+    for index, (done_edge, code) in enumerate(readings):
+        volts = input_of(inputs, start_before(starts, done_edge))
         figures[f"code_{index}"] = code
         figures[f"ideal_{index}"] = ideal_code(volts)
         pairs.append((code, ideal_code(volts)))
