@@ -272,3 +272,14 @@ def test_testmodes_back_to_back():
         waves[f"v({name})"] = pulse(time, begin, begin + CLOCK)
     result = figures.testmodes_figures(waves)
     assert (result["code_c0_cm"], result["code_c0_tap_pos"], result["code_c0_tap_neg"]) == (512, 768, 255)
+
+
+def test_convert_ignores_a_conversion_without_code():
+    waves = conversion_waves([700, 300], [0.4, -0.5])
+    time = waves["time"]
+    waves["v(c0_in)"] += pulse(time, 14e-6, 14e-6 + CLOCK)
+    waves.update({"v(avdd)": np.full_like(time, 3.3), "v(dvdd)": np.full_like(time, DVDD),
+                  "i(vavdd)": np.full_like(time, -1e-3), "i(vdvdd)": np.full_like(time, 0.0)})
+    result = figures.convert_figures(waves)
+    assert result["ideal_1"] == pytest.approx(figures.ideal_code(-0.5))
+    assert "code_2" not in result
