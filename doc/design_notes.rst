@@ -124,3 +124,13 @@ Residue gain
   cycles). A third attempt at 24u/72u gave about 455 ppm, so most of what is left has another
   cause; the 12u/36u sizes were kept for their smaller load on the OTA outputs. The residue
   row stays open in ``signoff/pending``.
+
+Bench time
+----------
+
+- In the first CI run the conversion at ss_cold did not finish within its 45-minute limit, and
+  the residue and offset runs there came within a minute or two of theirs. Cause: at -40 C the
+  PSP transistors take about twice the time points and iterations of tt, so one conversion
+  bench runs 2.5 to 5 times over the plan's CPU budget. Fix: limits of 80, 40 and 25 minutes
+  for convert, residue and offset. The budgets themselves are still missed, as the README's
+  run-time table shows.

@@ -54,9 +54,10 @@ The status column says what the latest runs show, and names what is still missin
        the first conversion is spoiled.
      - serious
      - The node is preset while reset is asserted and the CMFB clocks run in reset and idle.
-       Transient decks start in reset and disable gmin and source stepping, so an operating
-       point that needs stepping voids the run. AC decks settle the node with a short transient
-       and hold it through 1 Tohm.
+       Transient decks ramp every source from 0 V in reset, and their figures fail when the log
+       shows gmin, source or transient-op stepping. The AC decks hold the control node from a
+       bench source at the output common mode, through 1 Gohm (1 Tohm lost volts to gmin), and
+       each prints ``op_stepped``, held to 0 by a row of its own.
      - ``cmfb``, the AC decks, the first conversion of ``convert``
      - see the results table in the README
    * - R6
@@ -105,30 +106,37 @@ The status column says what the latest runs show, and names what is still missin
      - With the CMFB node preset in reset, the common-mode loop is open while the unity switches
        tie the OTA inputs to its outputs, so a long reset may run the outputs to a rail.
      - serious
-     - To be decided by the simulation in the status column.
-     - 20 us reset transient of the OTA in unity feedback
-     - see the status in the README
+     - The case held: in a 20 us reset at tt both outputs ran to AVDD and stayed there. The
+       preset now ties the control node to both outputs, so the common-mode loop stays closed
+       in reset.
+     - scratch 20 us reset transient at tt (not a signoff bench); every conversion bench powers
+       up from 0 V in reset
+     - fixed at tt; the start-up bench still checks only the bias current
+
    * - S2
      - Noise far below one LSB cannot be read from 10-bit codes, since two codes give one ratio
        for two unknowns.
      - serious
-     - Planned: in mode 01 the code output carries D + 512, so one step is 1/4 LSB, and the
-       tester corrects for quantization.
-     - tester tests with quantized Gaussian codes of 0.15 to 0.35 LSB rms
-     - not built yet (tester procedure)
+     - In mode 01 the code output carries D + 512, clamped to 10 bits, so one step is 1/4 LSB.
+       The tester's quantization correction is still to come.
+     - ``logic`` (shorted codes with offsets of -20.4 to +5.1 LSB and the clamps); tester tests
+       with quantized Gaussian codes of 0.15 to 0.35 LSB rms still to be written
+     - sequencer built; tester not built yet
    * - S3
      - Every bench runs with C1 equal to C2, so a control slip that charges C2 from out1 gives a
        gain of exactly 2 and passes.
      - serious
      - The RTL bench converts with C2 5% above and below C1 on an ideal charge model;
        ``stage1`` has a ``c2_scale`` parameter for the same run on transistors.
-     - ``logic``; ``residue`` with C2 at plus and minus 5% still to be added
-     - partly built
+     - ``logic``; row ``residue_c2_ratio`` (``residue`` with C2 at 0.95 and 1.05 of C1, every
+       corner)
+     - built; the residue rows are still above 300 ppm
    * - S4
      - The ladder current pulls single-stage reference buffers off by about I/gm, 3.6 LSB at a
        1.1 V input.
      - serious
-     - DC error of VREFP - VREFN with the ladder connected budgeted at 1 mV; two ``convert``
-       inputs lie at plus and minus 1.1 V.
+     - A source follower inside each buffer's loop; the DC error of VREFP - VREFN with the
+       ladder connected is budgeted at 1 mV (0.31 mV at worst in the ``refbuf`` runs). Two
+       ``convert`` inputs lie at plus and minus 1.1 V.
      - ``refbuf`` (``dc_error_mv``), ``convert``
      - see the results table in the README
