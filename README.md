@@ -76,17 +76,18 @@ code carries D itself about 512, so a tester can read offset and noise well belo
 Every figure below comes from the transistor schematics with estimated wire loads; no block is
 drawn yet and the Python model is not built yet. Unless a row says otherwise, the figures are
 from one `.ci/run` on a clean clone of commit 52e30d8 (`signoff run signoff/adc.toml`, verdict
-SIGNOFF FAIL only because `convert` at ss_cold ran past its 45-minute limit, since raised).
+SIGNOFF FAIL only because `convert` at ss_cold ran past its 45-minute limit, since raised and
+run again on its own, row (a)).
 Figures that miss their limit are in bold.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | SSCOLD_CODES | 0.83 | 1.17 |
+| DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | 0.83 (a) | 0.83 | 1.17 |
 | test modes, worst of three (LSB) | ≤ 1.5 | 0.50 | | | |
 | one-cycle residue gain error (ppm) | ≤ 300 | **513** | **1404** | **456** | **349** |
 | the same with C2 at 0.95 and 1.05 of C1 (ppm) | ≤ 300 | **521**, **505** | **1417**, **1392** | **465**, **448** | **345**, **353** |
 | shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.41 | 0.37 | 0.36 | 0.69 |
-| power, both supplies (mW) | ≤ 20 | 9.95 | | 6.36 | 11.96 |
+| power, both supplies (mW) | ≤ 20 | 9.95 | 8.79 (a) | 6.36 | 11.96 |
 | stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 36.1 / 35.2 / 42.0 / 42.1 | 34.6 / 35.7 / 41.4 / 40.7 | 26.5 / 29.5 / 32.7 / 32.2 | 34.9 / 33.6 / 40.5 / 40.7 |
 | stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 72.0 / 77.5 / 81.5 / 83.8 | 73.6 / 80.7 / 81.5 / 84.4 | 78.9 / 84.4 / 82.4 / 90.0 | 69.4 / 75.1 / 79.8 / 81.4 |
 | stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.7 / 73.6 | 91.5 / 74.6 | 97.7 / 75.8 | 88.4 / 71.4 |
@@ -97,6 +98,9 @@ Figures that miss their limit are in bold.
 | switch order E1 - E0 / E2 - E1 (ns) | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
 | slowest driver (ns) | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
 | sequencer bench failures / unknown outputs | 0 | 0 / 0 | | | |
+
+(a) from `signoff sim signoff/adc.toml convert --corner ss_cold` on commit c8850ab, with the
+80-minute limit; the codes there are 980, 43, 669 and 493.
 
 The DC inputs are +1.1 V, -1.1 V, +0.37 V and -0.043 V. At tt they convert to 981, 43, 669 and
 493 against ideal codes of 980.8, 42.2, 669.4 and 493.2. The test modes give 512 (shorted, in
@@ -119,7 +123,7 @@ the file times of its run folder:
 
 | bench | tt | ss_cold | ss_hot | ff_hot | budget of the plan |
 |---|---|---|---|---|---|
-| convert | 24 min | over 45 min (stopped) | 23 min | 23 min | 15 min |
+| convert | 24 min | 49 min (a) | 23 min | 23 min | 15 min |
 | testmodes | 18 min | | | | 12 min |
 | residue | 12 min | 25 min | 12 min | 11 min | 5 min |
 | offset, each seed | 6 min | 12 min | 5 min | 5 min | 3 min |
