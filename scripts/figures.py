@@ -24,11 +24,11 @@ RESIDUE_LEAD = 2e-9           # read a residue just before its add phase ends
 DOUBLING_LIMIT = 0.18         # residues above this may have met a comparator threshold
 MIN_CONVERSION = 1e-6         # a conversion takes 6.6 us; done never follows its start sooner
 
-# Ideal code and LSB per code step of each test mode, by the C0 switch closed in its sample phase.
-# With the input shorted the code steps a quarter LSB about 512.
 # ngspice notes that an operating point needed more than plain Newton iteration
 STEPPING_NOTES = ("gmin stepping", "source stepping", "Transient op started")
 
+# Ideal code and LSB per code step of each test mode, by the C0 switch closed in its sample phase.
+# With the input shorted the code steps a quarter LSB about 512.
 TEST_MODE_IDEAL = {"c0_cm": (512.0, 0.25), "c0_tap_pos": (767.5, 1.0), "c0_tap_neg": (255.5, 1.0)}
 
 
