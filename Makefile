@@ -5,7 +5,7 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer_cosim.vvp
 LOGIC_TB := $(BUILD)/rtl/sequencer_tb.vvp
 
-.PHONY: all rtl setup test convert signoff clean
+.PHONY: all rtl setup test convert signoff clean crossings crossings-convert offset-record
 
 all: rtl
 
@@ -35,3 +35,31 @@ $(LOGIC_TB): $(RTL) tests/logic/sequencer_tb.sv
 
 clean:
 	rm -rf $(BUILD)/rtl
+
+# Short benches at the crossings of the specification's ranges, outside CI. Each run's figures
+# go to build/crossings/CORNER.log; a missed row is recorded there, not hidden.
+CROSSINGS       := ff_cold ff_hot_low ss_cold_shift sf_cold_shift ss_bcs ff_wcs
+CROSSING_BENCHES := drivers loop1 loop2 cmfb refbuf cmbuf startup comparator
+
+crossings: rtl
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            --out $(BUILD)/signoff/crossings_$$corner || echo "crossing run failed: $$bench at $$corner"; \
+	    done > $(BUILD)/crossings/$$corner.log 2>&1 & \
+	done; wait
+	@grep -h "^row" $(BUILD)/crossings/*.log
+
+# One conversion at each crossing; about half an hour a corner
+crossings-convert: rtl
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml convert --corner $$corner \
+	        --out $(BUILD)/signoff/crossings_convert_$$corner > $(BUILD)/crossings/convert_$$corner.log 2>&1 & \
+	done; wait
+	@grep -h "^row" $(BUILD)/crossings/convert_*.log
+
+# Shorted-input offset over 50 mismatch seeds at the typical corner, outside CI
+offset-record: rtl
+	signoff sim signoff/adc.toml offset --corner tt --samples 50 --out $(BUILD)/signoff/offset_record

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand calculation only. A second
-review of the plan and the specification followed later (cases S1 to S4). Each finding below has
+review of the plan and the specification followed later (cases S1 to S4), and a third one read
+the measured first cut and the plan's later sections (cases R12 to R19). Each finding below has
 its failing case, its severity, the fix now in the design, and the bench or run that covers it.
 The status column says what the latest runs show, and names what is still missing.
 
@@ -140,3 +141,70 @@ The status column says what the latest runs show, and names what is still missin
        ``convert`` inputs lie at plus and minus 1.1 V.
      - ``refbuf`` (``dc_error_mv``), ``convert``
      - see the results table in the README
+
+   * - R12
+     - A reset that opens the common-mode loop runs both outputs of a stage to AVDD, where the
+       PMOS pair turns off and the stage stays latched. Only a scratch 20 us reset at tt showed the
+       fix, and the conversion benches reset for 0.85 us.
+     - serious
+     - A bench of both stages held 20 us in reset after a supply ramp, at every corner, with rows
+       of our own on the output common mode at the end of reset and the first residue after it.
+     - ``reset`` (rows ``reset_common_mode``, ``reset_first_residue``)
+     - STATUS_R12
+   * - R13
+     - The one-cycle gain error of the first cut (513 ppm at tt, 1,404 at ss_cold) is charge
+       frozen at the E0 edges of the unity-feedback switches, equal in all four cycles.
+     - serious
+     - Measure the charge per edge and per stage, then remove it at its cause, sizing each remedy
+       against the row that limits it.
+     - ``residue`` and ``residue_c2_ratio`` at every corner
+     - STATUS_R13
+   * - R14
+     - The first CI run took 65 minutes and 436 CPU-minutes before the extracted stage 1, the
+       model, the flow and the faults were added, against a 120-minute limit.
+     - serious
+     - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
+       and steps chosen against a reference run.
+     - CI wall time and the run-time table in the README
+     - STATUS_R14
+   * - R15
+     - ``adc_core`` passed ``c2_scale`` to ``stage1``, and an extracted subcircuit takes no
+       parameter, so every converter bench would stop once stage 1 is drawn.
+     - serious
+     - No parameter on ``stage1``. The ratio runs add a cap_cmim across C2 or C1 from the bench
+       by hierarchical node names.
+     - ``residue_c2_ratio``
+     - STATUS_R15
+   * - R16
+     - In one interleaved array C2's straps couple 3 to 6 fF to the summing nodes, 20 to 53 ppm
+       of gain error per fF, bypassing the join switch.
+     - serious
+     - C2 of both halves in a group of its own behind a grounded shield, with at most 0.5 fF of
+       extracted coupling to xp or xn per half.
+     - the extracted netlist of stage 1 and ``residue`` on it
+     - STATUS_R16
+   * - R17
+     - The model's parameter transient covers at least what ``residue`` simulates and runs twice,
+       so it cannot fit in 5 minutes.
+     - serious
+     - One ten-cycle conversion as the parameter deck, gain, offset and both reference terms
+       fitted by least squares, 10 minutes at the slowest corner.
+     - run-time table in the README
+     - model not built yet
+   * - R18
+     - A fault in ``cells/ota.spice`` cannot move ``loop1`` once stage 1 is extracted, and a
+       layout fault aimed at the extracted loop row voids the run.
+     - minor
+     - The loop fault aims at ``loop2``, the layout fault at LVS or DRC, and every inner net that
+       a bench probes is labelled in stage 1's top cell.
+     - ``[[fault]]`` entries in ``signoff/adc.toml``
+     - the loop fault (``ota_miller_bypass``) is aimed at ``loop2_pm_hold``; the layout fault
+       waits for the drawn stage 1
+   * - R19
+     - ``comparator`` was listed in the configuration, but no row read its figures, so its
+       decision time and kickback were held nowhere.
+     - minor
+     - Rows of our own on the decision time at 1 mV overdrive (at most 20 ns) and on kickback
+       (at most 5 mV) at every corner.
+     - ``comparator`` (rows ``comparator_decision``, ``comparator_kickback``)
+     - STATUS_R19

@@ -249,7 +249,10 @@ module sequencer_tb;
         $display("worst_error_codes = %.4f", worst_error);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        if (failures != 0 || unknown_outputs != 0) $fatal(1, "sequencer bench failed");
+        // With +figures the failures are left to the reader of the figures, so a run that
+        // completes exits 0 and only a time-out stops it.
+        if ((failures != 0 || unknown_outputs != 0) && !$test$plusargs("figures"))
+            $fatal(1, "sequencer bench failed");
         $finish;
     end
 
