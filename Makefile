@@ -5,7 +5,7 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer_cosim.vvp
 LOGIC_TB := $(BUILD)/rtl/sequencer_tb.vvp
 
-.PHONY: all rtl setup test convert signoff clean
+.PHONY: all rtl setup test convert signoff layout clean
 
 all: rtl
 
@@ -35,3 +35,9 @@ $(LOGIC_TB): $(RTL) tests/logic/sequencer_tb.sv
 
 clean:
 	rm -rf $(BUILD)/rtl
+
+# Stage 1 layout from the kit's PCells
+layout: $(BUILD)/gds/stage1.gds
+
+$(BUILD)/gds/stage1.gds: layout/stage1.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE1_GDS=$@ klayout -zz -r $<
