@@ -135,3 +135,20 @@ Bench time
   for convert, residue and offset. Run alone with the new limit, convert at ss_cold took
   49 minutes and gave a worst code error of 0.83 LSB. The budgets themselves are still missed,
   as the README's run-time table shows.
+
+Stage 1 layout
+--------------
+
+- The first placement failed DRC with 47 LU.a and 57 LU.b errors. Cause: the kit's nmosHV and
+  pmosHV PCells draw no well or substrate tie, and both rules allow at most 20 um from any part
+  of a source or drain to a tie. Fix: every device sits in a cell of its own with a ptap1 or
+  ntap1 strip under its full width, 0.8 um away, and the PMOS strip shares one NWell with the
+  device.
+- Four LU.a errors stayed on the single-finger switch PMOS (36 um fingers). Cause: the middle of
+  a finger longer than about 36 um lies more than 20 um from a strip on either end. Fix: fingers
+  over 16 um get a second strip above, and the strip gap was cut from 1.5 to 0.8 um.
+- The PCells silently came out empty when KLayout ran without ``KLAYOUT_PATH``, because the
+  SG13_dev library is then never loaded. Fix: ``make layout`` sets the path itself.
+- LVS stopped with "the schematic of stage1 has no .subckt ota" when the OTA and switch decks
+  were given under ``spice.include``. Fix: the stage's ``[[cell]]`` lists all three files as its
+  schematic, so the OTA and the switches need no layout of their own.

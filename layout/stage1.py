@@ -147,8 +147,10 @@ for cell in (finger,) * (ng + 1):
     x += width + GAP
 y += height + GAP
 
+# other pairs, one dummy finger outside each device
 for p_name, n_name, kind, w, l, ng in OTA_PAIRS[1:]:
     width, height = mirrored(mos(kind, w, l, ng), GAP / 2, y)
+    mirrored(mos(kind, w / ng, l, 1), GAP / 2 + width + GAP, y)
     y += height + GAP
 
 for p_name, n_name, side in OTA_CAPS:
