@@ -144,11 +144,12 @@ Stage 1 layout
   of a source or drain to a tie. Fix: every device sits in a cell of its own with a ptap1 or
   ntap1 strip under its full width, 0.8 um away, and the PMOS strip shares one NWell with the
   device.
-- Four LU.a errors stayed on the single-finger switch PMOS (36 um fingers). Cause: the middle of
-  a finger longer than about 36 um lies more than 20 um from a strip on either end. Fix: fingers
-  over 16 um get a second strip above, and the strip gap was cut from 1.5 to 0.8 um.
-- The PCells silently came out empty when KLayout ran without ``KLAYOUT_PATH``, because the
-  SG13_dev library is then never loaded. Fix: ``make layout`` sets the path itself.
+- Eight LU.a errors stayed on the single-finger switch PMOS (36 um fingers), and four of them
+  were still there with a strip at both ends. Cause: the middle of a 36 um finger lies 18 um from
+  either end, so a 1.5 um gap took it past 20 um. Fix: fingers over 16 um get a second strip
+  above, and the gap is 0.8 um.
+- Without ``KLAYOUT_PATH`` the SG13_dev library is never loaded, so ``create_cell`` returned
+  nothing and the script stopped. Fix: ``make layout`` sets the path itself.
 - LVS stopped with "the schematic of stage1 has no .subckt ota" when the OTA and switch decks
   were given under ``spice.include``. Fix: the stage's ``[[cell]]`` lists all three files as its
   schematic, so the OTA and the switches need no layout of their own.
