@@ -126,17 +126,23 @@ def label(net, x, y):
 GAP = 4.0
 
 # OTA ON THE AXIS
-y = 0.0
-x = 0.0
-row_height = 0.0
+# bias and CMFB devices in rows of at most 110 um, each row centred
+bias_rows, row = [], []
 for name, kind, w, l, ng in OTA_SINGLES:
     cell = mos(kind, w, l, ng)
-    width, height = place(cell, x - 60, y)
-    x += width + GAP
-    row_height = max(row_height, height)
-    if x > 110:
-        x, y, row_height = 0.0, y + row_height + GAP, 0.0
-y += row_height + GAP
+    if row and sum(c.dbbox().width() + GAP for c in row) + cell.dbbox().width() > 110:
+        bias_rows.append(row)
+        row = []
+    row.append(cell)
+bias_rows.append(row)
+
+y = 0.0
+for row in bias_rows:
+    x = -(sum(c.dbbox().width() for c in row) + GAP * (len(row) - 1)) / 2
+    for cell in row:
+        width, height = place(cell, x, y)
+        x += width + GAP
+    y += max(c.dbbox().height() for c in row) + GAP
 
 # input pair as single fingers, A B B A on each side, dummies outside
 _, _, kind, w, l, ng = OTA_PAIRS[0]
