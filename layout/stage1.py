@@ -49,6 +49,8 @@ RZ = (1.0, 130.0)  # rsil w, l
 
 UNIT = 12.85  # cap_cmim unit side, 0.25 pF
 PITCH = 17.0
+GAP = 4.0  # between devices
+TAP_GAP = 0.8  # device to its tie strip
 
 # LAYERS
 ly = pya.Layout()
@@ -59,7 +61,7 @@ lib = pya.Library.library_by_name("SG13_dev")
 M2 = ly.layer(10, 0)
 M2_PIN = ly.layer(10, 2)
 M2_TEXT = ly.layer(10, 25)
-M5 = ly.layer(67, 0)
+NWELL = ly.layer(31, 0)
 M4 = ly.layer(50, 0)
 
 cache = {}
@@ -82,9 +84,7 @@ def place(cell, x, y, mirror=False):
     return cell.dbbox().width(), cell.dbbox().height()
 
 
-NWELL = ly.layer(31, 0)
 tapped = {}
-TAP_GAP = 0.8
 
 
 def mos(kind, w, l, ng):
@@ -122,8 +122,6 @@ def label(net, x, y):
     top.shapes(M2_PIN).insert(box)
     top.shapes(M2_TEXT).insert(pya.DText(net, x + 1, y + 1))
 
-
-GAP = 4.0
 
 # OTA ON THE AXIS
 # bias and CMFB devices in rows of at most 110 um, each row centred
