@@ -5,9 +5,9 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer_cosim.vvp
 LOGIC_TB := $(BUILD)/rtl/sequencer_tb.vvp
 
-.PHONY: all rtl setup test convert signoff clean crossings crossings-convert offset-record
+.PHONY: all rtl layout setup test convert signoff clean crossings crossings-convert offset-record
 
-all: rtl
+all: rtl layout
 
 setup:
 	bash scripts/setup.sh
@@ -22,6 +22,7 @@ convert: setup rtl
 
 signoff: rtl
 	signoff run signoff/adc.toml
+	signoff run signoff/stage1.toml
 
 rtl: $(COSIM) $(LOGIC_TB)
 
@@ -63,3 +64,8 @@ crossings-convert: rtl
 # Shorted-input offset over 50 mismatch seeds at the typical corner, outside CI
 offset-record: rtl
 	signoff sim signoff/adc.toml offset --corner tt --samples 50 --out $(BUILD)/signoff/offset_record
+# Stage 1 layout from the kit's PCells
+layout: $(BUILD)/gds/stage1.gds
+
+$(BUILD)/gds/stage1.gds: layout/stage1.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE1_GDS=$@ klayout -zz -r $<

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for command in make iverilog vvp ngspice signoff; do
+for command in make iverilog vvp ngspice klayout signoff; do
     command -v "$command" >/dev/null 2>&1 || missing+=("$command")
 done
 if [[ " ${missing[*]} " == *" make "* ]]; then
@@ -12,7 +12,7 @@ if [[ " ${missing[*]} " == *" make "* ]]; then
 fi
 for command in "${missing[@]}"; do
     if [[ -n "$command" ]]; then
-        echo "setup: $command is not installed; the project needs ngspice with d_cosim, Icarus Verilog and signoff" >&2
+        echo "setup: $command is not installed; the project needs ngspice with d_cosim, Icarus Verilog, KLayout and signoff" >&2
         exit 1
     fi
 done
