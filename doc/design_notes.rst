@@ -124,6 +124,42 @@ Residue gain
   cycles). A third attempt at 24u/72u gave about 455 ppm, so most of what is left has another
   cause; the 12u/36u sizes were kept for their smaller load on the OTA outputs. The residue
   row stays open in ``signoff/pending``.
+- We measured the charge frozen at each E0 edge of the first cut in a copy of the residue
+  deck that also saves both summing nodes and the unity gates (tt, with the step of the
+  differential summing node taken 0.5 ns before and 2.5 ns after the gate edge). Both unity
+  edges that see a signal leave a step proportional to it, and the sample edge leaves none:
+
+  ======================  ====================  ============================  =============
+  edge                    signal it holds       summing-node step              ratio
+  ======================  ====================  ============================  =============
+  s1u, end of sample      12 mV input           under 1 uV                     none
+  s1u, end of store       out2, 8 to 64 mV      +4 to +30 uV                   470 ppm
+  s2u, end of C3 sample   out1, 8 to 128 mV     +6 to +94 uV                   736 ppm
+  ======================  ====================  ============================  =============
+
+  The ratios are the same for both input signs and every cycle, so the frozen charge is a
+  pure gain term, and stage 2 carries the larger share.
+- Fix, fourth attempt: both unity switches start to open on the falling clock edge, half a
+  clock before their phase ends, through a slow-off driver (``lvlup late=2``, en and enb ramp
+  over 20 to 40 ns). The ``drivers`` bench times this driver at its real opening (NMOS gate at
+  VCM + 0.8 V, PMOS gate at VCM - 0.8 V): 32, 30, 52 and 39 ns at tt, ss_cold, ss_hot and
+  ff_hot, well inside the 100 ns half clock. The other driver rows and ``loop1`` at tt did
+  not move. The one-cycle gain became 2.0012 at tt and 2.0016 at ss_cold, so the error changed
+  sign. It grew to 607 ppm at tt and fell to 819 ppm at ss_cold (``signoff sim
+  signoff/adc.toml residue --corner tt --at c2_scale=1``, and the same with ``--corner
+  ss_cold``). The other corners and the C2 ratio runs were not simulated. The change was taken
+  out of the design again, because it made tt worse and its effect on ``offset`` and ``dc_codes``,
+  where each stage now runs open-loop for half a clock, was not simulated.
+- A faster ramp (en over about 9 ns, xoutn 0.3u/1u, xoutbp 1u/0.45u) gave 2,784 ppm at tt with the
+  same command, so the error falls as the ramp slows, and an even slower ramp is worth a run.
+- Cause, likely: out1 settles within 80 ns of add (to 2 uV on 128 mV at 95 ns), but about
+  20 ns after the falling edge it takes a kick of +0.27 mV on 128 mV that decays by 150 ns.
+  That is while s2u opens and C3 still samples out1. As the switch resistance rises through a
+  few kohm its pole with the summing node falls near the loop crossover, so the stage 2 loop
+  rings during the edge and pushes signal-dependent charge through C3. The waveforms of stage 2
+  itself were not saved in this run, so this is not yet confirmed. The two-step
+  opening (a small switch that keeps the loop stable while the large one opens) addresses it
+  directly and is the next remedy to try.
 
 Bench time
 ----------
