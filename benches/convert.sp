@@ -1,5 +1,4 @@
 Sourceprobe four DC conversions on transistors
-.param c2_scale=1
 .include benches/converter.inc
 
 * Four back-to-back conversions. Conversion n samples from 1.3 + 6.6 n us to 1.5 + 6.6 n us, and

@@ -49,4 +49,4 @@ abridge_out [d_s1_unity d_s1_join d_c0_in d_c0_cm d_c0_tap_pos d_c0_tap_neg d_c0
 xadc vip vin vrefp_ext vrefn_ext
 + s1_unity s1_join c0_in c0_cm c0_tap_pos c0_tap_neg c0_ref_pos c0_ref_neg c1_fb c1_cm
 + c1_out2 c2_fb c2_cm s2_unity c3_in c3_fb comp_en cm1 cm2 cm_preset
-+ comp_hi comp_lo avdd 0 dvdd adc_core c2_scale={c2_scale}
++ comp_hi comp_lo avdd 0 dvdd adc_core

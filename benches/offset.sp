@@ -1,5 +1,4 @@
 Sourceprobe shorted-input offset on transistors
-.param c2_scale=1
 .include benches/converter.inc
 
 * One shorted-input conversion, stopped after five cycles while every decision is still 0.

@@ -2,6 +2,18 @@ Sourceprobe one-cycle residue gain on transistors
 .param c2_scale=1
 .include benches/converter.inc
 
+* CAPACITOR RATIO
+* Stage 1 takes no parameter, so a ratio run adds a cap_cmim by hierarchical name in both halves:
+* across C2 for c2_scale above 1, across C1 for c2_scale below 1, sized so C2/C1 = c2_scale.
+.param unit_side=12.85u
+.if (c2_scale > 1)
+xc2extra_p xadc.xstage1.c2tp xadc.xstage1.c2p cap_cmim w={unit_side*sqrt(6*(c2_scale-1))} l={unit_side*sqrt(6*(c2_scale-1))}
+xc2extra_n xadc.xstage1.c2tn xadc.xstage1.c2n cap_cmim w={unit_side*sqrt(6*(c2_scale-1))} l={unit_side*sqrt(6*(c2_scale-1))}
+.elseif (c2_scale < 1)
+xc1extra_p xadc.xstage1.xp xadc.xstage1.c1p cap_cmim w={unit_side*sqrt(6*(1/c2_scale-1))} l={unit_side*sqrt(6*(1/c2_scale-1))}
+xc1extra_n xadc.xstage1.xn xadc.xstage1.c1n cap_cmim w={unit_side*sqrt(6*(1/c2_scale-1))} l={unit_side*sqrt(6*(1/c2_scale-1))}
+.endif
+
 * Two conversions of +12 mV and -12 mV, each stopped by reset after five cycles, so every decision
 * stays 0 while the residue doubles from 8 mV to 128 mV.
 .param step=12m

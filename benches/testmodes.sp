@@ -1,5 +1,4 @@
 Sourceprobe test modes on transistors
-.param c2_scale=1
 .include benches/converter.inc
 
 * Shorted input, plus half reference and minus half reference, back to back. The mode is read at

@@ -1,7 +1,7 @@
 .subckt adc_core vip vin vrefp_ext vrefn_ext
 + s1_unity s1_join c0_in c0_cm c0_tap_pos c0_tap_neg c0_ref_pos c0_ref_neg c1_fb c1_cm
 + c1_out2 c2_fb c2_cm s2_unity c3_in c3_fb comp_en cm1 cm2 cm_preset
-+ comp_hi comp_lo avdd avss dvdd c2_scale=1
++ comp_hi comp_lo avdd avss dvdd
 
 * BIAS AND REFERENCES
 xbias ib_ota1 ib_ota2 ib_ref ib_cm avdd avss bias
@@ -56,7 +56,7 @@ xlvl_cm_preset cm_preset_buf cm_preset_en cm_preset_enb dvdd avdd avss lvlup lat
 xstage1 vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n
 + s1_unity_en s1_unity_enb s1_join_en s1_join_enb c0_in_en c0_in_enb c0_cm_en c0_cm_enb c0_tap_pos_en c0_tap_pos_enb c0_tap_neg_en c0_tap_neg_enb c0_ref_pos_en c0_ref_pos_enb
 + c0_ref_neg_en c0_ref_neg_enb c1_fb_en c1_fb_enb c1_cm_en c1_cm_enb c1_out2_en c1_out2_enb c2_fb_en c2_fb_enb c2_cm_en c2_cm_enb
-+ cm1_en cm2_en cm_preset_en ib_ota1 avdd avss stage1 c2_scale={c2_scale}
++ cm1_en cm2_en cm_preset_en ib_ota1 avdd avss stage1
 xstage2 o1p o1n o2p o2n vcm s2_unity_en s2_unity_enb c3_in_en c3_in_enb c3_fb_en c3_fb_enb
 + cm1_en cm2_en cm_preset_en ib_ota2 avdd avss stage2
 

@@ -1,7 +1,7 @@
 .subckt stage1 vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n
 + s1u s1u_b join join_b c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b
 + c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b
-+ cm1 cm2 cm_preset ibias avdd avss c2_scale=1
++ cm1 cm2 cm_preset ibias avdd avss
 
 * OTA
 xota xn xp o1p o1n vcm s1u cm1 cm2 cm_preset ibias avdd avss ota
@@ -31,12 +31,12 @@ xs1fbp c1p o1p c1fb c1fb_b avdd avss tgate wn=12u wp=20u l=0.45u                
 xs1cmp c1p vcm c1cm c1cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
 xs1o2p c1p o2p c1o2 c1o2_b avdd avss tgate wn=12u wp=36u l=0.45u                    ; flat Ron over the signal: the E0 edge current leaves less charge
 
-xc2p1 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2, 6 units scaled by c2_scale
-xc2p2 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2p3 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2p4 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2p5 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2p6 c2tp c2p cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
+xc2p1 c2tp c2p cap_cmim w=12.85u l=12.85u                                              ; C2, 6 units
+xc2p2 c2tp c2p cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2p3 c2tp c2p cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2p4 c2tp c2p cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2p5 c2tp c2p cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2p6 c2tp c2p cap_cmim w=12.85u l=12.85u                                              ; C2 unit
 xs2fbp c2p o1p c2fb c2fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xs2cmp c2p vcm c2cm c2cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
 
@@ -72,12 +72,12 @@ xs1fbn c1n o1n c1fb c1fb_b avdd avss tgate wn=12u wp=20u l=0.45u                
 xs1cmn c1n vcm c1cm c1cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
 xs1o2n c1n o2n c1o2 c1o2_b avdd avss tgate wn=12u wp=36u l=0.45u                    ; flat Ron over the signal: the E0 edge current leaves less charge
 
-xc2n1 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2, 6 units scaled by c2_scale
-xc2n2 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2n3 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2n4 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2n5 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
-xc2n6 c2tn c2n cap_cmim w={12.85u*sqrt(c2_scale)} l={12.85u*sqrt(c2_scale)}          ; C2 unit
+xc2n1 c2tn c2n cap_cmim w=12.85u l=12.85u                                              ; C2, 6 units
+xc2n2 c2tn c2n cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2n3 c2tn c2n cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2n4 c2tn c2n cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2n5 c2tn c2n cap_cmim w=12.85u l=12.85u                                              ; C2 unit
+xc2n6 c2tn c2n cap_cmim w=12.85u l=12.85u                                              ; C2 unit
 xs2fbn c2n o1n c2fb c2fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xs2cmn c2n vcm c2cm c2cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
 

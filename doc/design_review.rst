@@ -127,7 +127,8 @@ The status column says what the latest runs show, and names what is still missin
        gain of exactly 2 and passes.
      - serious
      - The RTL bench converts with C2 5% above and below C1 on an ideal charge model;
-       ``stage1`` has a ``c2_scale`` parameter for the same run on transistors.
+       on transistors the ``residue`` deck adds a cap_cmim across C2 or across C1 of stage 1
+       by hierarchical node names, chosen by its ``c2_scale`` parameter.
      - ``logic``; row ``residue_c2_ratio`` (``residue`` with C2 at 0.95 and 1.05 of C1, every
        corner)
      - built; the residue rows are still above 300 ppm
