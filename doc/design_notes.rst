@@ -135,3 +135,34 @@ Bench time
   for convert, residue and offset. Run alone with the new limit, convert at ss_cold took
   49 minutes and gave a worst code error of 0.83 LSB. The budgets themselves are still missed,
   as the README's run-time table shows.
+
+- The offset deck ran at the global ``reltol=1e-4``, ten times tighter than the code benches,
+  and spent about 80% of its time in device load at tt. Fix: ``reltol=1e-3`` in the offset deck.
+  Each setting was checked against the present ``reltol=1e-4`` as the reference, and a figure
+  must move by less than a tenth of its limit. The runs below are the decks as signoff writes
+  them (header and cells from ``signoff sim signoff/adc.toml offset --corner tt`` on commit
+  c7ff9a3), run one at a time with ``ngspice -b`` under ``/usr/bin/time``, on a machine shared
+  with other runs. CPU is user time.
+
+  ==========================  ============  ============  =============  =============
+  run                         CPU at 1e-4   CPU at 1e-3   figure, 1e-4   figure, 1e-3
+  ==========================  ============  ============  =============  =============
+  offset, tt, seed 1          4.1 min       2.3 min       0.103 LSB      0.102 LSB
+  offset, ss_cold, seed 1     12 min (a)    5.6 min       not run        0.168 LSB
+  residue, tt                 9.2 min       4.5 min       513 ppm        508 ppm
+  residue, tt, C2/C1 0.95     not run       4.5 min       521 ppm (a)    507 ppm
+  residue, ss_cold            25 min (a)    11.1 min      1404 ppm (a)   1366 ppm
+  ==========================  ============  ============  =============  =============
+
+  (a) from the CI run of commit 52e30d8, the wall time of one run among eight in parallel.
+
+  The residue at ss_cold moved by 38 ppm, more than a tenth of its 300 ppm limit, so the
+  residue deck keeps ``reltol=1e-4`` and its 40-minute limit. The offset limit is now
+  15 minutes. The offset seeds 2 and 3 at tt gave 0.309 and 0.249 LSB at the reference setting
+  and were not rerun. The 0.95 ratio run adds a cap_cmim across C1 instead of shrinking C2,
+  so its figure moved with the circuit as well as with the tolerance.
+- At ss_cold the offset run spent 174 of its 336 s factoring the matrix (14 of 139 s at tt)
+  with about the same number of time points. Sparse 1.3 in place of KLU took 369 s with the
+  same figure, so the solver is not the cause. Not fixed yet. The convert and testmodes decks
+  already ran at ``reltol=1e-3`` and are unchanged, and convert at ss_cold still needs its
+  80-minute limit.

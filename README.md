@@ -135,6 +135,12 @@ times at ss_cold, where the PSP transistors need more time points. The time limi
 `signoff/adc.toml` were raised to fit (convert 80, residue 40, offset 25 minutes), which puts
 the next CI run near 70 minutes.
 
+Since then the offset deck runs at `reltol=1e-3`, as the code benches do. A seed takes 2.3 CPU
+minutes at tt and 5.6 at ss_cold, against 4.1 minutes at tt before, with its figure within
+0.002 LSB at tt, and its limit is 15 minutes. The residue deck keeps `reltol=1e-4`, because
+`reltol=1e-3` moved its ss_cold figure by 38 ppm. The runs and their figures are in the
+"Bench time" section of `doc/design_notes.rst`.
+
 
 ## Running it
 
