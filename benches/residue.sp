@@ -4,7 +4,8 @@ Sourceprobe one-cycle residue gain on transistors
 
 * CAPACITOR RATIO
 * Stage 1 takes no parameter, so a ratio run adds a cap_cmim by hierarchical name in both halves:
-* across C2 for c2_scale above 1, across C1 for c2_scale below 1, sized so C2/C1 = c2_scale.
+* across C2 for c2_scale above 1, across C1 for c2_scale below 1, sized by area so that C2/C1
+* is c2_scale.
 .param unit_side=12.85u
 .if (c2_scale > 1)
 xc2extra_p xadc.xstage1.c2tp xadc.xstage1.c2p cap_cmim w={unit_side*sqrt(6*(c2_scale-1))} l={unit_side*sqrt(6*(c2_scale-1))}
