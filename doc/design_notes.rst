@@ -193,8 +193,8 @@ Bench time
 
   The residue at ss_cold moved by 38 ppm, more than a tenth of its 300 ppm limit, so the
   residue deck keeps ``reltol=1e-4`` and its 40-minute limit. The offset limit is now
-  20 minutes, which leaves room for a machine loaded by eight runs. The offset seeds 2 and 3 at tt gave 0.309 and 0.249 LSB at the reference setting
-  and were not rerun. The 0.95 ratio run adds a cap_cmim across C1 instead of shrinking C2,
+  20 minutes, which leaves room for a machine loaded by eight runs. The offset seeds 2 and 3
+  at tt gave 0.309 and 0.249 LSB at the reference setting and were not rerun. The 0.95 ratio run adds a cap_cmim across C1 instead of shrinking C2,
   so its figure moved with the circuit as well as with the tolerance.
 - At ss_cold the offset run spent 174 of its 336 s factoring the matrix (14 of 139 s at tt)
   with about the same number of time points. Sparse 1.3 in place of KLU took 369 s with the
