@@ -88,6 +88,13 @@ Switches, shifters and comparator
 - The switch order held at the four corners but missed both 3 ns margins by 0.2 to 0.7 ns at the
   crossings (ss, sf and ff at -40 C with AVDD 3.6 V). Cause: the delay chains vary about 2.4
   times between ff at -40 C and ss_hot. Not fixed yet; listed in ``signoff/pending``.
+- The present 14-transistor shifter was run at the six crossings by ``make crossings`` on
+  commit 36a4d5c. E1 - E0 is 2.57 ns at ff, 3.6 V, -40 C and 2.68 ns at sf with AVDD 3.6 V and
+  DVDD 1.08 V at -40 C, against 3 ns, and 3.33 ns at ss there. Every other order and delay
+  figure is met. Cause: the late-off delay node charges through a PMOS that gains more at
+  -40 C and 3.6 V than the fast-off path does. Not fixed yet.
+- In the same run the AC decks of ``loop1``, ``loop2`` and ``cmfb`` fell back to gmin stepping
+  at ff, 3.6 V, -40 C and gave no figure. Not fixed yet.
 
 Co-simulation
 -------------
