@@ -91,8 +91,7 @@ Switches, shifters and comparator
 - The present 14-transistor shifter was run at the six crossings by ``make crossings`` on
   commit 36a4d5c. E1 - E0 is 2.57 ns at ff, 3.6 V, -40 C and 2.68 ns at sf with AVDD 3.6 V and
   DVDD 1.08 V at -40 C, against 3 ns, and 3.33 ns at ss there. Every other order and delay
-  figure is met. Cause: the late-off delay node charges through a PMOS that gains more at
-  -40 C and 3.6 V than the fast-off path does. Not fixed yet.
+  figure is met. The cause has not been analysed yet, and the margin is not fixed.
 - In the same run the AC decks of ``loop1``, ``loop2`` and ``cmfb`` fell back to gmin stepping
   at ff, 3.6 V, -40 C and gave no figure. Not fixed yet.
 
