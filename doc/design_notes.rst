@@ -61,6 +61,17 @@ OTA and stages
   common-mode path of gain above 1. Fix: the preset ties the control node to both outputs, so
   the common-mode loop stays closed in reset. The outputs then held 1.522 V within 2 mV for
   20 us at tt and were within 1.5 mV two clocks after the preset fell (scratch run at tt only).
+- The ``reset`` bench, with AVDD ramped from 0 V over 2 us and both stages then held 20 us in
+  reset, ended reset with every output at AVDD at all four corners (common-mode error 1.5 to
+  2.1 V), and the first residue after reset was zero. Cause: at low supply the PMOS output
+  devices conduct before the cascoded first stage can drive the NMOS output devices, so the
+  outputs follow AVDD up the ramp. The closed unity switches carry them to the inputs, and at
+  full supply the input pair has no gate drive left, which is the latched state that the preset
+  was meant to prevent. The NMOS preset switches cannot conduct with their outputs at AVDD.
+  With a 0.4 us ramp, or with the unity switches held open until 1 us after a 2 us ramp, both
+  stages came out of reset at tt with 26 mV of common-mode error and the first residue within
+  0.001 mV of its ideal. Not fixed yet. The unity switches must stay open until AVDD is up, or
+  the OTA needs a start-up path that does not rely on the input pair.
 - The first common-mode loop measurement showed 180 deg at DC in the unity phases. Cause: the
   reference run still held the positive path through the tail. Fix: that run grounds both
   first-stage outputs, so the figure covers both common-mode loops.
