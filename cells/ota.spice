@@ -75,4 +75,14 @@ xsbn2 rbn cm2 vctrl avss sg13_hv_nmos w=1u l=0.45u ng=1          ; 0.1 pF settle
 * and the stage latches there.
 xspp vctrl cm_preset outp avss sg13_hv_nmos w=1u l=0.45u ng=1    ; small, only sets a DC point
 xspn vctrl cm_preset outn avss sg13_hv_nmos w=1u l=0.45u ng=1    ; matches xspp
+
+* START-UP CLAMP
+* After a slow supply ramp the outputs can sit at AVDD with the input pair off. While cm_preset is
+* high, an output above about 1.7 V drives its own first-stage output up and turns the NMOS output
+* device on, which brings the inputs down into the pair's range. At VCM the clamp passes about
+* 1 uA, which the CMFB takes up, and once cm_preset falls it is open.
+xkp kp vcp outp outp sg13_hv_pmos w=8u l=0.5u ng=1               ; 85 uA, the first-stage load, at 2.1 V out
+xkn kn vcp outn outn sg13_hv_pmos w=8u l=0.5u ng=1               ; matches xkp
+xskp kp cm_preset s1p avss sg13_hv_nmos w=4u l=0.45u ng=1        ; keeps the clamp current at 1 V on s1p
+xskn kn cm_preset s1n avss sg13_hv_nmos w=4u l=0.45u ng=1        ; matches xskp
 .ends ota

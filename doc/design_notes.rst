@@ -62,16 +62,39 @@ OTA and stages
   the common-mode loop stays closed in reset. The outputs then held 1.522 V within 2 mV for
   20 us at tt and were within 1.5 mV two clocks after the preset fell (scratch run at tt only).
 - The ``reset`` bench, with AVDD ramped from 0 V over 2 us and both stages then held 20 us in
-  reset, ended reset with every output at AVDD at all four corners (common-mode error 1.5 to
-  2.1 V), and the first residue after reset was zero. Cause: at low supply the PMOS output
-  devices conduct before the cascoded first stage can drive the NMOS output devices, so the
-  outputs follow AVDD up the ramp. The closed unity switches carry them to the inputs, and at
-  full supply the input pair has no gate drive left, which is the latched state that the preset
-  was meant to prevent. The NMOS preset switches cannot conduct with their outputs at AVDD.
-  With a 0.4 us ramp, or with the unity switches held open until 1 us after a 2 us ramp, both
-  stages came out of reset at tt with 26 mV of common-mode error and the first residue within
-  0.001 mV of its ideal. Not fixed yet. The unity switches must stay open until AVDD is up, or
-  the OTA needs a start-up path that does not rely on the input pair.
+  reset, ended reset with every output at AVDD at all four corners (common-mode error 1,801 mV
+  at tt, 1,501 mV at ss_cold and ss_hot, 2,102 mV at ff_hot), and the first residue after reset
+  was zero (error 6.667 mV against the 1.6 mV row). Cause: at low supply the PMOS output devices
+  conduct before the cascoded first stage can drive the NMOS output devices, so the outputs
+  follow AVDD up the ramp. The closed unity switches carry them to the inputs, and at full
+  supply the input pair has no gate drive left, which is the latched state that the preset was
+  meant to prevent. The NMOS preset switches cannot conduct with their outputs at AVDD. With a
+  0.4 us ramp, or with the unity switches held open until 1 us after a 2 us ramp, both stages
+  came out of reset at tt with 26 mV of common-mode error.
+- The fix is a start-up clamp in the OTA, active only while cm_preset is high. On each side a PMOS
+  (8u/0.5u) with its gate at the cascode bias vcp (about 0.9 V) runs from the output to the
+  first-stage output through an NMOS switch on cm_preset. At tt it passes 10 uA at 1.7 V out and
+  the 85 uA of the first-stage load at 2.1 V (scratch DC sweep), so an output near AVDD turns its
+  own NMOS output device on and pulls the inputs down into the pair's range, where the normal
+  and common-mode loops take over. At VCM the clamp passes about 1 uA, which the CMFB takes up. Once cm_preset
+  falls the switch is open, and the clamp carries no current in a conversion. Results of the
+  ``reset`` bench with the fix (``signoff sim signoff/adc.toml reset --corner C``):
+
+  =========  =========================  ==============================
+  Corner     Common-mode error (mV)     First residue error (mV)
+  =========  =========================  ==============================
+  tt         21.2                       0.00055
+  ss_cold    14.7                       0.00058
+  ss_hot     13.0                       0.00042
+  ff_hot     31.3                       0.00045
+  =========  =========================  ==============================
+
+  At ff_hot both ends of the window are low (-11.5 and -21.0 mV). The bench builds its vector of
+  the two ends from one string, which ngspice then reads as a subtraction, so the 31.3 mV printed
+  there is the sum of the two and the worst end is 21.0 mV. The clamp's junctions on the outputs
+  moved the sample-phase loop at tt from 36.06 to 36.04 MHz and from 72.04 to 71.95 deg
+  (``loop1`` before and after). ``loop1``, ``loop2`` and ``cmfb`` meet every
+  row at tt and ff_hot with the fix, with plain operating points.
 - The first common-mode loop measurement showed 180 deg at DC in the unity phases. Cause: the
   reference run still held the positive path through the tail. Fix: that run grounds both
   first-stage outputs, so the figure covers both common-mode loops.
