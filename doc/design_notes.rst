@@ -94,7 +94,8 @@ OTA and stages
   there is the sum of the two and the worst end is 21.0 mV. The clamp's junctions on the outputs
   moved the sample-phase loop at tt from 36.06 to 36.04 MHz and from 72.04 to 71.95 deg
   (``loop1`` before and after). ``loop1``, ``loop2`` and ``cmfb`` meet every
-  row at tt and ff_hot with the fix, with plain operating points.
+  row at tt and ff_hot with the fix, with plain operating points, and the shorted-input offset
+  at tt is 0.36 LSB at worst over its five seeds (``offset --corner tt``).
 - The first common-mode loop measurement showed 180 deg at DC in the unity phases. Cause: the
   reference run still held the positive path through the tail. Fix: that run grounds both
   first-stage outputs, so the figure covers both common-mode loops.
