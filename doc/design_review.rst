@@ -151,7 +151,7 @@ The status column says what the latest runs show, and names what is still missin
      - A bench of both stages held 20 us in reset after a supply ramp, at every corner, with rows
        of our own on the output common mode at the end of reset and the first residue after it.
      - ``reset`` (rows ``reset_common_mode``, ``reset_first_residue``)
-     - STATUS_R12
+     - fixed by a start-up clamp in the OTA, active only while cm_preset is high; met at every corner in single-corner runs
    * - R13
      - The one-cycle gain error of the first cut (513 ppm at tt, 1,404 at ss_cold) is charge
        frozen at the E0 edges of the unity-feedback switches, equal in all four cycles.
@@ -159,7 +159,7 @@ The status column says what the latest runs show, and names what is still missin
      - Measure the charge per edge and per stage, then remove it at its cause, sizing each remedy
        against the row that limits it.
      - ``residue`` and ``residue_c2_ratio`` at every corner
-     - STATUS_R13
+     - open; the frozen charge per edge is measured (470 ppm from stage 1's store edge, 736 ppm from stage 2's sample edge at tt), and four attempts are recorded in the design notes
    * - R14
      - The first CI run took 65 minutes and 436 CPU-minutes before the extracted stage 1, the
        model, the flow and the faults were added, against a 120-minute limit.
@@ -167,7 +167,7 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - STATUS_R14
+     - open; the offset deck runs at half its CPU time, the other conversion decks are unchanged, and the CI wall time is in the README
    * - R15
      - ``adc_core`` passed ``c2_scale`` to ``stage1``, and an extracted subcircuit takes no
        parameter, so every converter bench would stop once stage 1 is drawn.
@@ -175,7 +175,7 @@ The status column says what the latest runs show, and names what is still missin
      - No parameter on ``stage1``. The ratio runs add a cap_cmim across C2 or C1 from the bench
        by hierarchical node names.
      - ``residue_c2_ratio``
-     - STATUS_R15
+     - built; stage 1 takes no parameter
    * - R16
      - In one interleaved array C2's straps couple 3 to 6 fF to the summing nodes, 20 to 53 ppm
        of gain error per fF, bypassing the join switch.
@@ -183,7 +183,7 @@ The status column says what the latest runs show, and names what is still missin
      - C2 of both halves in a group of its own behind a grounded shield, with at most 0.5 fF of
        extracted coupling to xp or xn per half.
      - the extracted netlist of stage 1 and ``residue`` on it
-     - STATUS_R16
+     - stage 1 is placed with C2 in its own group beside a shield strip; not wired, so the coupling is not extracted yet
    * - R17
      - The model's parameter transient covers at least what ``residue`` simulates and runs twice,
        so it cannot fit in 5 minutes.
@@ -208,4 +208,4 @@ The status column says what the latest runs show, and names what is still missin
      - Rows of our own on the decision time at 1 mV overdrive (at most 20 ns) and on kickback
        (at most 5 mV) at every corner.
      - ``comparator`` (rows ``comparator_decision``, ``comparator_kickback``)
-     - STATUS_R19
+     - met at every corner in single-corner runs
