@@ -1,11 +1,12 @@
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 BUILD    := build
 
 RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer_cosim.vvp
 LOGIC_TB := $(BUILD)/rtl/sequencer_tb.vvp
 
-.PHONY: all rtl layout setup test convert signoff clean crossings crossings-convert offset-record
+.PHONY: all rtl layout setup test convert signoff clean crossings crossings-convert mismatch picture
 
 all: rtl layout
 
@@ -61,11 +62,15 @@ crossings-convert: rtl
 	done; wait
 	@grep -h "^row" $(BUILD)/crossings/convert_*.log
 
-# Shorted-input offset over 50 mismatch seeds at the typical corner, outside CI
-offset-record: rtl
-	signoff sim signoff/adc.toml offset --corner tt --samples 50 --out $(BUILD)/signoff/offset_record
-# Stage 1 layout from the kit's PCells
-layout: $(BUILD)/gds/stage1.gds
+# Shorted-input offset over 50 mismatch seeds at tt and at ss_cold, outside CI
+mismatch: rtl
+	@mkdir -p $(BUILD)/mismatch
+	@for corner in tt ss_cold; do \
+	    signoff sim signoff/adc.toml offset --corner $$corner --samples 50 \
+	        --out $(BUILD)/signoff/mismatch_$$corner > $(BUILD)/mismatch/$$corner.log 2>&1 & \
+	done; wait
+	@grep -h "offset_abs_lsb\|^row" $(BUILD)/mismatch/*.log
 
-$(BUILD)/gds/stage1.gds: layout/stage1.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE1_GDS=$@ klayout -zz -r $<
+# Layout picture for the README, committed
+picture: $(BUILD)/gds/stage1.gds
+	STAGE1_GDS=$< STAGE1_PNG=doc/stage1_layout.png $(PYTHON_EXE) layout/picture.py

@@ -43,6 +43,7 @@ was sampled with the OTA in unity feedback, so the OTA offset cancels. Two compa
 | bias | `cells/bias.spice` | constant-gm reference with start-up, four 10 uA outputs |
 | top | `cells/adc_core.spice` | every analog block and the drivers |
 | sequencer | `rtl/sequencer.sv` | phases, test modes, decisions and digital correction |
+| stage 1 layout | `layout/stage1.py` | KLayout script placing stage 1 from the kit's PCells; not wired yet |
 
 ## Ports
 
@@ -142,10 +143,34 @@ minutes at tt and 5.6 at ss_cold, against 4.1 minutes at tt before, with its fig
 "Bench time" section of `doc/design_notes.rst`.
 
 
+## Stage 1 layout
+
+Stage 1 is placed by `layout/stage1.py` from the kit's PCells (nmosHV, pmosHV, cmim, rsil, ntap1,
+ptap1). The P and N halves mirror about the axis with the OTA on it, C0 and C1 of both halves
+share one array with a dummy ring, and C2 sits in a group of its own beyond a shield strip. The
+placement passes the kit's DRC with no error (`signoff run signoff/stage1.toml`), but no net is
+wired yet, so LVS does not match, the extracted netlist gives no loop figure, and every converter
+bench still simulates the schematic of stage 1. The picture below is the placement, written by
+`make picture` (`layout/picture.py`).
+
+![Stage 1 placement](doc/stage1_layout.png)
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+
+| fault | slip | caught by |
+|---|---|---|
+| `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench` (failures) |
+| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | `loop2_pm_hold` (55.3 to 56.9 deg in runs at tt, ss_hot and ff_hot) |
+| `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC (latch-up rule LU.a) |
+
+The fault that must move a model figure waits for the model.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command of this flow (`signoff help`), besides ngspice
-with d_cosim, Icarus Verilog and Python 3 with numpy and scipy. The last line of `signoff run`
+with d_cosim, Icarus Verilog, KLayout and Python 3 with numpy and scipy. The last line of `signoff run`
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -153,10 +178,17 @@ On a fresh machine, from the project's root:
 
 ```
 make convert     # converts the four DC inputs at the typical corner and prints the codes
-bash .ci/run     # everything CI runs: build, tests and the whole signoff run
+bash .ci/run     # everything CI runs: build, tests and `signoff run` on each configuration in signoff/
 ```
 
 `make test` runs the figure-script tests and the sequencer's self-checking bench on their own.
+`make layout` writes `build/gds/stage1.gds`. Three longer records run outside CI:
+
+| target | what it runs |
+|---|---|
+| `make crossings` | the short benches at the six crossings of `benches/crossings.toml`, logs in `build/crossings/` |
+| `make crossings-convert` | one conversion at each crossing, about half an hour a corner |
+| `make mismatch` | the shorted-input offset over 50 mismatch seeds at tt and at ss_cold |
 
 ## Layout of the project
 
@@ -164,5 +196,8 @@ bash .ci/run     # everything CI runs: build, tests and the whole signoff run
 - `benches/` holds the ngspice decks, the converter bench include and the d_cosim wrapper.
 - `rtl/` holds the sequencer; `tests/logic/` its self-checking bench around an ideal charge model.
 - `scripts/figures.py` turns the conversion decks' raw files into figures; `tests/` tests it.
-- `signoff/adc.toml` lists the cells and benches and includes the specification's limits.
+- `layout/stage1.py` draws stage 1; `signoff/stage1.toml` holds its DRC, LVS, extraction and loop rows.
+- `tests/faults/` holds the planted faults, each a patch that signoff applies to a copy.
+- `signoff/adc.toml` lists the cells and benches and includes the specification's limits;
+  `benches/crossings.toml` adds the crossing corners for `make crossings`.
 - `doc/design_review.rst` tables the review findings, `doc/design_notes.rst` the design failures.
