@@ -74,74 +74,80 @@ code carries D itself about 512, so a tester can read offset and noise well belo
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads; no block is
-drawn yet and the Python model is not built yet. Unless a row says otherwise, the figures are
-from one `.ci/run` on a clean clone of commit 52e30d8 (`signoff run signoff/adc.toml`, verdict
-SIGNOFF FAIL only because `convert` at ss_cold ran past its 45-minute limit, since raised and
-run again on its own, row (a)).
+Every figure below comes from the transistor schematics with estimated wire loads. Stage 1 is
+placed but not wired, so no figure comes from an extracted layout yet, and the Python model is
+not built yet. Unless a row says otherwise, the figures are from one `.ci/run` on a clean clone
+of commit a46d87f, with an empty HOME (`signoff run` on both configurations). The verdicts were
+SIGNOFF OPEN for `adc` and for `stage1`: everything that failed stands in `signoff/pending`.
 Figures that miss their limit are in bold.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | 0.83 (a) | 0.83 | 1.17 |
+| DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 1.17 |
 | test modes, worst of three (LSB) | ≤ 1.5 | 0.50 | | | |
-| one-cycle residue gain error (ppm) | ≤ 300 | **513** | **1404** | **456** | **349** |
-| the same with C2 at 0.95 and 1.05 of C1 (ppm) | ≤ 300 | **521**, **505** | **1417**, **1392** | **465**, **448** | **345**, **353** |
-| shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.41 | 0.37 | 0.36 | 0.69 |
-| power, both supplies (mW) | ≤ 20 | 9.95 | 8.79 (a) | 6.36 | 11.96 |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 36.1 / 35.2 / 42.0 / 42.1 | 34.6 / 35.7 / 41.4 / 40.7 | 26.5 / 29.5 / 32.7 / 32.2 | 34.9 / 33.6 / 40.5 / 40.7 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 72.0 / 77.5 / 81.5 / 83.8 | 73.6 / 80.7 / 81.5 / 84.4 | 78.9 / 84.4 / 82.4 / 90.0 | 69.4 / 75.1 / 79.8 / 81.4 |
-| stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.7 / 73.6 | 91.5 / 74.6 | 97.7 / 75.8 | 88.4 / 71.4 |
-| CMFB loop PM, worst phase (deg) | ≥ 45 | 78.3 | 89.2 | 91.5 | 70.6 |
+| one-cycle residue gain error (ppm) | ≤ 300 | **482** | **1407** | **443** | **378** |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | ≤ 300 | **482**, **475** | **1395**, **1394** | **441**, **435** | **371**, **382** |
+| shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.36 | 0.37 | 0.43 | 0.48 |
+| power, both supplies (mW) | ≤ 20 | 9.95 | | | |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 36.0 / 35.2 / 41.9 / 42.0 | 34.6 / 35.7 / 41.3 / 40.7 | 26.5 / 29.5 / 32.7 / 32.1 | 34.9 / 33.5 / 40.4 / 40.7 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 71.9 / 77.4 / 81.4 / 83.7 | 73.5 / 80.6 / 81.4 / 84.3 | 78.8 / 84.2 / 82.3 / 89.9 | 69.3 / 74.9 / 79.6 / 81.2 |
+| stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.6 / 73.4 | 91.4 / 74.4 | 97.6 / 75.6 | 88.2 / 71.1 |
+| CMFB loop PM, worst phase (deg) | ≥ 45 | 77.9 | 89.1 | 90.9 | 70.2 |
 | reference buffer PM, worse of two (deg) | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
 | common-mode buffer PM (deg) | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
 | bias start-up after a 10 us ramp (us) | ≤ 10 | 0 | 0 | 0 | 0 |
+| output common mode after a 20 us reset (mV) | ≤ 50 | 21.2 | 14.7 | 13.0 | 21.0 |
+| first residue after that reset, error (mV) | ≤ 1.6 | 0.0006 | 0.0006 | 0.0004 | 0.0005 |
 | switch order E1 - E0 / E2 - E1 (ns) | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
 | slowest driver (ns) | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
+| comparator decision at 1 mV overdrive (ns) | ≤ 20 | 0.79 | 0.73 | 1.28 | 0.97 |
+| comparator kickback (mV) | ≤ 5 | 2.91 | 2.72 | 2.03 | 2.92 |
 | sequencer bench failures / unknown outputs | 0 | 0 / 0 | | | |
 
-(a) from `signoff sim signoff/adc.toml convert --corner ss_cold` on commit c8850ab, with the
-80-minute limit; the codes there are 980, 43, 669 and 493.
+The DC inputs are +1.1 V, -1.1 V, +0.37 V and -0.043 V, with ideal codes of 980.8, 42.2, 669.4
+and 493.2. The test modes give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row
+counts the co-simulated sequencer as zero, since its RTL carries no current; the logic is
+budgeted below 0.1 mW. The rows on the long reset, the comparator and the switch order are the
+project's own.
 
-The DC inputs are +1.1 V, -1.1 V, +0.37 V and -0.043 V. At tt they convert to 981, 43, 669 and
-493 against ideal codes of 980.8, 42.2, 669.4 and 493.2. The test modes give 512 (shorted, in
-quarter-LSB steps), 768 and 256. The power row counts the co-simulated sequencer as zero, since
-its RTL carries no current; the logic is budgeted below 0.1 mW. The one-cycle gain error is
-about 3.5 times the limit at ss_cold and is listed in `signoff/pending` with its cause in
-`doc/design_notes.rst`. With C2 5% off C1 the gain error moves by at most 25 ppm, which shows
-the ratio independence of the multiply-by-two on transistors.
+The one-cycle gain error misses its limit at every corner. It is charge frozen at the E0 edges of
+the unity-feedback switches. A diagnostic run at tt measured summing-node steps of 470 ppm of the
+held signal at stage 1's store edge and 736 ppm at stage 2's sample edge, and how these two
+combine into the 482 ppm of the residue figure is not resolved yet. Four attempts are recorded in
+`doc/design_notes.rst`, and the row stays in `signoff/pending`. With C2 5% off C1 the gain error moves by at most 13 ppm,
+which shows the ratio independence of the multiply-by-two on transistors.
 
-Rows of the specification that are not built yet (INL, DNL, ENOB, code noise and the
-model agreement, which need the Python model, and the sequencer's OpenROAD flow) stand in
-`signoff/pending`, with the layout of stage 1, the planted faults, the corner crossings and the
-tester procedure.
+The short benches also ran once at the six crossings of the specification's ranges
+(`make crossings`, table in `doc/crossings.rst`). The plate-switch margin misses 3 ns at the two
+cold crossings with AVDD at 3.6 V, and the loop decks give no figure at ff, 3.6 V, -40 C. The
+conversion at the crossings and the 50-seed offset record (`make mismatch`) have not been run.
+
+Rows of the specification that are not built yet (INL, DNL, ENOB, code noise and the model
+agreement, which need the Python model, and the sequencer's OpenROAD flow) stand in
+`signoff/pending`, with the LVS and extracted loop rows of stage 1, the model fault, the corner
+crossings and the tester procedure.
 
 ### Run time
 
-The `.ci/run` of commit 52e30d8 took 65 minutes of wall time and 436 CPU minutes on 8 cores.
-Each ngspice run is single-threaded; the times below are those of one run in that CI run, from
-the file times of its run folder:
+The `.ci/run` of commit a46d87f took 49 minutes of wall time and 338 CPU minutes on 8 cores,
+against the plan's 45 minutes and 300 CPU minutes. Each ngspice run is single-threaded. The
+times below are those of one run in that CI run, from the file times of its run folder, with
+eight runs sharing the machine:
 
 | bench | tt | ss_cold | ss_hot | ff_hot | budget of the plan |
 |---|---|---|---|---|---|
-| convert | 24 min | 49 min (a) | 23 min | 23 min | 15 min |
-| testmodes | 18 min | | | | 12 min |
-| residue | 12 min | 25 min | 12 min | 11 min | 5 min |
-| offset, each seed | 6 min | 12 min | 5 min | 5 min | 3 min |
-| loop1, loop2, cmfb | under 5 s | under 12 s | under 5 s | under 5 s | 1 min |
-| refbuf, cmbuf, startup, drivers | under 10 s | under 10 s | under 10 s | under 10 s | 1 to 2 min |
+| convert | 19 min | 45 min | 19 min | 18 min | 15 min |
+| testmodes | 15 min | | | | 12 min |
+| residue, each of three runs | 8 to 9 min | 20 to 23 min | 8 min | 7 to 9 min | 5 min |
+| offset, each seed | 2 min | 6 min | 2 min | 2 min | 3 min |
+| reset | under 1 min | under 1 min | under 1 min | under 1 min | |
+| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers, comparator | under 2 min | under 2 min | under 2 min | under 2 min | 1 to 2 min |
 
-The conversion benches run over the plan's CPU budgets, by about 1.6 times at tt and 2.5 to 5
-times at ss_cold, where the PSP transistors need more time points. The time limits in
-`signoff/adc.toml` were raised to fit (convert 80, residue 40, offset 25 minutes), which puts
-the next CI run near 70 minutes.
-
-Since then the offset deck runs at `reltol=1e-3`, as the code benches do. A seed takes 2.3 CPU
-minutes at tt and 5.6 at ss_cold, against 4.1 minutes at tt before, with its figure within
-0.002 LSB at tt, and its limit is 20 minutes. The residue deck keeps `reltol=1e-4`, because
-`reltol=1e-3` moved its ss_cold figure by 38 ppm. The runs and their figures are in the
-"Bench time" section of `doc/design_notes.rst`.
-
+The offset deck now runs at `reltol=1e-3`, as the code benches do, and takes about half its
+earlier CPU time with its figure within 0.002 LSB at tt. The residue deck keeps `reltol=1e-4`,
+because `reltol=1e-3` moved its ss_cold figure by 38 ppm. convert at ss_cold is still the
+longest run and is over the plan's 30-minute cap for one run; its time limit stays at
+80 minutes. The comparisons are in the "Bench time" section of `doc/design_notes.rst`.
 
 ## Stage 1 layout
 
@@ -157,12 +163,13 @@ bench still simulates the schematic of stage 1. The picture below is the placeme
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. All three
+were caught in the CI run of commit a46d87f.
 
 | fault | slip | caught by |
 |---|---|---|
 | `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench` (failures) |
-| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | `loop2_pm_hold` (55.3 to 56.9 deg in runs at tt, ss_hot and ff_hot) |
+| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | `loop2_pm_hold`, 55.2 to 57.9 deg at the four corners |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC (latch-up rule LU.a) |
 
 The fault that must move a model figure waits for the model.
