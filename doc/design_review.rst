@@ -167,7 +167,8 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - open; the offset deck runs at half its CPU time and the other conversion decks are unchanged. The CI run of a46d87f took 49 minutes and 338 CPU minutes
+     - open; the offset deck runs at half its CPU time and the other conversion decks are
+       unchanged. The CI run of a46d87f took 49 minutes and 338 CPU minutes
    * - R15
      - ``adc_core`` passed ``c2_scale`` to ``stage1``, and an extracted subcircuit takes no
        parameter, so every converter bench would stop once stage 1 is drawn.
