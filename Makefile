@@ -38,6 +38,12 @@ $(LOGIC_TB): $(RTL) tests/logic/sequencer_tb.sv
 clean:
 	rm -rf $(BUILD)/rtl
 
+# Stage 1 layout from the kit's PCells
+layout: $(BUILD)/gds/stage1.gds
+
+$(BUILD)/gds/stage1.gds: layout/stage1.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE1_GDS=$@ klayout -zz -r $<
+
 # Short benches at the crossings of the specification's ranges, outside CI. Each run's figures
 # go to build/crossings/CORNER.log; a missed row is recorded there, not hidden.
 CROSSINGS       := ff_cold ff_hot_low ss_cold_shift sf_cold_shift ss_bcs ff_wcs
