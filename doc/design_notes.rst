@@ -15,6 +15,10 @@ Sequencer
 - Shorted-input codes with a quarter-LSB step missed their ideal by up to 0.7 steps. Cause: the
   ideal assumed the 1/8 LSB edge shift of the normal codes, but the quarter-LSB code rounds with
   no shift. Fix: the ideal shorted code is 512 plus four steps per LSB of offset.
+- The planted sequencer fault was not caught, although the bench printed 208 failures. Cause:
+  the bench ended with ``$fatal`` on any failure, and a command that exits non-zero gives no
+  figure. Fix: with ``+figures`` the bench prints its figures and finishes normally, and
+  ``make test`` still stops on a failure.
 
 References and bias
 -------------------
