@@ -40,12 +40,6 @@ xc2p6 c2tp c2p cap_cmim w=12.85u l=12.85u                                       
 xs2fbp c2p o1p c2fb c2fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xs2cmp c2p vcm c2cm c2cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
 
-xwxp xp avss cparasitic c=60f                                                        ; summing-node routing and switch junctions
-xwc2tp c2tp avss cparasitic c=30f                                                    ; join switch to C2 top plate
-xwo1p o1p avss cparasitic c=60f                                                      ; output routing to the feedback switches
-xwc0p c0p avss cparasitic c=30f                                                      ; plate routing to its switch bank
-xwc1p c1p avss cparasitic c=30f                                                      ; plate routing to its switch bank
-xwc2p c2p avss cparasitic c=30f                                                      ; plate routing to its switch bank
 
 * N HALF
 xsun xn o1n s1u s1u_b avdd avss tgate wn=36u wp=36u l=0.45u                          ; 179 ohm at VCM at ss_hot, equal N and P charge
@@ -81,10 +75,4 @@ xc2n6 c2tn c2n cap_cmim w=12.85u l=12.85u                                       
 xs2fbn c2n o1n c2fb c2fb_b avdd avss tgate wn=12u wp=20u l=0.45u                     ; at most 700 ohm over 0.9 to 2.1 V
 xs2cmn c2n vcm c2cm c2cm_b avdd avss tgate wn=6u wp=6u l=0.45u                       ; about 1 kohm at VCM
 
-xwxn xn avss cparasitic c=60f                                                        ; summing-node routing and switch junctions
-xwc2tn c2tn avss cparasitic c=30f                                                    ; join switch to C2 top plate
-xwo1n o1n avss cparasitic c=60f                                                      ; output routing to the feedback switches
-xwc0n c0n avss cparasitic c=30f                                                      ; plate routing to its switch bank
-xwc1n c1n avss cparasitic c=30f                                                      ; plate routing to its switch bank
-xwc2n c2n avss cparasitic c=30f                                                      ; plate routing to its switch bank
 .ends stage1

@@ -2,67 +2,127 @@ import os
 import pya
 
 # SIZES
-# tgate: (wn, wp) in um, one half; the N half is the mirror image
-SWITCHES = {
-    "su":  (36, 36),
-    "sj":  (12, 12),
-    "s0in": (6, 10), "s0cm": (6, 10), "s0tp": (6, 10), "s0tn": (6, 10), "s0rp": (6, 10), "s0rn": (6, 10),
-    "s1fb": (12, 20), "s1cm": (6, 6), "s1o2": (12, 36),
-    "s2fb": (12, 20), "s2cm": (6, 6),
-}
 SWITCH_L = 0.45
+FINGER_MAX = 12  # switch fingers, so that a switch fits beside a capacitor row
 
-OTA_PAIRS = [  # P-side name, N-side name, kind, w, l, ng
-    ("xm1", "xm2", "pmos", 48, 0.5, 4),
-    ("xm3", "xm4", "pmos", 24, 0.5, 2),
-    ("xm5", "xm6", "nmos", 10, 0.5, 2),
-    ("xm7a", "xm8a", "nmos", 15, 1.5, 2),
-    ("xm7b", "xm8b", "nmos", 10.5, 1.5, 1),
-    ("xm9", "xm10", "nmos", 48, 0.7, 4),
-    ("xm11", "xm12", "pmos", 160, 1.0, 16),
-    ("xshp", "xshn", "nmos", 16, 0.45, 2),
-    ("xsrp", "xsrn", "nmos", 1, 0.45, 1),
-    ("xspp", "xspn", "nmos", 1, 0.45, 1),
-    ("xsap1", "xsan1", "nmos", 1, 0.45, 1),
-    ("xsbp1", "xsbn1", "nmos", 1, 0.45, 1),
-    ("xsap2", "xsan2", "nmos", 1, 0.45, 1),
-    ("xsbp2", "xsbn2", "nmos", 1, 0.45, 1),
-    ("xmc1", "xmc2", "pmos", 16, 0.5, 1),
-]
-OTA_SINGLES = [  # on the axis
-    ("xmt", "pmos", 64, 1.0, 8),
-    ("xmb0", "nmos", 2, 1.0, 1), ("xmb1", "nmos", 2, 1.0, 1),
-    ("xmbp", "pmos", 4, 1.0, 1), ("xmb2", "pmos", 4, 1.0, 1),
-    ("xmsf", "pmos", 3, 0.5, 1), ("xmsd", "pmos", 1, 1.5, 1),
-    ("xmb5", "nmos", 1, 1.0, 1), ("xmb3", "pmos", 4, 1.0, 1),
-    ("xmbcn", "nmos", 1, 3.0, 1), ("xmb4", "pmos", 4, 1.0, 1),
-    ("xmrc", "nmos", 1.25, 0.5, 1), ("xmr", "nmos", 3, 1.5, 1),
-    ("xmct", "pmos", 8, 1.0, 1), ("xmdc", "nmos", 1.25, 0.5, 1),
-    ("xmd", "nmos", 3, 1.5, 1),
-    ("xilo", "nmos", 1, 0.45, 1), ("xihi", "pmos", 2, 0.45, 1),
-]
-OTA_CAPS = [  # P-side, N-side, side in um
-    ("xccp", "xccn", 22.4), ("xchp", "xchn", 31.6),
-    ("xcsp", "xcsn", 8.0), ("xcrp", "xcrn", 8.0),
-]
-RZ = (1.0, 130.0)  # rsil w, l
+# tgate per P-half switch: outer net, inner net, control, inverted control, wn, wp.
+# The inner net faces the arrays; the N half swaps nets by MIRROR.
+SWITCHES = {
+    "su":   ("o1p", "xp", "s1u", "s1u_b", 36, 36),
+    "sj":   ("c2tp", "xp", "join", "join_b", 12, 12),
+    "s0in": ("vip", "c0p", "c0in", "c0in_b", 6, 10),
+    "s0cm": ("vcm", "c0p", "c0cm", "c0cm_b", 6, 10),
+    "s0tp": ("tap9", "c0p", "c0tp", "c0tp_b", 6, 10),
+    "s0tn": ("tap3", "c0p", "c0tn", "c0tn_b", 6, 10),
+    "s0rp": ("vrefp", "c0p", "c0rp", "c0rp_b", 6, 10),
+    "s0rn": ("vrefn", "c0p", "c0rn", "c0rn_b", 6, 10),
+    "s1fb": ("o1p", "c1p", "c1fb", "c1fb_b", 12, 20),
+    "s1cm": ("vcm", "c1p", "c1cm", "c1cm_b", 6, 6),
+    "s1o2": ("o2p", "c1p", "c1o2", "c1o2_b", 12, 36),
+    "s2fb": ("o1p", "c2p", "c2fb", "c2fb_b", 12, 20),
+    "s2cm": ("vcm", "c2p", "c2cm", "c2cm_b", 6, 6),
+}
+
+# P-half name, kind, w, l, ng, drain, gate, source, bulk; the N half is the mirror
+OTA_PAIRS = {
+    "xm1":   ("pmos", 48, 0.5, 4, "d1p", "xn", "tail", "tail"),
+    "xm3":   ("pmos", 24, 0.5, 2, "s1p", "vcp", "d1p", "d1p"),
+    "xm5":   ("nmos", 10, 0.5, 2, "s1p", "vcn", "e1p", "avss"),
+    "xm7a":  ("nmos", 15, 1.5, 2, "e1p", "nld", "avss", "avss"),
+    "xm7b":  ("nmos", 10.5, 1.5, 1, "e1p", "md", "avss", "avss"),
+    "xm9":   ("nmos", 48, 0.7, 4, "o1p", "s1p", "avss", "avss"),
+    "xm11":  ("pmos", 160, 1.0, 16, "o1p", "bp", "avdd", "avdd"),
+    "xshp":  ("nmos", 16, 0.45, 2, "hp", "s1u", "o1p", "avss"),
+    "xsrp":  ("nmos", 1, 0.45, 1, "hp", "cc_lo", "vcm", "avss"),
+    "xspp":  ("nmos", 1, 0.45, 1, "vctrl", "cm_preset", "o1p", "avss"),
+    "xsap1": ("nmos", 1, 0.45, 1, "rap", "cm1", "vcm", "avss"),
+    "xsbp1": ("nmos", 1, 0.45, 1, "rbp", "cm1", "vcm", "avss"),
+    "xsap2": ("nmos", 1, 0.45, 1, "rap", "cm2", "o1p", "avss"),
+    "xsbp2": ("nmos", 1, 0.45, 1, "rbp", "cm2", "vctrl", "avss"),
+    "xmc1":  ("pmos", 16, 0.5, 1, "md", "vctrl", "ct", "ct"),
+    "xkp":   ("pmos", 8, 0.5, 1, "kp", "vcp", "o1p", "o1p"),
+    "xskp":  ("nmos", 4, 0.45, 1, "kp", "cm_preset", "s1p", "avss"),
+}
+# the CMFB pair is mirrored in place but not in its nets
+N_NETS = {"xmc1": ("avss", "vcm", "ct", "ct")}
+
+OTA_SINGLES = {  # on the axis
+    "xmb0":  ("nmos", 2, 1.0, 1, "ibias", "ibias", "avss", "avss"),
+    "xmb1":  ("nmos", 2, 1.0, 1, "bp", "ibias", "avss", "avss"),
+    "xmbp":  ("pmos", 4, 1.0, 1, "bp", "bp", "avdd", "avdd"),
+    "xmb2":  ("pmos", 4, 1.0, 1, "ns", "bp", "avdd", "avdd"),
+    "xmsf":  ("pmos", 3, 0.5, 1, "avss", "vcm", "ns", "ns"),
+    "xmsd":  ("pmos", 1, 1.5, 1, "vcp", "vcp", "ns", "ns"),
+    "xmb5":  ("nmos", 1, 1.0, 1, "vcp", "ibias", "avss", "avss"),
+    "xmb3":  ("pmos", 4, 1.0, 1, "vcn", "bp", "avdd", "avdd"),
+    "xmbcn": ("nmos", 1, 3.0, 1, "vcn", "vcn", "avss", "avss"),
+    "xmb4":  ("pmos", 4, 1.0, 1, "nld", "bp", "avdd", "avdd"),
+    "xmrc":  ("nmos", 1.25, 0.5, 1, "nld", "vcn", "nlr", "avss"),
+    "xmr":   ("nmos", 3, 1.5, 1, "nlr", "nld", "avss", "avss"),
+    "xmt":   ("pmos", 64, 1.0, 8, "tail", "bp", "avdd", "avdd"),
+    "xmct":  ("pmos", 8, 1.0, 1, "ct", "bp", "avdd", "avdd"),
+    "xmdc":  ("nmos", 1.25, 0.5, 1, "md", "vcn", "mds", "avss"),
+    "xmd":   ("nmos", 3, 1.5, 1, "mds", "md", "avss", "avss"),
+    "xilo":  ("nmos", 1, 0.45, 1, "cc_lo", "s1u", "avss", "avss"),
+    "xihi":  ("pmos", 2, 0.45, 1, "cc_lo", "s1u", "avdd", "avdd"),
+}
+
+OTA_CAPS = {  # P-half name, side in um, top plate, bottom plate
+    "xchp": (31.6, "zp", "hp"),
+    "xcsp": (8.0, "o1p", "vctrl"),
+    "xccp": (22.4, "zp", "o1p"),
+    "xcrp": (8.0, "rap", "rbp"),
+}
+RZ = (1.0, 130.0, "s1p", "zp")  # rsil w, l and its ends
+
+# nets of the P half and their N-half partners
+MIRROR = {}
+PAIRED = [("xp", "xn"), ("o1p", "o1n"), ("o2p", "o2n"), ("vip", "vin"), ("c0p", "c0n"),
+                     ("c1p", "c1n"), ("c2p", "c2n"), ("c2tp", "c2tn"), ("d1p", "d1n"), ("s1p", "s1n"),
+                     ("e1p", "e1n"), ("zp", "zn"), ("hp", "hn"), ("rap", "ran"), ("rbp", "rbn"),
+                     ("kp", "kn"), ("tap9", "tap3"), ("vrefp", "vrefn")]
+for p_net, n_net in PAIRED:
+    MIRROR[p_net], MIRROR[n_net] = n_net, p_net
+P_NETS = {p_net for p_net, _ in PAIRED}
 
 UNIT = 12.85  # cap_cmim unit side, 0.25 pF
 PITCH = 17.0
 GAP = 4.0  # between devices
 TAP_GAP = 0.8  # device to its tie strip
+TAP_TAIL = 1.6  # tie strip beyond the device, for its own via
+TRACK = 0.6  # Metal3 track pitch in a channel
+COLUMN = 0.8  # Metal4 trunk pitch in a bundle
+
+# trunks: innermost first; xp stays inside every switch and control line
+NEAR = ["xp", "c0p", "c1p", "c2p", "o1p"]
+FAR_ONE = ["c2tp"]
+FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_b", "join", "join_b",
+           "c0in", "c0in_b", "c0cm", "c0cm_b", "c0tp", "c0tp_b", "c0tn", "c0tn_b", "c0rp", "c0rp_b",
+           "c0rn", "c0rn_b", "c1fb", "c1fb_b", "c1cm", "c1cm_b", "c1o2", "c1o2_b", "c2fb", "c2fb_b",
+           "c2cm", "c2cm_b"]
+LABELS = {"vctrl": "xota_vctrl", "d1p": "xota_d1p", "d1n": "xota_d1n"}
 
 # LAYERS
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 top = ly.create_cell("stage1")
-lib = pya.Library.library_by_name("SG13_dev")
+GATPOLY = ly.layer(5, 0)
+CONT = ly.layer(6, 0)
+M1 = ly.layer(8, 0)
+VIA1 = ly.layer(19, 0)
 M2 = ly.layer(10, 0)
-M2_PIN = ly.layer(10, 2)
-M2_TEXT = ly.layer(10, 25)
-NWELL = ly.layer(31, 0)
+VIA2 = ly.layer(29, 0)
+M3 = ly.layer(30, 0)
+M3_PIN = ly.layer(30, 2)
+M3_TEXT = ly.layer(30, 25)
+VIA3 = ly.layer(49, 0)
 M4 = ly.layer(50, 0)
+VIA4 = ly.layer(66, 0)
+M5 = ly.layer(67, 0)
+TOPVIA1 = ly.layer(125, 0)
+TM1 = ly.layer(126, 0)
+NWELL = ly.layer(31, 0)
 
 cache = {}
 
@@ -74,141 +134,440 @@ def pcell(name, **params):
     return cache[key]
 
 
-def place(cell, x, y, mirror=False):
-    box = cell.bbox()
-    if mirror:
-        trans = pya.DTrans(pya.DTrans.M90, x + box.right * ly.dbu, y - box.bottom * ly.dbu)
-    else:
-        trans = pya.DTrans(x - box.left * ly.dbu, y - box.bottom * ly.dbu)
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    return cell.dbbox().width(), cell.dbbox().height()
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def square(cell, layer, x, y, half):
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def shapes_of(cell, layer):
+    found = []
+    it = cell.begin_shapes_rec(layer)
+    while not it.at_end():
+        found.append(it.shape().dbbox().transformed(it.dtrans()))
+        it.next()
+    return sorted(found, key=lambda b: b.left)
+
+
+# VIA STACKS
+def via1(x, y):
+    square(top, VIA1, x, y, 0.095)
+    box(top, M1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(top, M2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+def stack(x, y, upper):
+    """Vias from Metal2 up to Metal4, Metal5 or TopMetal1 at one point."""
+    for metal, via, half in ((M2, VIA2, 0.2), (M3, VIA3, 0.2), (M4, VIA4, 0.2), (M5, TOPVIA1, 0.31)):
+        square(top, metal, x, y, half)
+        if metal == upper:
+            return
+        square(top, via, x, y, 0.21 if via == TOPVIA1 else 0.095)
+
+
+# DEVICES
 tapped = {}
 
 
 def mos(kind, w, l, ng):
-    """The device with a tap strip under its full width, in one cell."""
+    """The device with its gates strapped below, a tie strip under it, and its terminals:
+    ("sd", i) for the i-th diffusion stripe, "g" and "b", each a point that takes a Via1."""
     key = (kind, w, l, ng)
     if key in tapped:
         return tapped[key]
     device = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
-    box = device.dbbox()
+    finger = w / ng
+    dbox = device.dbbox()
     cell = ly.create_cell(f"{kind}_{w}_{l}_{ng}".replace(".", "p"))
-    tap = pcell("ptap1" if kind == "nmos" else "ntap1", w=f"{box.width():.2f}u", l="1u")
-    tap_box = tap.dbbox()
-    cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(box.left - tap_box.left, box.bottom - TAP_GAP - tap_box.top)))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    terms = []
+    for index, stripe in enumerate(b for b in shapes_of(device, M1) if b.height() > 0.5):
+        terms.append((("sd", index), stripe.center().x, finger - 0.35))
+
+    # gates out below the channel, joined on Metal1
+    gates = [b for b in shapes_of(device, GATPOLY)]
+    for gate in gates:
+        box(cell, GATPOLY, gate.left, 0, gate.right, -0.84)
+        square(cell, CONT, gate.center().x, -0.66, 0.08)
+    box(cell, M1, -0.7, -0.8, gates[-1].center().x + 0.2, -0.52)
+    terms.append(("g", -0.55, -0.66))
+
+    tap = pcell("ptap1" if kind == "nmos" else "ntap1", w=f"{dbox.width() + TAP_TAIL:.2f}u", l="1u")
+    tap_box = tap.dbbox()
+    tap_x = dbox.right + TAP_TAIL - 0.42
+    y = dbox.bottom - TAP_GAP - tap_box.top
+    cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(dbox.left - tap_box.left, y)))
+    terms.append(("b", tap_x, y + 0.5))
     # Fingers over 16u get a second strip above, because LU.a and LU.b allow 20u to a tie.
     if w / ng > 16:
-        cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(box.left - tap_box.left, box.top + TAP_GAP - tap_box.bottom)))
+        cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(dbox.left - tap_box.left, dbox.top + TAP_GAP - tap_box.bottom)))
+        terms.append(("b", tap_x, dbox.top + TAP_GAP - tap_box.bottom + 0.5))
     if kind == "pmos":
         cell.shapes(NWELL).insert(cell.dbbox().enlarged(1.0, 1.0))
-    tapped[key] = cell
-    return cell
+    tapped[key] = (cell, terms)
+    return tapped[key]
 
 
-def mirrored(cell, x, y):
-    """P half at -x, N half at +x, both touching the axis from outside x."""
-    width = cell.dbbox().width()
-    place(cell, -x - width, y)
-    place(cell, x, y, mirror=True)
-    return width, cell.dbbox().height()
+def mos_nets(d, g, s, b):
+    def net(role):
+        if role == "g":
+            return g
+        if role == "b":
+            return b
+        return s if role[1] % 2 == 0 else d
+    return net
 
 
-def label(net, x, y):
-    box = pya.DBox(x, y, x + 2, y + 2)
-    top.shapes(M2).insert(box)
-    top.shapes(M2_PIN).insert(box)
-    top.shapes(M2_TEXT).insert(pya.DText(net, x + 1, y + 1))
+units = {}
 
 
-# OTA ON THE AXIS
-# bias and CMFB devices in rows of at most 110 um, each row centred
-bias_rows, row = [], []
-for name, kind, w, l, ng in OTA_SINGLES:
-    cell = mos(kind, w, l, ng)
-    if row and sum(c.dbbox().width() + GAP for c in row) + cell.dbbox().width() > 110:
-        bias_rows.append(row)
-        row = []
-    row.append(cell)
-bias_rows.append(row)
+def mim(side):
+    """A cap_cmim with a tab for each plate above it: bottom plate (Metal5) on the left,
+    top plate (TopMetal1, down to Metal5 beside the bottom plate) on the right."""
+    if side in units:
+        return units[side]
+    cell = ly.create_cell(f"mim_{side}".replace(".", "p"))
+    cell.insert(pya.DCellInstArray(pcell("cmim", w=f"{side}u", l=f"{side}u").cell_index(), pya.DTrans()))
+    box(cell, M5, 0.5, side, 1.5, side + 2.6)
+    box(cell, TM1, side - 2.14, side - 1.0, side - 0.5, side + 3.0)
+    terms = [("bottom", 1.0, side + 2.2, M5), ("top", side - 1.32, side + 2.2, TM1)]
+    units[side] = (cell, terms)
+    return units[side]
 
-y = 0.0
-for row in bias_rows:
-    x = -(sum(c.dbbox().width() for c in row) + GAP * (len(row) - 1)) / 2
-    for cell in row:
-        width, height = place(cell, x, y)
-        x += width + GAP
-    y += max(c.dbbox().height() for c in row) + GAP
 
-# input pair as single fingers, A B B A on each side, dummies outside
-_, _, kind, w, l, ng = OTA_PAIRS[0]
-finger = mos(kind, w / ng, l, 1)
-x = GAP / 2
-for cell in (finger,) * (ng + 1):
-    width, height = mirrored(cell, x, y)
-    x += width + GAP
-y += height + GAP
+# PLACEMENT
+def place(cell, x, y, mirror=False):
+    box_ = cell.dbbox()
+    if mirror:
+        trans = pya.DTrans(pya.DTrans.M90, x + box_.right, y - box_.bottom)
+    else:
+        trans = pya.DTrans(x - box_.left, y - box_.bottom)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
 
-# other pairs, one dummy finger outside each device
-for p_name, n_name, kind, w, l, ng in OTA_PAIRS[1:]:
-    width, height = mirrored(mos(kind, w, l, ng), GAP / 2, y)
-    mirrored(mos(kind, w / ng, l, 1), GAP / 2 + width + GAP, y)
-    y += height + GAP
 
-for p_name, n_name, side in OTA_CAPS:
-    cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
-    width, height = mirrored(cell, GAP, y)
-    y += height + GAP
+class Row:
+    """Items on one baseline, with a channel of Metal3 tracks above them."""
 
+    def __init__(self, name):
+        self.name = name
+        self.items = []  # (cell, x, mirror, terms with nets)
+
+    def add(self, cell, x, terms, mirror=False):
+        self.items.append((cell, x, mirror, terms))
+        return cell.dbbox().width()
+
+    def pair(self, cell, x, terms, p_net, n_net=None):
+        """P half at -x, N half at +x, both touching the axis from outside x."""
+        width = cell.dbbox().width()
+        self.add(cell, -x - width, [(t[0], t[1], t[2], p_net(t[0])) + t[3:] for t in terms])
+        n_net = n_net or (lambda role: MIRROR.get(p_net(role), p_net(role)))
+        self.add(cell, x, [(t[0], t[1], t[2], n_net(t[0])) + t[3:] for t in terms], mirror=True)
+        return width
+
+
+rows = []
+
+
+def new_row(name):
+    rows.append(Row(name))
+    return rows[-1]
+
+
+def mos_pair(row, x, kind, w, l, ng, nets, n_nets=None):
+    cell, terms = mos(kind, w, l, ng)
+    n_net = mos_nets(*n_nets) if n_nets else None
+    return row.pair(cell, x, terms, mos_nets(*nets), n_net)
+
+
+def dummy(kind, w, l):
+    rail = "avss" if kind == "nmos" else "avdd"
+    return (rail,) * 4
+
+
+# OTA RESISTORS
+row = new_row("rz")
 resistor = pcell("rsil", w=f"{RZ[0]}u", l=f"{RZ[1]}u")
-width, height = mirrored(resistor, GAP, y)
-y += height + GAP
-ota_top = y
+rz_cell = ly.create_cell("rz")
+rz_cell.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(pya.DTrans.R90, 0, 0)))
+rz_terms = []
+for index, pad in enumerate(shapes_of(rz_cell, M1)):
+    if index < 2:
+        rz_terms.append((index, pad.center().x, pad.center().y))
+row.pair(rz_cell, GAP, rz_terms, lambda end: RZ[2] if end == 0 else RZ[3])
+
+# OTA CAPACITORS
+for names in (("xchp", "xcsp"), ("xccp", "xcrp")):
+    row = new_row(names[0])
+    x = GAP
+    for name in names:
+        side, top_net, bottom_net = OTA_CAPS[name]
+        cell, terms = mim(side)
+        x += row.pair(cell, x, terms, lambda role, t=top_net, b=bottom_net: t if role == "top" else b) + GAP
+
+# OTA BIAS AND CMFB ON THE AXIS
+# in rows of at most 110 um, each row centred
+bias_rows, members = [], []
+for name, (kind, w, l, ng, *nets) in OTA_SINGLES.items():
+    cell, terms = mos(kind, w, l, ng)
+    if members and sum(mos(*OTA_SINGLES[m][:4])[0].dbbox().width() + GAP for m in members) + cell.dbbox().width() > 110:
+        bias_rows.append(members)
+        members = []
+    members.append(name)
+bias_rows.append(members)
+for members in bias_rows:
+    row = new_row(members[0])
+    cells = [mos(*OTA_SINGLES[m][:4]) for m in members]
+    x = -(sum(c.dbbox().width() for c, _ in cells) + GAP * (len(cells) - 1)) / 2
+    for name, (cell, terms) in zip(members, cells):
+        net = mos_nets(*OTA_SINGLES[name][4:])
+        x += row.add(cell, x, [t + (net(t[0]),) for t in terms]) + GAP
+
+# OTA PAIRS
+# one dummy finger outside each group
+PAIR_ROWS = [["xm7a", "xm7b"], ["xm5", "xskp"], ["xsrp", "xspp", "xsap1", "xsbp1", "xsap2", "xsbp2"],
+             ["xshp"], ["xm9"], ["xm11"], ["xmc1", "xkp"], ["xm3"]]
+for members in PAIR_ROWS:
+    row = new_row(members[0])
+    x = GAP / 2
+    for name in members:
+        kind, w, l, ng, *nets = OTA_PAIRS[name]
+        x += mos_pair(row, x, kind, w, l, ng, nets, N_NETS.get(name)) + GAP
+    kind, w, l, ng, *nets = OTA_PAIRS[members[-1]]
+    mos_pair(row, x, kind, w / ng, l, 1, dummy(kind, w, l))
+
+# input pair as single fingers: A B B A on each side from the axis, so both
+# devices have their centroid on the axis; dummies outside
+row = new_row("xm1")
+kind, w, l, ng, *nets = OTA_PAIRS["xm1"]
+n_nets = [MIRROR.get(n, n) for n in nets]
+x = GAP / 2
+for order in ("a", "b", "b", "a", "dummy"):
+    p_nets = {"a": nets, "b": n_nets, "dummy": dummy(kind, w, l)}[order]
+    q_nets = {"a": n_nets, "b": nets, "dummy": dummy(kind, w, l)}[order]
+    x += mos_pair(row, x, kind, w / ng, l, 1, p_nets, q_nets) + GAP
+input_row = row
+
+# SWITCHES
+# Each switch has its inner net on the stripe next to the arrays and its gate strap on
+# the outer side, so that control lines leave outward and never reach xp or xn.
+NEAR_WIDTH = 40 * COLUMN
+switch_x = 3.5 * PITCH + 1.5 + NEAR_WIDTH + 2.0
+
+
+def switch_device(name, kind):
+    outer, inner, en, enb, wn, wp = SWITCHES[name]
+    w, gate, rail = (wn, en, "avss") if kind == "nmos" else (wp, enb, "avdd")
+    # The unity switch's PMOS keeps one 36u finger, with a tie strip above and below.
+    ng = 1 if (name, kind) == ("su", "pmos") else -(-w // FINGER_MAX)
+    return kind, w, SWITCH_L, int(ng), (inner, gate, outer, rail)
+
+
+def switch_row(row, entries):
+    x = switch_x
+    for name, kind in entries:
+        kind, w, l, ng, nets = switch_device(name, kind)
+        x += mos_pair(row, x, kind, w, l, ng, nets) + GAP
+
+
+switch_row(new_row("su"), [("su", "pmos")])
 
 # C0 AND C1 ARRAY
-# Seven columns by six rows: the outer ring is dummies, the inner twenty units are
-# C0 and C1 of both halves.
-unit = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
-cols, rows = 7, 6
-array_x = -cols * PITCH / 2
-array_y = ota_top + 10
-for row in range(rows):
-    for col in range(cols):
-        place(unit, array_x + col * PITCH, array_y + row * PITCH)
+# Seven columns by six rows: the outer ring is dummies, the inner twenty units are C0 and C1
+# of both halves. Each of C0p, C0n, C1p and C1n has its centroid at the array's centre, and
+# off the axis every unit faces its partner of the other half.
+ARRAY_SWITCHES = [
+    [("su", "nmos"), ("s0in", "nmos"), ("s0in", "pmos")],
+    [("s0cm", "nmos"), ("s0cm", "pmos"), ("s0tp", "nmos"), ("s0tp", "pmos")],
+    [("s0tn", "nmos"), ("s0tn", "pmos"), ("s0rp", "nmos"), ("s0rp", "pmos")],
+    [("s0rn", "nmos"), ("s0rn", "pmos"), ("s1cm", "nmos"), ("s1cm", "pmos")],
+    [("sj", "nmos"), ("s1fb", "nmos"), ("s1fb", "pmos")],
+    [("sj", "pmos"), ("s1o2", "nmos"), ("s1o2", "pmos")],
+]
 
-# C2 GROUP BEHIND ITS SHIELD
-shield_y = array_y + rows * PITCH + 4
-top.shapes(M4).insert(pya.DBox(array_x, shield_y, -array_x, shield_y + 4))
-c2_y = shield_y + 10
-c2_cols, c2_rows = 6, 4
-c2_x = -c2_cols * PITCH / 2
-for row in range(c2_rows):
-    for col in range(c2_cols):
-        place(unit, c2_x + col * PITCH, c2_y + row * PITCH)
 
-# SWITCHES BESIDE THE ARRAYS
-switch_x = -array_x + 10
-sy = array_y
-for name, (wn, wp) in SWITCHES.items():
-    nmos = mos("nmos", wn, SWITCH_L, 1)
-    pmos = mos("pmos", wp, SWITCH_L, 1)
-    width_n, height_n = mirrored(nmos, switch_x, sy)
-    width_p, height_p = mirrored(pmos, switch_x + width_n + GAP, sy)
-    sy += max(height_n, height_p) + GAP
+def array_unit(offset, row_index, rows):
+    if row_index in (0, rows - 1) or abs(offset) > 2:
+        return "avss", "avss"
+    if offset == 0:
+        half = "p" if row_index in (1, rows - 2) else "n"
+        return "x" + half, "c1" + half
+    half = "p" if (offset < 0) == (row_index % 2 == 1) else "n"
+    return "x" + half, ("c0" if abs(offset) == 1 else "c1") + half
+
+
+def cap_row(row, offsets, nets_of):
+    cell, terms = mim(UNIT)
+    for offset in offsets:
+        top_net, bottom_net = nets_of(offset)
+        nets = [t[:3] + (top_net if t[0] == "top" else bottom_net,) + t[3:] for t in terms]
+        x = offset * PITCH - UNIT / 2
+        if offset > 0:
+            row.add(cell, x - 0.6, nets, mirror=True)
+        else:
+            row.add(cell, x - 0.6, nets)
+
+
+for index, entries in enumerate(ARRAY_SWITCHES):
+    row = new_row(f"array{index}")
+    cap_row(row, range(-3, 4), lambda offset: array_unit(offset, index, len(ARRAY_SWITCHES)))
+    switch_row(row, entries)
+array_rows = rows[-len(ARRAY_SWITCHES):]
+
+# SHIELD
+# grounded Metal4 between the C0/C1 array and C2
+row = new_row("shield")
+shield = ly.create_cell("shield")
+box(shield, M4, 0, 0, 7 * PITCH, 4)
+row.add(shield, -3.5 * PITCH, [("b", 0.5, 2.0, "avss", M4)])
+
+# C2 GROUP
+# six columns by four rows; the middle rows hold C2 of both halves, the rest are dummies
+C2_SWITCHES = [[], [("s2fb", "nmos"), ("s2fb", "pmos")], [("s2cm", "nmos"), ("s2cm", "pmos")], []]
+for index, entries in enumerate(C2_SWITCHES):
+    row = new_row(f"c2_{index}")
+    inner = 0 < index < len(C2_SWITCHES) - 1
+
+    def c2_nets(offset, inner=inner):
+        if not inner:
+            return "avss", "avss"
+        return ("c2tp", "c2p") if offset < 0 else ("c2tn", "c2n")
+    cap_row(row, [-2.5, -1.5, -0.5, 0.5, 1.5, 2.5], c2_nets)
+    switch_row(row, entries)
+
+# crossing of the nets that have a trunk on each side
+crossing = new_row("crossing")
+
+# ROWS BOTTOM UP
+# Every terminal takes a Metal2 stub up to its net's Metal3 track in the channel above its row.
+# A net in more than one row also gets a Metal4 trunk in a bundle beside the rows.
+y = 0.0
+for row in rows:
+    height = max((cell.dbbox().height() for cell, *_ in row.items), default=0.0)
+    reach = {}
+    for cell, x, mirror, terms in row.items:
+        trans = place(cell, x, y, mirror)
+        for role, tx, ty, net, *layer in terms:
+            point = trans * pya.DPoint(tx, ty)
+            layer = layer[0] if layer else M1
+            if layer == M1:
+                via1(point.x, point.y)
+            else:
+                stack(point.x, point.y, layer)
+            reach.setdefault(net, []).append((point.x, point.y))
+    base = y + height + 1.2
+    row.base = base
+    row.reach = reach
+    # room for one track per net, the most the channel can need
+    y = base + TRACK * (len(reach) + (len(FAR_TWO) if row is crossing else 0)) + 1.5
+
+# TRUNKS
+rows_of = {}
+for row in rows:
+    for net in row.reach:
+        rows_of.setdefault(net, set()).add(row.name)
+trunked = {net for net, names in rows_of.items() if len(names) > 1} | set(FAR_TWO)
+near = [net for net in NEAR if net in trunked]
+for row in rows:
+    for net in row.reach:
+        own = net if net in P_NETS or net not in MIRROR else MIRROR[net]
+        if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE:
+            near.append(own)
+assert len(near) <= NEAR_WIDTH / COLUMN, len(near)
+far_edge = top.dbbox().left - 2.0
+trunk_x = {}  # (net, side) -> x, side -1 left, +1 right
+for index, net in enumerate(near):
+    x = 3.5 * PITCH + 1.5 + index * COLUMN
+    partner = MIRROR.get(net)
+    if partner:
+        trunk_x[(net, -1)] = -x
+        trunk_x[(partner, 1)] = x
+    else:
+        trunk_x[(net, -1)] = -x
+for index, net in enumerate(FAR_ONE + FAR_TWO):
+    x = -far_edge + index * COLUMN
+    if net in FAR_ONE:
+        trunk_x[(net, -1)] = -x
+        trunk_x[(MIRROR[net], 1)] = x
+    else:
+        trunk_x[(net, -1)] = -x
+        trunk_x[(net, 1)] = x
+
+
+def trunks_of(net):
+    return {side: x for (name, side), x in trunk_x.items() if name == net}
+
+
+# TRACKS
+crossing.reach = {net: [] for net in FAR_TWO}
+track_ys = {}  # (net, side) -> [y]
+label_at = {}
+for row in rows:
+    pieces = {}
+    for net, points in row.reach.items():
+        xs = [p[0] for p in points]
+        trunks = trunks_of(net)
+        if net in FAR_TWO:
+            groups = [(side, [x for x in xs if (x < 0) == (side < 0)]) for side in (-1, 1)]
+            if row is crossing:
+                groups = [(0, [trunks[-1], trunks[1]])]
+            spans = []
+            for side, members in groups:
+                if members:
+                    ends = members + ([trunks[side]] if side else [])
+                    spans.append((min(ends), max(ends), side))
+        else:
+            ends = xs + list(trunks.values())
+            spans = [(min(ends), max(ends), next(iter(trunks), None))]
+        pieces[net] = spans
+    # one track per net, a P net and its partner sharing one where they do not overlap
+    tracks = []
+    order = sorted(pieces, key=lambda n: (n not in FAR_TWO, min(MIRROR.get(n, n), n), n))
+    index_of = {}
+    for net in order:
+        spans = pieces[net]
+        for index, used in enumerate(tracks + [[]]):
+            if all(a > d + 0.8 or c > b + 0.8 for a, b, _ in spans for c, d in used):
+                break
+        if index == len(tracks):
+            tracks.append([])
+        tracks[index].extend((a, b) for a, b, _ in spans)
+        index_of[net] = index
+    for net, spans in pieces.items():
+        ty = row.base + index_of[net] * TRACK + 0.15
+        for a, b, side in spans:
+            box(top, M3, a - 0.2, ty - 0.15, b + 0.2, ty + 0.15)
+            label_at.setdefault(net, (a + 0.05, ty))
+            if side is not None and side != 0:
+                track_ys.setdefault((net, side), []).append(ty)
+            if side == 0:
+                track_ys.setdefault((net, -1), []).append(ty)
+                track_ys.setdefault((net, 1), []).append(ty)
+        for x, y0 in row.reach[net]:
+            box(top, M2, x - 0.1, y0 - 0.145, x + 0.1, ty + 0.145)
+            square(top, VIA2, x, ty, 0.095)
+    row.tracks = len(tracks)
+
+for (net, side), ys in track_ys.items():
+    x = trunk_x[(net, side)]
+    box(top, M4, x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+    for ty in ys:
+        square(top, VIA3, x, ty, 0.095)
 
 # LABELS
 ports = ("vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n s1u s1u_b join join_b "
          "c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b "
          "c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b "
          "cm1 cm2 cm_preset ibias avdd avss").split()
-probes = "xp xn c2tp c2tn c2p c2n xota_vctrl xota_d1p xota_d1n".split()
-label_x = array_x - 80
-for index, net in enumerate(ports + probes):
-    label(net, label_x + (index % 4) * 5, (index // 4) * 5)
+probes = "xp xn c2tp c2tn c2p c2n vctrl d1p d1n".split()
+for net in ports + probes:
+    x, ty = label_at[net]
+    top.shapes(M3_PIN).insert(pya.DBox(x - 0.1, ty - 0.1, x + 0.1, ty + 0.1))
+    top.shapes(M3_TEXT).insert(pya.DText(LABELS.get(net, net), x, ty))
 
 out = os.environ.get("STAGE1_GDS", "build/gds/stage1.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
-print(f"wrote {out}: {len(cache)} PCell variants")
+print(f"wrote {out}: {len(cache)} PCell variants, {len(rows)} rows, {len(near)} near trunks")
