@@ -100,6 +100,8 @@ FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_
            "c0in", "c0in_b", "c0cm", "c0cm_b", "c0tp", "c0tp_b", "c0tn", "c0tn_b", "c0rp", "c0rp_b",
            "c0rn", "c0rn_b", "c1fb", "c1fb_b", "c1cm", "c1cm_b", "c1o2", "c1o2_b", "c2fb", "c2fb_b",
            "c2cm", "c2cm_b"]
+# the summing nodes and C2's top plates take the lowest tracks, for the shortest stubs
+LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1}
 LABELS = {"vctrl": "xota_vctrl", "d1p": "xota_d1p", "d1n": "xota_d1n"}
 
 # LAYERS
@@ -171,20 +173,26 @@ def stack(x, y, upper):
 tapped = {}
 
 
-def mos(kind, w, l, ng):
+def mos(kind, w, l, ng, jog=False):
     """The device with its gates strapped below, a tie strip under it, and its terminals:
     ("sd", i) for the i-th diffusion stripe, "g" and "b", each a point that takes a Via1."""
-    key = (kind, w, l, ng)
+    key = (kind, w, l, ng, jog)
     if key in tapped:
         return tapped[key]
     device = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
     finger = w / ng
     dbox = device.dbbox()
-    cell = ly.create_cell(f"{kind}_{w}_{l}_{ng}".replace(".", "p"))
+    cell = ly.create_cell(f"{kind}_{w}_{l}_{ng}{'_jog' if jog else ''}".replace(".", "p"))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     terms = []
-    for index, stripe in enumerate(b for b in shapes_of(device, M1) if b.height() > 0.5):
+    stripes = [b for b in shapes_of(device, M1) if b.height() > 0.5]
+    for index, stripe in enumerate(stripes):
         terms.append((("sd", index), stripe.center().x, finger - 0.35))
+    # A switch's inner stripe takes its via 0.9 um further in, away from the outer net's stub.
+    if jog:
+        x = stripes[-1].center().x
+        box(cell, M1, x, finger - 0.495, x + 1.005, finger - 0.205)
+        terms[-1] = (terms[-1][0], x + 0.9, finger - 0.35)
 
     # gates out below the channel, joined on Metal1
     gates = [b for b in shapes_of(device, GATPOLY)]
@@ -276,8 +284,8 @@ def new_row(name):
     return rows[-1]
 
 
-def mos_pair(row, x, kind, w, l, ng, nets, n_nets=None):
-    cell, terms = mos(kind, w, l, ng)
+def mos_pair(row, x, kind, w, l, ng, nets, n_nets=None, jog=False):
+    cell, terms = mos(kind, w, l, ng, jog)
     n_net = mos_nets(*n_nets) if n_nets else None
     return row.pair(cell, x, terms, mos_nets(*nets), n_net)
 
@@ -369,7 +377,7 @@ def switch_row(row, entries):
     x = switch_x
     for name, kind in entries:
         kind, w, l, ng, nets = switch_device(name, kind)
-        x += mos_pair(row, x, kind, w, l, ng, nets) + GAP
+        x += mos_pair(row, x, kind, w, l, ng, nets, jog=True) + GAP
 
 
 switch_row(new_row("su"), [("su", "pmos")])
@@ -524,7 +532,7 @@ for row in rows:
         pieces[net] = spans
     # one track per net, a P net and its partner sharing one where they do not overlap
     tracks = []
-    order = sorted(pieces, key=lambda n: (n not in FAR_TWO, min(MIRROR.get(n, n), n), n))
+    order = sorted(pieces, key=lambda n: (LOW.get(n, len(LOW)), min(MIRROR.get(n, n), n), n))
     index_of = {}
     for net in order:
         spans = pieces[net]
