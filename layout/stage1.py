@@ -92,6 +92,7 @@ TAP_GAP = 0.8  # device to its tie strip
 TAP_TAIL = 1.6  # tie strip beyond the device, for its own via
 TRACK = 0.6  # Metal3 track pitch in a channel
 COLUMN = 0.8  # Metal4 trunk pitch in a bundle
+NEAR_WIDTH = 40 * COLUMN  # bundle between the arrays and the switches
 
 # trunks: innermost first; xp stays inside every switch and control line
 NEAR = ["xp", "c0p", "c1p", "c2p", "o1p"]
@@ -246,13 +247,14 @@ def mim(side):
 
 
 # PLACEMENT
-def place(cell, x, y, mirror=False):
+def place(cell, x, y, mirror=False, insert=True):
     box_ = cell.dbbox()
     if mirror:
         trans = pya.DTrans(pya.DTrans.M90, x + box_.right, y - box_.bottom)
     else:
         trans = pya.DTrans(x - box_.left, y - box_.bottom)
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    if insert:
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return trans
 
 
@@ -290,7 +292,7 @@ def mos_pair(row, x, kind, w, l, ng, nets, n_nets=None, jog=False):
     return row.pair(cell, x, terms, mos_nets(*nets), n_net)
 
 
-def dummy(kind, w, l):
+def dummy(kind):
     rail = "avss" if kind == "nmos" else "avdd"
     return (rail,) * 4
 
@@ -300,10 +302,7 @@ row = new_row("rz")
 resistor = pcell("rsil", w=f"{RZ[0]}u", l=f"{RZ[1]}u")
 rz_cell = ly.create_cell("rz")
 rz_cell.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(pya.DTrans.R90, 0, 0)))
-rz_terms = []
-for index, pad in enumerate(shapes_of(rz_cell, M1)):
-    if index < 2:
-        rz_terms.append((index, pad.center().x, pad.center().y))
+rz_terms = [(index, pad.center().x, pad.center().y) for index, pad in enumerate(shapes_of(rz_cell, M1))]
 row.pair(rz_cell, GAP, rz_terms, lambda end: RZ[2] if end == 0 else RZ[3])
 
 # OTA CAPACITORS
@@ -344,7 +343,7 @@ for members in PAIR_ROWS:
         kind, w, l, ng, *nets = OTA_PAIRS[name]
         x += mos_pair(row, x, kind, w, l, ng, nets, N_NETS.get(name)) + GAP
     kind, w, l, ng, *nets = OTA_PAIRS[members[-1]]
-    mos_pair(row, x, kind, w / ng, l, 1, dummy(kind, w, l))
+    mos_pair(row, x, kind, w / ng, l, 1, dummy(kind))
 
 # input pair as single fingers: A B B A on each side from the axis, so both
 # devices have their centroid on the axis; dummies outside
@@ -353,15 +352,13 @@ kind, w, l, ng, *nets = OTA_PAIRS["xm1"]
 n_nets = [MIRROR.get(n, n) for n in nets]
 x = GAP / 2
 for order in ("a", "b", "b", "a", "dummy"):
-    p_nets = {"a": nets, "b": n_nets, "dummy": dummy(kind, w, l)}[order]
-    q_nets = {"a": n_nets, "b": nets, "dummy": dummy(kind, w, l)}[order]
+    p_nets = {"a": nets, "b": n_nets, "dummy": dummy(kind)}[order]
+    q_nets = {"a": n_nets, "b": nets, "dummy": dummy(kind)}[order]
     x += mos_pair(row, x, kind, w / ng, l, 1, p_nets, q_nets) + GAP
-input_row = row
 
 # SWITCHES
 # Each switch has its inner net on the stripe next to the arrays and its gate strap on
 # the outer side, so that control lines leave outward and never reach xp or xn.
-NEAR_WIDTH = 40 * COLUMN
 switch_x = 3.5 * PITCH + 1.5 + NEAR_WIDTH + 2.0
 
 
@@ -422,7 +419,6 @@ for index, entries in enumerate(ARRAY_SWITCHES):
     row = new_row(f"array{index}")
     cap_row(row, range(-3, 4), lambda offset: array_unit(offset, index, len(ARRAY_SWITCHES)))
     switch_row(row, entries)
-array_rows = rows[-len(ARRAY_SWITCHES):]
 
 # SHIELD
 # grounded Metal4 between the C0/C1 array and C2
@@ -448,28 +444,17 @@ for index, entries in enumerate(C2_SWITCHES):
 # crossing of the nets that have a trunk on each side
 crossing = new_row("crossing")
 
-# ROWS BOTTOM UP
+# TERMINALS
 # Every terminal takes a Metal2 stub up to its net's Metal3 track in the channel above its row.
 # A net in more than one row also gets a Metal4 trunk in a bundle beside the rows.
-y = 0.0
 for row in rows:
-    height = max((cell.dbbox().height() for cell, *_ in row.items), default=0.0)
-    reach = {}
+    row.reach = {}  # net -> [(x, y above the row's baseline, layer)]
     for cell, x, mirror, terms in row.items:
-        trans = place(cell, x, y, mirror)
+        trans = place(cell, x, 0.0, mirror, insert=False)
         for role, tx, ty, net, *layer in terms:
             point = trans * pya.DPoint(tx, ty)
-            layer = layer[0] if layer else M1
-            if layer == M1:
-                via1(point.x, point.y)
-            else:
-                stack(point.x, point.y, layer)
-            reach.setdefault(net, []).append((point.x, point.y))
-    base = y + height + 1.2
-    row.base = base
-    row.reach = reach
-    # room for one track per net, the most the channel can need
-    y = base + TRACK * (len(reach) + (len(FAR_TWO) if row is crossing else 0)) + 1.5
+            row.reach.setdefault(net, []).append((point.x, point.y, layer[0] if layer else M1))
+crossing.reach = {net: [] for net in FAR_TWO}
 
 # TRUNKS
 rows_of = {}
@@ -484,24 +469,17 @@ for row in rows:
         if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE:
             near.append(own)
 assert len(near) <= NEAR_WIDTH / COLUMN, len(near)
-far_edge = top.dbbox().left - 2.0
+far_edge = min(x for row in rows for _, x, _, _ in row.items) - 2.0
 trunk_x = {}  # (net, side) -> x, side -1 left, +1 right
 for index, net in enumerate(near):
     x = 3.5 * PITCH + 1.5 + index * COLUMN
-    partner = MIRROR.get(net)
-    if partner:
-        trunk_x[(net, -1)] = -x
-        trunk_x[(partner, 1)] = x
-    else:
-        trunk_x[(net, -1)] = -x
+    trunk_x[(net, -1)] = -x
+    if net in MIRROR:
+        trunk_x[(MIRROR[net], 1)] = x
 for index, net in enumerate(FAR_ONE + FAR_TWO):
     x = -far_edge + index * COLUMN
-    if net in FAR_ONE:
-        trunk_x[(net, -1)] = -x
-        trunk_x[(MIRROR[net], 1)] = x
-    else:
-        trunk_x[(net, -1)] = -x
-        trunk_x[(net, 1)] = x
+    trunk_x[(net, -1)] = -x
+    trunk_x[(MIRROR[net] if net in FAR_ONE else net, 1)] = x
 
 
 def trunks_of(net):
@@ -509,54 +487,62 @@ def trunks_of(net):
 
 
 # TRACKS
-crossing.reach = {net: [] for net in FAR_TWO}
-track_ys = {}  # (net, side) -> [y]
-label_at = {}
+# one track per net, a P net and its partner sharing one where they do not overlap
 for row in rows:
-    pieces = {}
+    row.pieces = {}
     for net, points in row.reach.items():
         xs = [p[0] for p in points]
         trunks = trunks_of(net)
-        if net in FAR_TWO:
-            groups = [(side, [x for x in xs if (x < 0) == (side < 0)]) for side in (-1, 1)]
-            if row is crossing:
-                groups = [(0, [trunks[-1], trunks[1]])]
+        if row is crossing:
+            spans = [(trunks[-1], trunks[1], 0)]
+        elif net in FAR_TWO:
             spans = []
-            for side, members in groups:
+            for side in (-1, 1):
+                members = [x for x in xs if (x < 0) == (side < 0)]
                 if members:
-                    ends = members + ([trunks[side]] if side else [])
+                    ends = members + [trunks[side]]
                     spans.append((min(ends), max(ends), side))
         else:
             ends = xs + list(trunks.values())
             spans = [(min(ends), max(ends), next(iter(trunks), None))]
-        pieces[net] = spans
-    # one track per net, a P net and its partner sharing one where they do not overlap
-    tracks = []
-    order = sorted(pieces, key=lambda n: (LOW.get(n, len(LOW)), min(MIRROR.get(n, n), n), n))
-    index_of = {}
-    for net in order:
-        spans = pieces[net]
-        for index, used in enumerate(tracks + [[]]):
-            if all(a > d + 0.8 or c > b + 0.8 for a, b, _ in spans for c, d in used):
-                break
-        if index == len(tracks):
-            tracks.append([])
-        tracks[index].extend((a, b) for a, b, _ in spans)
-        index_of[net] = index
-    for net, spans in pieces.items():
-        ty = row.base + index_of[net] * TRACK + 0.15
+        row.pieces[net] = spans
+    used = []
+    row.track = {}
+    for net in sorted(row.pieces, key=lambda n: (LOW.get(n, len(LOW)), min(MIRROR.get(n, n), n), n)):
+        spans = row.pieces[net]
+        index = next((index for index, taken in enumerate(used)
+                      if all(a > d + 0.8 or c > b + 0.8 for a, b, _ in spans for c, d in taken)), len(used))
+        if index == len(used):
+            used.append([])
+        used[index].extend((a, b) for a, b, _ in spans)
+        row.track[net] = index
+    row.tracks = len(used)
+
+# ROWS BOTTOM UP
+track_ys = {}  # (net, side) -> [y]
+label_at = {}
+y = 0.0
+for row in rows:
+    for cell, x, mirror, terms in row.items:
+        place(cell, x, y, mirror)
+    for net, points in row.reach.items():
+        for x, ty, layer in points:
+            if layer == M1:
+                via1(x, y + ty)
+            else:
+                stack(x, y + ty, layer)
+    base = y + max((cell.dbbox().height() for cell, *_ in row.items), default=0.0) + 1.2
+    for net, spans in row.pieces.items():
+        ty = base + row.track[net] * TRACK + 0.15
         for a, b, side in spans:
             box(top, M3, a - 0.2, ty - 0.15, b + 0.2, ty + 0.15)
             label_at.setdefault(net, (a + 0.05, ty))
-            if side is not None and side != 0:
-                track_ys.setdefault((net, side), []).append(ty)
-            if side == 0:
-                track_ys.setdefault((net, -1), []).append(ty)
-                track_ys.setdefault((net, 1), []).append(ty)
-        for x, y0 in row.reach[net]:
-            box(top, M2, x - 0.1, y0 - 0.145, x + 0.1, ty + 0.145)
+            for trunk_side in ((-1, 1) if side == 0 else (side,) if side else ()):
+                track_ys.setdefault((net, trunk_side), []).append(ty)
+        for x, y0, _ in row.reach[net]:
+            box(top, M2, x - 0.1, y + y0 - 0.145, x + 0.1, ty + 0.145)
             square(top, VIA2, x, ty, 0.095)
-    row.tracks = len(tracks)
+    y = base + row.tracks * TRACK + 1.5
 
 for (net, side), ys in track_ys.items():
     x = trunk_x[(net, side)]

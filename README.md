@@ -43,7 +43,7 @@ was sampled with the OTA in unity feedback, so the OTA offset cancels. Two compa
 | bias | `cells/bias.spice` | constant-gm reference with start-up, four 10 uA outputs |
 | top | `cells/adc_core.spice` | every analog block and the drivers |
 | sequencer | `rtl/sequencer.sv` | phases, test modes, decisions and digital correction |
-| stage 1 layout | `layout/stage1.py` | KLayout script placing stage 1 from the kit's PCells; not wired yet |
+| stage 1 layout | `layout/stage1.py` | KLayout script drawing and wiring stage 1 from the kit's PCells |
 
 ## Ports
 
@@ -74,9 +74,9 @@ code carries D itself about 512, so a tester can read offset and noise well belo
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads. Stage 1 is
-placed but not wired, so no figure comes from an extracted layout yet, and the Python model is
-not built yet. Unless a row says otherwise, the figures are from one `.ci/run` on a clean clone
+Every figure below comes from the transistor schematics with estimated wire loads. The extracted
+stage 1 has its own loop figures in the "Stage 1 layout" section, and the Python model is not
+built yet. Unless a row says otherwise, the figures are from one `.ci/run` on a clean clone
 of commit a46d87f, with an empty HOME (`signoff run` on both configurations). The verdicts were
 SIGNOFF OPEN for `adc` and for `stage1`: everything that failed stands in `signoff/pending`.
 Figures that miss their limit are in bold.
@@ -151,15 +151,36 @@ longest run and is over the plan's 30-minute cap for one run; its time limit sta
 
 ## Stage 1 layout
 
-Stage 1 is placed by `layout/stage1.py` from the kit's PCells (nmosHV, pmosHV, cmim, rsil, ntap1,
+Stage 1 is drawn by `layout/stage1.py` from the kit's PCells (nmosHV, pmosHV, cmim, rsil, ntap1,
 ptap1). The P and N halves mirror about the axis with the OTA on it, C0 and C1 of both halves
-share one array with a dummy ring, and C2 sits in a group of its own beyond a shield strip. The
-placement passes the kit's DRC with no error (`signoff run signoff/stage1.toml`), but no net is
-wired yet, so LVS does not match, the extracted netlist gives no loop figure, and every converter
-bench still simulates the schematic of stage 1. The picture below is the placement, written by
-`make picture` (`layout/picture.py`).
+share one array with a dummy ring, and C2 sits in a group of its own beyond a grounded Metal4
+shield. In the array each of C0p, C0n, C1p and C1n has its centroid at the centre, and off the
+axis every unit faces its partner of the other half.
 
-![Stage 1 placement](doc/stage1_layout.png)
+The wiring follows one fixed scheme. Devices stand in rows, every terminal takes a Metal2 stub up
+to its net's Metal3 track in the channel above the row, and a net used in more than one row gets
+a Metal4 trunk in a bundle beside the rows. The bundle between the arrays and the switches holds
+xp, xn and the plate nets, with xp and xn innermost. The switches face the arrays with their plate
+net and leave their gate strap on the outer side, so the control lines run outward to the far
+bundle and cross neither xp nor xn. Nets with a trunk on both sides are joined in a channel above
+C2. Every PMOS sits in its own n-well, tied to its own bulk net, and dummies are shorted to their
+rail.
+
+`signoff run signoff/stage1.toml` passes DRC with no error, LVS matches (dummies dropped), and the
+loop rows hold on the extracted netlist:
+
+| stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 35.0 / 32.3 / 38.1 / 40.8 | 33.9 / 33.3 / 38.5 / 39.9 | 25.9 / 26.9 / 29.9 / 31.3 | 33.7 / 30.5 / 36.2 / 39.3 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 69.7 / 74.6 / 79.3 / 81.0 | 71.8 / 77.8 / 79.5 / 82.2 | 76.5 / 81.1 / 80.3 / 87.1 | 66.7 / 71.8 / 77.0 / 78.0 |
+
+The coupling from C2's nets to xp and xn is 1.46 fF on the P half and 1.47 fF on the N half,
+against 0.5 fF. Most of it (1.23 fF) is the source and drain stripes of the join switch's two
+12 um transistors, and the wiring adds 0.23 fF. The converter benches still simulate the
+schematic of stage 1 (see `signoff/pending`). The picture below is written by `make picture`
+(`layout/picture.py`).
+
+![Stage 1 layout](doc/stage1_layout.png)
 
 ## Planted faults
 
