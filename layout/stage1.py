@@ -487,7 +487,13 @@ def trunks_of(net):
 
 
 # TRACKS
-# one track per net, a P net and its partner sharing one where they do not overlap
+# One track per net, a P net and its partner sharing one where they do not overlap. Where
+# xp and xn need a track each, they take turns at the lower one.
+def clash(spans, others):
+    return any(not (a > d + 0.8 or c > b + 0.8) for a, b, _ in spans for c, d, *_ in others)
+
+
+turns = 0
 for row in rows:
     row.pieces = {}
     for net, points in row.reach.items():
@@ -508,10 +514,13 @@ for row in rows:
         row.pieces[net] = spans
     used = []
     row.track = {}
-    for net in sorted(row.pieces, key=lambda n: (LOW.get(n, len(LOW)), min(MIRROR.get(n, n), n), n)):
+    first = "xp"
+    if "xp" in row.pieces and "xn" in row.pieces and clash(row.pieces["xp"], row.pieces["xn"]):
+        first = ("xp", "xn")[turns % 2]
+        turns += 1
+    for net in sorted(row.pieces, key=lambda n: (LOW.get(n, len(LOW)), min(MIRROR.get(n, n), n), n != first, n)):
         spans = row.pieces[net]
-        index = next((index for index, taken in enumerate(used)
-                      if all(a > d + 0.8 or c > b + 0.8 for a, b, _ in spans for c, d in taken)), len(used))
+        index = next((index for index, taken in enumerate(used) if not clash(spans, taken)), len(used))
         if index == len(used):
             used.append([])
         used[index].extend((a, b) for a, b, _ in spans)

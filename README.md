@@ -171,10 +171,10 @@ loop rows hold on the extracted netlist:
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 35.0 / 32.3 / 38.1 / 40.8 | 33.9 / 33.3 / 38.5 / 39.9 | 25.9 / 26.9 / 29.9 / 31.3 | 33.7 / 30.5 / 36.2 / 39.3 |
-| PM, sample / add / refuge / store (deg) | ≥ 60 | 69.7 / 74.6 / 79.3 / 81.0 | 71.8 / 77.8 / 79.5 / 82.2 | 76.5 / 81.1 / 80.3 / 87.1 | 66.7 / 71.8 / 77.0 / 78.0 |
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 35.0 / 32.4 / 38.1 / 40.9 | 33.9 / 33.4 / 38.5 / 39.9 | 25.9 / 26.9 / 29.9 / 31.3 | 33.7 / 30.5 / 36.3 / 39.3 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 69.8 / 74.7 / 79.4 / 81.0 | 71.9 / 77.8 / 79.5 / 82.2 | 76.5 / 81.2 / 80.4 / 87.1 | 66.7 / 71.9 / 77.1 / 78.1 |
 
-The coupling from C2's nets to xp and xn is 1.46 fF on the P half and 1.47 fF on the N half,
+The coupling from C2's nets to xp and xn is 1.47 fF on the P half and 1.46 fF on the N half,
 against 0.5 fF. Most of it (1.23 fF) is the source and drain stripes of the join switch's two
 12 um transistors, and the wiring adds 0.23 fF. The converter benches still simulate the
 schematic of stage 1 (see `signoff/pending`). The picture below is written by `make picture`
