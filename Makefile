@@ -71,11 +71,9 @@ crossings-convert: rtl
 # Shorted-input offset over 50 mismatch seeds at tt and at ss_cold, outside CI
 mismatch: rtl
 	@mkdir -p $(BUILD)/mismatch
-	@for corner in tt ss_cold; do \
-	    signoff sim signoff/adc.toml offset --corner $$corner --samples 50 \
-	        --out $(BUILD)/signoff/mismatch_$$corner > $(BUILD)/mismatch/$$corner.log 2>&1 & \
-	done; wait
-	@grep -h "offset_abs_lsb\|^row" $(BUILD)/mismatch/*.log
+	signoff sim signoff/adc.toml offset --corner tt,ss_cold --samples 50 -j 3 \
+	    --out $(BUILD)/signoff/mismatch > $(BUILD)/mismatch/run.log 2>&1
+	python3 scripts/mismatch.py $(BUILD)/signoff/mismatch | tee $(BUILD)/mismatch/summary.txt
 
 # Layout picture for the README, committed
 picture: $(BUILD)/gds/stage1.gds

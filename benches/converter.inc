@@ -3,6 +3,12 @@
 .include cells/adc_core.spice
 .include cells/stage2.spice
 
+* SOLVER
+* At -40 C some nodes see only picosiemens, and the solver then spends most of its time factoring:
+* the offset deck at ss_cold spent 263 of 460 s there. 1 Tohm from every node to ground cuts that
+* to 24 s and moved the residue figure by under 1 ppm at tt and ss_cold.
+.option rshunt=1e12
+
 * SUPPLIES
 * Every bench source rises from 0 V in the first 0.4 us, so the operating point is the
 * trivial one at zero and the converter powers up in reset, as on the chip.

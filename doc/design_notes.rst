@@ -207,6 +207,47 @@ Residue gain
   opening (a small switch that keeps the loop stable while the large one opens) addresses it
   directly and is the next remedy to try.
 
+- Error budget at three corners, from copies of the residue deck as signoff writes it for
+  commit 35f95d3 (``signoff sim signoff/adc.toml residue --corner C --at c2_scale=1``), with
+  both stages' summing nodes, plates and switch gates saved, run with ``ngspice -b``. The ss_cold
+  copy ran with ``rshunt=1e12`` (see Bench time). The one-cycle gain splits exactly into the
+  stage 2 copy (out2 at the end of store over out1 at the end of add) and the rest, which is
+  stage 1. Each island's frozen charge is the change of C(v_x - v_plate) + Cx·v_x across the
+  edge, in ppm of the signal the island holds. Cx/C is taken from the window between E0 and E1,
+  where the island is isolated (0.12 to 0.13 for stage 2, 0.03 for C2). The stage 1 island's
+  figure is less certain, because its fitted Cx/C moved from 0.36 at tt to 0.65 at ss_cold.
+
+  ==============================================  ========  ========  ========
+  term, ppm of the one-cycle gain of 2             tt        ss_cold   ff_hot
+  ==============================================  ========  ========  ========
+  stage 2 copy, out2/out1 - 1                      -450      -1491     +612
+  of it: x2 island at the s2u E0 edge              -456      -1555     +634
+  of it: x2 island after E1, to the end of hold    -4        +2        0
+  stage 1 (store and add)                          -512      -1319     +142
+  of it: C2 island at the join E0 edge             -354      -614      -188
+  of it: x1 island at the s1u E0 edge of store     -44       -1018     +395
+  one-cycle gain - 2                               -962      -2810     +757
+  residue_gain_error (half of the above)           482       1405      378
+  ==============================================  ========  ========  ========
+
+  The E1 edges leave no charge on the islands, and the frozen charge changes sign between
+  ss_cold and ff_hot in both stages. Finite gain and the rest of stage 1 make up the remainder
+  (-114 at tt, +313 at ss_cold, -65 at ff_hot). Every term is proportional to the signal, with
+  the same ratio for both input signs and every cycle.
+
+- Fix, fifth attempt: the stage 2 unity switch in two steps. A 36u/36u switch on a new control
+  opened on the falling clock edge, half a clock before the end of C3's sample, while a 6u/6u
+  switch (1 kohm at ss_hot, a pole near 90 MHz with C3) held the loop and opened at the rising
+  edge as before. The sequencer drove the large switch from a negedge flop ANDed with
+  ``s2_unity``. In ``loop2`` the loop with the small switch alone had 83.5 deg and 40.7 MHz at tt
+  and 84.3 deg and 29.5 MHz at ss_hot. The residue deck at tt then did not finish within its
+  40-minute limit, against 11 minutes before (``signoff sim signoff/adc.toml residue --corner tt
+  --at c2_scale=1 --schematic``), and a copy stopped at 2.4 us had not finished after 14 minutes.
+  So no figure was obtained. The cause of the slow run was not analysed. The change was taken
+  out and is kept on the local branch ``two-step-stage2``. By the budget above, stage 2 alone
+  cannot close the row at ss_cold, where stage 1's two E0 terms add up to about -1,600 ppm of the
+  gain of 2. The row stays pending with its best figure.
+
 Bench time
 ----------
 
@@ -247,6 +288,27 @@ Bench time
   same figure, so the solver is not the cause. Not fixed yet. The convert and testmodes decks
   already ran at ``reltol=1e-3`` and are unchanged, and convert at ss_cold still needs its
   80-minute limit.
+
+- At ss_cold the conversion benches spent over half their CPU time factoring the matrix, with
+  about the same time points as tt. Fix: ``.option rshunt=1e12`` in ``benches/converter.inc``. The
+  comparison was run on copies of the decks as signoff writes them (commit 35f95d3, ``ngspice -b``,
+  ``rusage all``) on a shared machine:
+
+  ==========================  ================  ================  ==============  ==============
+  run                         CPU without       CPU with          figure without  figure with
+  ==========================  ================  ================  ==============  ==============
+  offset, ss_cold, no seed    460 s (263 s      207 s (24 s       0.125 LSB       0.125 LSB
+                              factoring)        factoring)
+  residue, tt                 659 s             696 s             482.49 ppm      482.36 ppm
+  residue, ss_cold            1,627 s           723 s             1406.80 ppm     1406.85 ppm
+  ==========================  ================  ================  ==============  ==============
+
+  The residue figure moved by at most 0.13 ppm, against a tenth of the 300 ppm limit.
+- ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present (the
+  d_cosim sequencer and its bridges), and prints so in every run log. ``set xtrtol=7`` gave it
+  back in copies of the residue deck at tt and ss_cold, and both ran longer than at trtol 1
+  (over 19 minutes of CPU against 11.6 and 12 minutes) before they were stopped. trtol stays at 1.
+
 
 Stage 1 layout
 --------------

@@ -89,10 +89,12 @@ module sequencer_tb;
     real worst_error = 0.0;
 
     always @(clk) begin
-        if ($time > 1 && $isunknown({s1_unity, s1_join, c0_in, c0_cm, c0_tap_pos, c0_tap_neg,
-                                      c0_ref_pos, c0_ref_neg, c1_fb, c1_cm, c1_out2, c2_fb, c2_cm,
-                                      s2_unity, c3_in, c3_fb, comp_en, cm1, cm2, cm_preset,
-                                      code, done, busy})) begin
+        // Icarus 13 returns 1 from $isunknown on some known concatenations, so an unknown bit is
+        // found by the XOR reduction instead.
+        if ($time > 1 && (^{s1_unity, s1_join, c0_in, c0_cm, c0_tap_pos, c0_tap_neg, c0_ref_pos,
+                            c0_ref_neg, c1_fb, c1_cm, c1_out2, c2_fb, c2_cm, s2_unity,
+                            c3_in, c3_fb, comp_en, cm1, cm2, cm_preset, code, done, busy}) === 1'bx)
+        begin
             unknown_outputs++;
             if (unknown_outputs < 5) $display("unknown output at %0t ns", $time);
         end
