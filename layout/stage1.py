@@ -9,6 +9,7 @@ FINGER_MAX = 12  # switch fingers, so that a switch fits beside a capacitor row
 # The inner net faces the arrays; the N half swaps nets by MIRROR.
 SWITCHES = {
     "su":   ("o1p", "xp", "s1u", "s1u_b", 36, 36),
+    "sx":   ("o1n", "xp", "avss", "avdd", 36, 36),  # always off, a copy of su to the other output
     "sj":   ("c2tp", "xp", "join", "join_b", 12, 12),
     "s0in": ("vip", "c0p", "c0in", "c0in_b", 6, 10),
     "s0cm": ("vcm", "c0p", "c0cm", "c0cm_b", 6, 10),
@@ -95,7 +96,7 @@ COLUMN = 0.8  # Metal4 trunk pitch in a bundle
 NEAR_WIDTH = 40 * COLUMN  # bundle between the arrays and the switches
 
 # trunks: innermost first; xp stays inside every switch and control line
-NEAR = ["xp", "c0p", "c1p", "c2p", "o1p"]
+NEAR = ["xp", "c0p", "c1p", "c2p", "o1p", "o1n"]  # the outputs have a trunk on each side
 FAR_ONE = ["c2tp"]
 FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_b", "join", "join_b",
            "c0in", "c0in_b", "c0cm", "c0cm_b", "c0tp", "c0tp_b", "c0tn", "c0tn_b", "c0rp", "c0rp_b",
@@ -366,7 +367,7 @@ def switch_device(name, kind):
     outer, inner, en, enb, wn, wp = SWITCHES[name]
     w, gate, rail = (wn, en, "avss") if kind == "nmos" else (wp, enb, "avdd")
     # The unity switch's PMOS keeps one 36u finger, with a tie strip above and below.
-    ng = 1 if (name, kind) == ("su", "pmos") else -(-w // FINGER_MAX)
+    ng = 1 if name in ("su", "sx") and kind == "pmos" else -(-w // FINGER_MAX)
     return kind, w, SWITCH_L, int(ng), (inner, gate, outer, rail)
 
 
@@ -377,14 +378,14 @@ def switch_row(row, entries):
         x += mos_pair(row, x, kind, w, l, ng, nets, jog=True) + GAP
 
 
-switch_row(new_row("su"), [("su", "pmos")])
+switch_row(new_row("su"), [("su", "pmos"), ("sx", "pmos")])
 
 # C0 AND C1 ARRAY
 # Seven columns by six rows: the outer ring is dummies, the inner twenty units are C0 and C1
 # of both halves. Each of C0p, C0n, C1p and C1n has its centroid at the array's centre, and
 # off the axis every unit faces its partner of the other half.
 ARRAY_SWITCHES = [
-    [("su", "nmos"), ("s0in", "nmos"), ("s0in", "pmos")],
+    [("su", "nmos"), ("sx", "nmos"), ("s0in", "nmos"), ("s0in", "pmos")],
     [("s0cm", "nmos"), ("s0cm", "pmos"), ("s0tp", "nmos"), ("s0tp", "pmos")],
     [("s0tn", "nmos"), ("s0tn", "pmos"), ("s0rp", "nmos"), ("s0rp", "pmos")],
     [("s0rn", "nmos"), ("s0rn", "pmos"), ("s1cm", "nmos"), ("s1cm", "pmos")],
@@ -454,7 +455,7 @@ for row in rows:
         for role, tx, ty, net, *layer in terms:
             point = trans * pya.DPoint(tx, ty)
             row.reach.setdefault(net, []).append((point.x, point.y, layer[0] if layer else M1))
-crossing.reach = {net: [] for net in FAR_TWO}
+crossing.reach = {net: [] for net in FAR_TWO + ["o1p", "o1n"]}
 
 # TRUNKS
 rows_of = {}
@@ -487,7 +488,8 @@ def trunks_of(net):
 
 
 # TRACKS
-# One track per net, a P net and its partner sharing one where they do not overlap. Where
+# One track per net, a P net and its partner sharing one where they do not overlap. A net with
+# a trunk on each side takes a track on each side, chosen as the mirror of its partner's. Where
 # xp and xn need a track each, they take turns at the lower one.
 def clash(spans, others):
     return any(not (a > d + 0.8 or c > b + 0.8) for a, b, _ in spans for c, d, *_ in others)
@@ -501,7 +503,7 @@ for row in rows:
         trunks = trunks_of(net)
         if row is crossing:
             spans = [(trunks[-1], trunks[1], 0)]
-        elif net in FAR_TWO:
+        elif len(trunks) == 2:
             spans = []
             for side in (-1, 1):
                 members = [x for x in xs if (x < 0) == (side < 0)]
@@ -518,13 +520,24 @@ for row in rows:
     if "xp" in row.pieces and "xn" in row.pieces and clash(row.pieces["xp"], row.pieces["xn"]):
         first = ("xp", "xn")[turns % 2]
         turns += 1
-    for net in sorted(row.pieces, key=lambda n: (LOW.get(n, len(LOW)), min(MIRROR.get(n, n), n), n != first, n)):
-        spans = row.pieces[net]
+    lanes = []  # (net, side or None, spans)
+    for net, spans in row.pieces.items():
+        if row is not crossing and len(trunks_of(net)) == 2:
+            lanes.extend((net, span[2], [span]) for span in spans)
+        else:
+            lanes.append((net, None, spans))
+
+    def order(lane):
+        net, side, _ = lane
+        mirrored = MIRROR.get(net, net) if side == 1 else net
+        return LOW.get(net, len(LOW)), min(MIRROR.get(net, net), net), net != first, mirrored
+
+    for net, side, spans in sorted(lanes, key=order):
         index = next((index for index, taken in enumerate(used) if not clash(spans, taken)), len(used))
         if index == len(used):
             used.append([])
         used[index].extend((a, b) for a, b, _ in spans)
-        row.track[net] = index
+        row.track[(net, side)] = index
     row.tracks = len(used)
 
 # ROWS BOTTOM UP
@@ -542,15 +555,16 @@ for row in rows:
                 stack(x, y + ty, layer)
     base = y + max((cell.dbbox().height() for cell, *_ in row.items), default=0.0) + 1.2
     for net, spans in row.pieces.items():
-        ty = base + row.track[net] * TRACK + 0.15
         for a, b, side in spans:
+            ty = base + row.track.get((net, side), row.track.get((net, None))) * TRACK + 0.15
             box(top, M3, a - 0.2, ty - 0.15, b + 0.2, ty + 0.15)
             label_at.setdefault(net, (a + 0.05, ty))
             for trunk_side in ((-1, 1) if side == 0 else (side,) if side else ()):
                 track_ys.setdefault((net, trunk_side), []).append(ty)
-        for x, y0, _ in row.reach[net]:
-            box(top, M2, x - 0.1, y + y0 - 0.145, x + 0.1, ty + 0.145)
-            square(top, VIA2, x, ty, 0.095)
+            for x, y0, _ in row.reach[net]:
+                if a - 0.01 <= x <= b + 0.01:
+                    box(top, M2, x - 0.1, y + y0 - 0.145, x + 0.1, ty + 0.145)
+                    square(top, VIA2, x, ty, 0.095)
     y = base + row.tracks * TRACK + 1.5
 
 for (net, side), ys in track_ys.items():
