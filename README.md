@@ -166,13 +166,24 @@ bundle and cross neither xp nor xn. Nets with a trunk on both sides are joined i
 C2. Every PMOS sits in its own n-well, tied to its own bulk net, and dummies are shorted to their
 rail.
 
+The always-off switches xsxp and xsxn are copies of the unity switches, placed just outside them
+in the same rows, with the same fingers and the same wiring of their xp or xn stripe. Their outer
+stripe goes to the other output, so each output has a trunk on both sides of the axis, and in the
+switch rows the two outputs take mirrored tracks. The extracted coupling then balances within
+0.03 fF:
+
+| half | C(x, own output) | C(x, other output) | difference |
+|---|---|---|---|
+| P (xp to o1p, o1n) | 6.119 fF | 6.094 fF | 0.025 fF |
+| N (xn to o1n, o1p) | 6.105 fF | 6.090 fF | 0.015 fF |
+
 `signoff run signoff/stage1.toml` passes DRC with no error, LVS matches (dummies dropped), and the
 loop rows hold on the extracted netlist:
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 35.0 / 32.4 / 38.1 / 40.9 | 33.9 / 33.4 / 38.5 / 39.9 | 25.9 / 26.9 / 29.9 / 31.3 | 33.7 / 30.5 / 36.3 / 39.3 |
-| PM, sample / add / refuge / store (deg) | ≥ 60 | 69.8 / 74.7 / 79.4 / 81.0 | 71.9 / 77.8 / 79.5 / 82.2 | 76.5 / 81.2 / 80.4 / 87.1 | 66.7 / 71.9 / 77.1 / 78.1 |
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.9 / 31.7 / 37.4 / 40.7 | 33.8 / 32.8 / 37.9 / 39.8 | 25.8 / 26.6 / 29.4 / 31.2 | 33.6 / 30.0 / 35.5 / 39.2 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.9 / 73.6 / 77.9 / 79.7 | 71.0 / 76.8 / 78.1 / 81.1 | 75.7 / 80.4 / 78.5 / 85.9 | 65.8 / 70.7 / 75.3 / 76.7 |
 
 The coupling from C2's nets to xp and xn is 1.47 fF on the P half and 1.46 fF on the N half,
 against 0.5 fF. Most of it (1.23 fF) is the source and drain stripes of the join switch's two
