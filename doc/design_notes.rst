@@ -248,6 +248,17 @@ Residue gain
   cannot close the row at ss_cold, where stage 1's two E0 terms add up to about -1,600 ppm of the
   gain of 2. The row stays pending with its best figure.
 
+- With the extracted stage 1 in place of the schematic, the residue deck at tt gave 5,528 ppm
+  (gain 1.98896 a cycle) against 482 ppm (copy of the deck of commit 8332dd2 with the sequencer of
+  35f95d3, ``ngspice -b``). Cause: the extracted netlist holds 7.44 fF between xp and o1p (7.43 fF
+  between xn and o1n), mostly the drain-source coupling of the 36u/36u unity switches, which the
+  schematic's transistor models do not carry. It lies across the feedback capacitor in add, so
+  the gain falls by about 7.4 fF/C1, 0.5%. The extra plate capacitance of C1 (10 fF) and C2
+  (11 fF) is nearly equal and moves the ratio by under 0.1%. Fix: an always-off copy of each
+  unity switch from xp to o1n and from xn to o1p, drawn like the unity switch, cancels the
+  coupling in differential operation and follows it over the corners, because both are the same
+  extracted structure.
+
 Bench time
 ----------
 
