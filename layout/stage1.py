@@ -96,7 +96,9 @@ COLUMN = 0.8  # Metal4 trunk pitch in a bundle
 NEAR_WIDTH = 40 * COLUMN  # bundle between the arrays and the switches
 
 # trunks: innermost first; xp stays inside every switch and control line
-NEAR = ["xp", "c0p", "c1p", "c2p", "o1p", "o1n"]  # the outputs have a trunk on each side
+# xp couples more to o1p than to o1n outside the bundle, so the o1n trunk is placed three
+# columns nearer xp than o1p (s1p is only a spacer) to even out the two.
+NEAR = ["xp", "c0p", "c1p", "o1n", "c2p", "s1p", "o1p"]  # the outputs have a trunk on each side
 FAR_ONE = ["c2tp"]
 FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_b", "join", "join_b",
            "c0in", "c0in_b", "c0cm", "c0cm_b", "c0tp", "c0tp_b", "c0tn", "c0tn_b", "c0rp", "c0rp_b",
@@ -378,14 +380,16 @@ def switch_row(row, entries):
         x += mos_pair(row, x, kind, w, l, ng, nets, jog=True) + GAP
 
 
-switch_row(new_row("su"), [("su", "pmos"), ("sx", "pmos")])
+# The cross switch sits inside the unity switch, so that the xp and xn tracks end at the unity
+# switch's inner stripe and never reach its gate line.
+switch_row(new_row("su"), [("sx", "pmos"), ("su", "pmos")])
 
 # C0 AND C1 ARRAY
 # Seven columns by six rows: the outer ring is dummies, the inner twenty units are C0 and C1
 # of both halves. Each of C0p, C0n, C1p and C1n has its centroid at the array's centre, and
 # off the axis every unit faces its partner of the other half.
 ARRAY_SWITCHES = [
-    [("su", "nmos"), ("sx", "nmos"), ("s0in", "nmos"), ("s0in", "pmos")],
+    [("sx", "nmos"), ("su", "nmos"), ("s0in", "nmos"), ("s0in", "pmos")],
     [("s0cm", "nmos"), ("s0cm", "pmos"), ("s0tp", "nmos"), ("s0tp", "pmos")],
     [("s0tn", "nmos"), ("s0tn", "pmos"), ("s0rp", "nmos"), ("s0rp", "pmos")],
     [("s0rn", "nmos"), ("s0rn", "pmos"), ("s1cm", "nmos"), ("s1cm", "pmos")],
@@ -532,6 +536,23 @@ for row in rows:
         mirrored = MIRROR.get(net, net) if side == 1 else net
         return LOW.get(net, len(LOW)), min(MIRROR.get(net, net), net), net != first, mirrored
 
+    # Summing nodes get tracks of their own between grounded shields, so that no first-stage
+    # node or capacitor plate runs beside them. Nothing else shares these tracks.
+    row.shields = []
+    if row is not crossing and ("xp" in row.pieces or "xn" in row.pieces):
+        summing = sorted((lane for lane in lanes if lane[0] in ("xp", "xn")), key=order)
+        lanes = [lane for lane in lanes if lane[0] not in ("xp", "xn")]
+        row.shields.append(0)
+        used.append([])
+        for net, side, spans in summing:
+            if len(used) == 1 or clash(spans, used[-1]):
+                used.append([])
+            used[-1].extend((a, b) for a, b, _ in spans)
+            row.track[(net, side)] = len(used) - 1
+        row.shields.append(len(used))
+        used.append([])
+        used = [[(-1e6, 1e6)] for _ in used]
+
     for net, side, spans in sorted(lanes, key=order):
         index = next((index for index, taken in enumerate(used) if not clash(spans, taken)), len(used))
         if index == len(used):
@@ -565,6 +586,11 @@ for row in rows:
                 if a - 0.01 <= x <= b + 0.01:
                     box(top, M2, x - 0.1, y + y0 - 0.145, x + 0.1, ty + 0.145)
                     square(top, VIA2, x, ty, 0.095)
+    for index in row.shields:
+        ty = base + index * TRACK + 0.15
+        box(top, M3, trunk_x[("avss", -1)] - 0.2, ty - 0.15, trunk_x[("avss", 1)] + 0.2, ty + 0.15)
+        for trunk_side in (-1, 1):
+            track_ys.setdefault(("avss", trunk_side), []).append(ty)
     y = base + row.tracks * TRACK + 1.5
 
 for (net, side), ys in track_ys.items():
