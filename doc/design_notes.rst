@@ -9,6 +9,10 @@ Sequencer
 - The first bench run flagged overlapping plate switches on every clock, yet the controls were
   right. Cause: Icarus mis-evaluated ``$countones`` of a concatenation inside an ``if``. Fix: the
   bench adds the switch states as integers.
+- The bench's check for unknown outputs could not be trusted. Cause: Icarus 13 returns 1 from
+  ``$isunknown`` on some concatenations of known bits (``{1'b1, 1'b0}`` gives 1), which showed
+  once a 33-bit output vector flagged every clock. Fix: the bench finds an unknown bit by the XOR
+  reduction of the outputs compared with ``1'bx``, and still reports no unknown output.
 - Back-to-back conversions read the old input. Cause: with start held high the next conversion
   samples in the same clock in which done rises, so an input changed after done comes too late.
   Fix: the bench changes the input during the conversion before.
@@ -338,3 +342,32 @@ Stage 1 layout
 - LVS stopped with "the schematic of stage1 has no .subckt ota" when the OTA and switch decks
   were given under ``spice.include``. Fix: the stage's ``[[cell]]`` lists all three files as its
   schematic, so the OTA and the switches need no layout of their own.
+- The kit's nmosHV and pmosHV PCells with ng above 1 join neither their gates nor their source
+  and drain stripes, so the first wired layout left fingers open. Fix: poly contacts below each
+  device with a Metal1 gate strap, and the stripes joined through the channel tracks. LVS then
+  matched 146 devices and 43 ports, with the 18 MOS dummies and 34 dummy MIM units dropped.
+- The extracted coupling from C2's nets to xp and xn is 1.48 fF on the P half and 1.50 fF on
+  the N half against the 0.5 fF row (``coupling`` bench of ``signoff/stage1.toml``, layout of
+  2af4297). About 1.23 fF of each is the join switch's own source and drain stripes, measured by
+  extracting its two PCells alone. Not fixed. A join switch contacted on part of each stripe
+  would cut it, and is not drawn yet.
+- A residue run on the extracted stage 1 gave 5,528 ppm at tt (see Residue gain). The cross
+  switches cut it to 688 ppm at tt and 1,729 ppm at ss_cold (``signoff sim signoff/adc.toml
+  residue --corner tt --at c2_scale=1`` and the same at ss_cold, layout of 1b6a9e4 in
+  ``signoff/adc.toml``), against 482 and 1,407 ppm on the schematic. The rest of the difference
+  is not broken down yet.
+- On the extracted stage 1 the ``reset`` bench gave a first residue 2.2 mV off at tt, against
+  0.0007 mV on the schematic, and it is a constant: 2.20 mV at out1 with 0 mV in, and a gain of
+  0.672 from -10 to +10 mV (``signoff sim signoff/adc.toml reset --corner tt --at
+  vdiff=0,-0.01``). That is 1.4 LSB at the input, more than the offset row allows. The extracted
+  netlist held 12.95 fF from xn to the OTA's d1n against 0.34 fF from xp to d1p, and 7.8 fF from
+  xp to C0's N plate against 0.5 fF from xn to the P plate. Fix, first attempt: grounded shield
+  tracks on both sides of every xp and xn track (layout of 2af4297), which brought every coupling
+  from the summing nodes to d1p, d1n and the far C0 plate under 1.2 fF and each mirror pair
+  within 0.2 fF. The offset did not move (2.26 mV error, same command at tt), so its cause is
+  elsewhere and not found yet. ``signoff/adc.toml`` therefore still simulates the stage 1
+  schematic, now without its estimated wire loads, and the extracted stage 1 is signed off in
+  ``signoff/stage1.toml`` alone.
+- The extracted stage 1 holds 191 MOS instances against 106 in the schematic, because Magic
+  extracts every finger and every dummy as a device of its own. The residue deck at tt took
+  1,095 s against 696 s on the schematic, with the same number of time points.

@@ -159,7 +159,7 @@ The status column says what the latest runs show, and names what is still missin
      - Measure the charge per edge and per stage, then remove it at its cause, sizing each remedy
        against the row that limits it.
      - ``residue`` and ``residue_c2_ratio`` at every corner
-     - open; the frozen charge per edge is measured (470 ppm from stage 1's store edge, 736 ppm from stage 2's sample edge at tt), and four attempts are recorded in the design notes
+     - open; the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
    * - R14
      - The first CI run took 65 minutes and 436 CPU-minutes before the extracted stage 1, the
        model, the flow and the faults were added, against a 120-minute limit.
@@ -167,8 +167,8 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - open; the offset deck runs at half its CPU time and the other conversion decks are
-       unchanged. The CI run of a46d87f took 49 minutes and 338 CPU minutes
+     - open; ``rshunt=1e12`` in the conversion decks halves their CPU time at ss_cold with the
+       residue figure within 0.13 ppm, and the figures of the last CI run are in the README
    * - R15
      - ``adc_core`` passed ``c2_scale`` to ``stage1``, and an extracted subcircuit takes no
        parameter, so every converter bench would stop once stage 1 is drawn.
@@ -184,7 +184,7 @@ The status column says what the latest runs show, and names what is still missin
      - C2 of both halves in a group of its own behind a grounded shield, with at most 0.5 fF of
        extracted coupling to xp or xn per half.
      - the extracted netlist of stage 1 and ``residue`` on it
-     - stage 1 is placed with C2 in its own group beside a shield strip; not wired, so the coupling is not extracted yet
+     - stage 1 is drawn with C2 in its own group behind a grounded shield; the ``coupling`` bench of ``signoff/stage1.toml`` gives 1.48 and 1.50 fF, 1.23 fF of it the join switch's own stripes, so the row is open
    * - R17
      - The model's parameter transient covers at least what ``residue`` simulates and runs twice,
        so it cannot fit in 5 minutes.
@@ -200,8 +200,8 @@ The status column says what the latest runs show, and names what is still missin
      - The loop fault aims at ``loop2``, the layout fault at LVS or DRC, and every inner net that
        a bench probes is labelled in stage 1's top cell.
      - ``[[fault]]`` entries in ``signoff/adc.toml``
-     - the loop fault (``ota_miller_bypass``) is aimed at ``loop2_pm_hold``; the layout fault
-       waits for the drawn stage 1
+     - the loop fault (``ota_miller_bypass``) is aimed at ``loop2_pm_hold`` and the layout fault
+       (``layout_tie_strip``) at stage 1's DRC; the probed inner nets are labelled
    * - R19
      - ``comparator`` was listed in the configuration, but no row read its figures, so its
        decision time and kickback were held nowhere.

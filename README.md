@@ -74,31 +74,33 @@ code carries D itself about 512, so a tester can read offset and noise well belo
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads. The extracted
-stage 1 has its own loop figures in the "Stage 1 layout" section, and the Python model is not
-built yet. Unless a row says otherwise, the figures are from one `.ci/run` on a clean clone
-of commit a46d87f, with an empty HOME (`signoff run` on both configurations). The verdicts were
-SIGNOFF OPEN for `adc` and for `stage1`: everything that failed stands in `signoff/pending`.
-Figures that miss their limit are in bold.
+The converter figures below come from the transistor schematics. Stage 1 is drawn and signed off
+on its extracted netlist in `signoff/stage1.toml` (next section), but the converter benches still
+simulate its schematic, now without the estimated wire loads, because the extracted stage 1
+shows a systematic offset that is not explained yet (see `signoff/pending`). The Python model is
+not built yet. The figures are from one `.ci/run` on a clean clone of commit ccdcc8f, with an
+empty HOME (`signoff run` on both configurations). The verdicts were SIGNOFF OPEN for `adc` and
+for `stage1`: everything that failed stands in `signoff/pending`. Figures that miss their limit
+are in bold.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 1.17 |
 | test modes, worst of three (LSB) | ≤ 1.5 | 0.50 | | | |
-| one-cycle residue gain error (ppm) | ≤ 300 | **482** | **1407** | **443** | **378** |
-| the same with C2/C1 at 0.95 and 1.05 (ppm) | ≤ 300 | **482**, **475** | **1395**, **1394** | **441**, **435** | **371**, **382** |
-| shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.36 | 0.37 | 0.43 | 0.48 |
+| one-cycle residue gain error (ppm) | ≤ 300 | **508** | **1544** | **499** | **394** |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | ≤ 300 | **507**, **499** | **1530**, **1527** | **497**, **488** | **386**, **398** |
+| shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.42 | 0.38 | 0.52 | 0.49 |
 | power, both supplies (mW) | ≤ 20 | 9.95 | | | |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 36.0 / 35.2 / 41.9 / 42.0 | 34.6 / 35.7 / 41.3 / 40.7 | 26.5 / 29.5 / 32.7 / 32.1 | 34.9 / 33.5 / 40.4 / 40.7 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 71.9 / 77.4 / 81.4 / 83.7 | 73.5 / 80.6 / 81.4 / 84.3 | 78.8 / 84.2 / 82.3 / 89.9 | 69.3 / 74.9 / 79.6 / 81.2 |
-| stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.6 / 73.4 | 91.4 / 74.4 | 97.6 / 75.6 | 88.2 / 71.1 |
-| CMFB loop PM, worst phase (deg) | ≥ 45 | 77.9 | 89.1 | 90.9 | 70.2 |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 36.1 / 35.7 / 42.7 / 42.1 | 34.6 / 36.3 / 42.1 / 40.7 | 26.6 / 30.1 / 33.2 / 32.2 | 35.0 / 34.2 / 41.2 / 40.7 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 72.2 / 77.8 / 82.0 / 83.9 | 73.9 / 81.1 / 82.1 / 84.6 | 79.1 / 85.0 / 82.5 / 90.2 | 69.5 / 75.4 / 80.0 / 81.5 |
+| stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.6 / 73.5 | 91.4 / 74.5 | 97.6 / 75.7 | 88.2 / 71.2 |
+| CMFB loop PM, worst phase (deg) | ≥ 45 | 78.6 | 89.5 | 92.0 | 70.9 |
 | reference buffer PM, worse of two (deg) | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
 | common-mode buffer PM (deg) | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
 | bias start-up after a 10 us ramp (us) | ≤ 10 | 0 | 0 | 0 | 0 |
 | output common mode after a 20 us reset (mV) | ≤ 50 | 21.2 | 14.7 | 13.0 | 21.0 |
-| first residue after that reset, error (mV) | ≤ 1.6 | 0.0006 | 0.0006 | 0.0004 | 0.0005 |
-| switch order E1 - E0 / E2 - E1 (ns) | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
+| first residue after that reset, error (mV) | ≤ 1.6 | 0.0007 | 0.0008 | 0.0005 | 0.0005 |
+| switch order E1 - E0 / E2 - E1 (ns) | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.88 / 4.44 | 3.83 / 4.56 |
 | slowest driver (ns) | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
 | comparator decision at 1 mV overdrive (ns) | ≤ 20 | 0.79 | 0.73 | 1.28 | 0.97 |
 | comparator kickback (mV) | ≤ 5 | 2.91 | 2.72 | 2.03 | 2.92 |
@@ -111,43 +113,47 @@ budgeted below 0.1 mW. The rows on the long reset, the comparator and the switch
 project's own.
 
 The one-cycle gain error misses its limit at every corner. It is charge frozen at the E0 edges of
-the unity-feedback switches. A diagnostic run at tt measured summing-node steps of 470 ppm of the
-held signal at stage 1's store edge and 736 ppm at stage 2's sample edge, and how these two
-combine into the 482 ppm of the residue figure is not resolved yet. Four attempts are recorded in
-`doc/design_notes.rst`, and the row stays in `signoff/pending`. With C2 5% off C1 the gain error moves by at most 13 ppm,
-which shows the ratio independence of the multiply-by-two on transistors.
+the summing-node switches, and its error budget at tt, ss_cold and ff_hot is in
+`doc/design_notes.rst`: at ss_cold the stage 2 sample edge, the join edge and stage 1's store edge
+each give 600 to 1,600 ppm of the gain of 2, and the terms change sign between ss_cold and ff_hot.
+Five attempts are recorded there, and the row stays in `signoff/pending`. With C2 5% off C1 the
+gain error moves by at most 16 ppm, which shows the ratio independence of the multiply-by-two on
+transistors. Removing the estimated wire loads from the stage 1 schematic moved the figures from
+482 to 508 ppm at tt and from 1,407 to 1,544 ppm at ss_cold (CI runs of a46d87f and ccdcc8f).
 
 The short benches also ran once at the six crossings of the specification's ranges
-(`make crossings`, table in `doc/crossings.rst`). The plate-switch margin misses 3 ns at the two
-cold crossings with AVDD at 3.6 V, and the loop decks give no figure at ff, 3.6 V, -40 C. The
-conversion at the crossings and the 50-seed offset record (`make mismatch`) have not been run.
+(`make crossings` on commit 36a4d5c, table in `doc/crossings.rst`). The plate-switch margin misses
+3 ns at the two cold crossings with AVDD at 3.6 V, and the loop decks give no figure at ff, 3.6 V,
+-40 C. The conversion at the crossings has not been run, and the 50-seed offset record
+(`make mismatch`, summarised by `scripts/mismatch.py`) has no complete run.
 
 Rows of the specification that are not built yet (INL, DNL, ENOB, code noise and the model
 agreement, which need the Python model, and the sequencer's OpenROAD flow) stand in
-`signoff/pending`, with the LVS and extracted loop rows of stage 1, the model fault, the corner
-crossings and the tester procedure.
+`signoff/pending`, with the C2 coupling row of stage 1, the model fault, the corner crossings and
+the tester procedure.
 
 ### Run time
 
-The `.ci/run` of commit a46d87f took 49 minutes of wall time and 338 CPU minutes on 8 cores,
+The `.ci/run` of commit ccdcc8f took 53 minutes of wall time and 408 CPU minutes on 8 cores,
 against the plan's 45 minutes and 300 CPU minutes. Each ngspice run is single-threaded. The
 times below are those of one run in that CI run, from the file times of its run folder, with
 eight runs sharing the machine:
 
 | bench | tt | ss_cold | ss_hot | ff_hot | budget of the plan |
 |---|---|---|---|---|---|
-| convert | 19 min | 45 min | 19 min | 18 min | 15 min |
-| testmodes | 15 min | | | | 12 min |
-| residue, each of three runs | 8 to 9 min | 20 to 23 min | 8 min | 7 to 9 min | 5 min |
-| offset, each seed | 2 min | 6 min | 2 min | 2 min | 3 min |
+| convert | 31 min | 31 min | 29 min | 29 min | 15 min |
+| testmodes | 22 min | | | | 12 min |
+| residue, each of three runs | 14 min | 15 min | 13 min | 12 to 14 min | 5 min |
+| offset, each seed | 3 to 5 min | 4 to 5 min | 3 to 4 min | 3 min | 3 min |
 | reset | under 1 min | under 1 min | under 1 min | under 1 min | |
 | loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers, comparator | under 2 min | under 2 min | under 2 min | under 2 min | 1 to 2 min |
 
-The offset deck now runs at `reltol=1e-3`, as the code benches do, and takes about half its
-earlier CPU time with its figure within 0.002 LSB at tt. The residue deck keeps `reltol=1e-4`,
-because `reltol=1e-3` moved its ss_cold figure by 38 ppm. convert at ss_cold is still the
-longest run and is over the plan's 30-minute cap for one run; its time limit stays at
-80 minutes. The comparisons are in the "Bench time" section of `doc/design_notes.rst`.
+The conversion decks now carry `.option rshunt=1e12`, which cut the CPU time of the residue deck
+at ss_cold from 1,627 s to 723 s with its figure within 0.13 ppm (single runs, compared in the
+"Bench time" section of `doc/design_notes.rst`). convert at ss_cold is no longer the slowest run,
+but with eight runs sharing the machine each conversion bench took about 30 minutes, and the
+CPU total grew from 338 to 408 minutes for a reason not analysed yet. Run alone, the extracted stage 1 made the residue deck at tt take 1,095 s against
+696 s on the schematic.
 
 ## Stage 1 layout
 
@@ -166,37 +172,39 @@ bundle and cross neither xp nor xn. Nets with a trunk on both sides are joined i
 C2. Every PMOS sits in its own n-well, tied to its own bulk net, and dummies are shorted to their
 rail.
 
-The always-off switches xsxp and xsxn are copies of the unity switches, placed just outside them
-in the same rows, with the same fingers and the same wiring of their xp or xn stripe. Their outer
-stripe goes to the other output, so each output has a trunk on both sides of the axis, and in the
-switch rows the two outputs take mirrored tracks. The extracted coupling then balances within
-0.03 fF:
+The always-off switches xsxp and xsxn are copies of the unity switches from xp to o1n and from xn
+to o1p. They cancel the unity switches' own drain-source coupling, which otherwise lies across the
+feedback capacitor and cost 0.5% of gain in the extracted netlist. Every xp and xn track runs
+between two grounded shield tracks, so no OTA node or far plate runs beside a summing node. From
+the extracted netlist of commit 2af4297:
 
-| half | C(x, own output) | C(x, other output) | difference |
-|---|---|---|---|
-| P (xp to o1p, o1n) | 6.119 fF | 6.094 fF | 0.025 fF |
-| N (xn to o1n, o1p) | 6.105 fF | 6.090 fF | 0.015 fF |
+| coupling | P half | N half |
+|---|---|---|
+| x to own output, x to other output | 5.419 / 5.423 fF | 5.412 / 5.423 fF |
+| x to d1 of either input device, at most | 1.13 fF | 1.13 fF |
+| x to the far half's C0 plate | 0.20 fF | 0.20 fF |
+| C2's nets to xp and xn (row at most 0.5 fF) | **1.485 fF** | **1.501 fF** |
 
-`signoff run signoff/stage1.toml` passes DRC with no error, LVS matches (dummies dropped), and the
-loop rows hold on the extracted netlist:
+`signoff run signoff/stage1.toml` in the CI run of ccdcc8f passed DRC with no error, LVS matched
+(dummies dropped), and the loop rows held on the extracted netlist:
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.9 / 31.7 / 37.4 / 40.7 | 33.8 / 32.8 / 37.9 / 39.8 | 25.8 / 26.6 / 29.4 / 31.2 | 33.6 / 30.0 / 35.5 / 39.2 |
-| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.9 / 73.6 / 77.9 / 79.7 | 71.0 / 76.8 / 78.1 / 81.1 | 75.7 / 80.4 / 78.5 / 85.9 | 65.8 / 70.7 / 75.3 / 76.7 |
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.7 / 30.8 / 36.1 / 40.5 | 33.6 / 31.8 / 36.7 / 39.6 | 25.7 / 25.7 / 28.4 / 31.0 | 33.4 / 29.0 / 34.3 / 38.9 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.6 / 73.4 / 77.8 / 79.4 | 70.7 / 76.6 / 78.0 / 80.7 | 75.3 / 80.1 / 78.3 / 85.5 | 65.5 / 70.6 / 75.3 / 76.3 |
 
-The coupling from C2's nets to xp and xn is 1.47 fF on the P half and 1.46 fF on the N half,
-against 0.5 fF. Most of it (1.23 fF) is the source and drain stripes of the join switch's two
-12 um transistors, and the wiring adds 0.23 fF. The converter benches still simulate the
-schematic of stage 1 (see `signoff/pending`). The picture below is written by `make picture`
-(`layout/picture.py`).
+The C2 coupling row misses: 1.23 fF of each half is the source and drain stripes of the join
+switch's own 12 um transistors. On the extracted stage 1 the `reset` bench shows a constant
+2.2 mV offset at out1 that the schematic does not have, so the converter benches still simulate
+the schematic (see `signoff/pending` and `doc/design_notes.rst`). The picture below is written by
+`make picture` (`layout/picture.py`).
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. All three
-were caught in the CI run of commit a46d87f.
+were caught in the CI run of commit ccdcc8f.
 
 | fault | slip | caught by |
 |---|---|---|
