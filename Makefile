@@ -6,9 +6,9 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer_cosim.vvp
 LOGIC_TB := $(BUILD)/rtl/sequencer_tb.vvp
 
-.PHONY: all rtl layout setup test convert signoff clean crossings crossings-convert mismatch picture
+.PHONY: all rtl layout extracted setup test convert signoff clean crossings crossings-convert mismatch picture
 
-all: rtl layout
+all: rtl layout extracted
 
 setup:
 	bash scripts/setup.sh
@@ -43,6 +43,13 @@ layout: $(BUILD)/gds/stage1.gds
 
 $(BUILD)/gds/stage1.gds: layout/stage1.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE1_GDS=$@ klayout -zz -r $<
+
+# Magic's extraction of stage 1 with its fingers joined, which the converter benches simulate
+extracted: $(BUILD)/extracted/stage1_merged.spice
+
+$(BUILD)/extracted/stage1_merged.spice: $(BUILD)/gds/stage1.gds scripts/merge_fingers.py
+	signoff extract signoff/stage1.toml stage1
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/stage1.spice $@
 
 # Short benches at the crossings of the specification's ranges, outside CI. Each run's figures
 # go to build/crossings/CORNER.log; a missed row is recorded there, not hidden.

@@ -323,6 +323,32 @@ Bench time
   d_cosim sequencer and its bridges), and prints so in every run log. ``set xtrtol=7`` gave it
   back in copies of the residue deck at tt and ss_cold, and both ran longer than at trtol 1
   (over 19 minutes of CPU against 11.6 and 12 minutes) before they were stopped. trtol stays at 1.
+- What holds the step down, measured on a copy of the residue deck at tt as ``signoff sim`` writes
+  it (commit c179c32, stage 1 schematic, ``rusage all``, every accepted time point written to the
+  raw file): 48,886 time points in 7.8 us, of which 14,128 were rejected, 3.3 Newton iterations a
+  point, and 687 of the 843 s in device load, about 4.2 ms an iteration for some 860 PSP
+  transistors. Folded onto the 200 ns clock, 90% of the accepted points lie in the 15 ns after
+  each clock edge, in bursts at 1.5 to 3 ns (the sequencer's outputs through the kit buffers,
+  the shifters and the fast-off switches), at 6 to 7 ns and at 11 to 12 ns (the late drivers),
+  at steps of about 10 ps; the flat part of each half clock takes steps of 2 to 5 ns. So the
+  cost is set by the number of switching events per clock and by the load of each iteration,
+  not by the 5 ns limit or the settling between edges.
+- The trapezoidal rule in place of the kit's gear in the conversion decks (``.option method=trap``
+  in ``benches/converter.inc``) was tried and taken out. Pairs of runs on the extracted stage 1 at
+  the same moment (``signoff sim``, same seeds, other runs sharing the machine):
+
+  ==========================  ==============  ==============  ==============  ==============
+  run                         wall, gear      wall, trap      figure, gear    figure, trap
+  ==========================  ==============  ==============  ==============  ==============
+  residue, tt                 16.0 min        11.3 min        609.15 ppm      610.66 ppm
+  residue, ss_cold            14.8 min        12.1 min        1624.48 ppm     1629.89 ppm
+  offset, ss_cold, 2 seeds    5.7, 6.0 min    4.2, 4.4 min    0.174, 0.111    0.179, 0.109 LSB
+  convert, ss_cold            see below       stopped         see below       no figure
+  ==========================  ==============  ==============  ==============  ==============
+
+  The figures moved by at most 5.4 ppm and 0.005 LSB, but ``convert`` at ss_cold stopped with
+  "timestep too small" at 1.81 us, during power-up, as the kit's notes warn for its MOS models.
+  A bench that can stop at some corner is no saving, so the decks keep gear.
 
 
 Stage 1 layout
@@ -368,6 +394,31 @@ Stage 1 layout
   elsewhere and not found yet. ``signoff/adc.toml`` therefore still simulates the stage 1
   schematic, now without its estimated wire loads, and the extracted stage 1 is signed off in
   ``signoff/stage1.toml`` alone.
+- Cause of that offset, found by probing the summing nodes of the ``reset`` deck at each edge
+  (copies of the deck as ``signoff sim`` writes it, tt): the differential step of xp - xn
+  appears at the falling edge of s1u, -0.68 mV on the extracted stage 1 against under 1 uV on
+  the schematic. The extracted netlist held 29.6 fF from s1u to o1p against 11.0 fF to o1n, and
+  18.9 fF from join_b to o1n against 0.2 fF to o1p. A scan of the GDS for shapes of one net
+  within 0.4 um of another found both in the crossing row above C2, where every control line
+  runs from one side's trunk to the other's beside its neighbours in name order: s1u lay next
+  to o1p and join_b next to o1n over 130 um. The unity switch is still partly on while the edge
+  of s1u kicks one output, so part of the kick is sampled onto one summing node. Fix: in the
+  crossing row the outputs take tracks of their own between grounded shields, as the summing
+  nodes do elsewhere. s1u now couples 10.89 fF to o1n and 10.85 fF to o1p, and the first
+  residue error at tt fell from 2.26 mV to 0.40 mV (limit 1.6 mV); out1 reads -0.47 mV with
+  0 mV in (0.69 mV at the input) and the slope from -10 to +10 mV is 0.673 against
+  C0/C1 = 0.667, the 1% that the plate parasitics add to C0 (runs of the ``reset`` deck with
+  vdiff 0, 10 mV and -10 mV). cm1 still couples 2.46 fF to o1n and 0.02 fF to o1p in the OTA's
+  switch row; removing that capacitor from the netlist moved the error from 0.40 to 0.54 mV, so
+  it is not the rest of the offset, and the rest is not broken down.
 - The extracted stage 1 holds 191 MOS instances against 106 in the schematic, because Magic
   extracts every finger and every dummy as a device of its own. The residue deck at tt took
-  1,095 s against 696 s on the schematic, with the same number of time points.
+  1,095 s against 696 s on the schematic, with the same number of time points. In the ``reset``
+  deck the flat extraction had 2,159 circuit equations against 1,486 and took 99 s against 39 s.
+  Fix: ``scripts/merge_fingers.py`` joins transistors in parallel (same model, nets and length)
+  into one instance with the kit's ng and the summed width, areas and perimeters, which the
+  kit's subcircuit passes to PSP as given, and drops the shorted dummies and the dummy MIM
+  units; every wiring capacitor stays. That leaves 108 transistors and 1,488 equations, and the
+  ``reset`` deck took 58 s with the first residue error at 0.41 mV against 0.40 mV on Magic's
+  flat netlist. ``signoff/adc.toml`` names the joined netlist as stage 1's ``extracted``, and
+  ``signoff/stage1.toml`` signs off Magic's own.

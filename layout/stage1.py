@@ -537,11 +537,14 @@ for row in rows:
         return LOW.get(net, len(LOW)), min(MIRROR.get(net, net), net), net != first, mirrored
 
     # Summing nodes get tracks of their own between grounded shields, so that no first-stage
-    # node or capacitor plate runs beside them. Nothing else shares these tracks.
+    # node or capacitor plate runs beside them. Nothing else shares these tracks. In the crossing
+    # row the outputs do the same, since every control line crosses there beside them, and the
+    # edge of s1u on one output alone is sampled onto the summing node as the unity switch opens.
     row.shields = []
-    if row is not crossing and ("xp" in row.pieces or "xn" in row.pieces):
-        summing = sorted((lane for lane in lanes if lane[0] in ("xp", "xn")), key=order)
-        lanes = [lane for lane in lanes if lane[0] not in ("xp", "xn")]
+    guarded = ("o1p", "o1n") if row is crossing else ("xp", "xn")
+    if any(net in row.pieces for net in guarded):
+        summing = sorted((lane for lane in lanes if lane[0] in guarded), key=order)
+        lanes = [lane for lane in lanes if lane[0] not in guarded]
         row.shields.append(0)
         used.append([])
         for net, side, spans in summing:
