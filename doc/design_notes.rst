@@ -343,7 +343,7 @@ Bench time
   residue, tt                 16.0 min        11.3 min        609.15 ppm      610.66 ppm
   residue, ss_cold            14.8 min        12.1 min        1624.48 ppm     1629.89 ppm
   offset, ss_cold, 2 seeds    5.7, 6.0 min    4.2, 4.4 min    0.174, 0.111    0.179, 0.109 LSB
-  convert, ss_cold            see below       stopped         see below       no figure
+  convert, ss_cold            30.7 min        stopped         0.83 LSB        no figure
   ==========================  ==============  ==============  ==============  ==============
 
   The figures moved by at most 5.4 ppm and 0.005 LSB, but ``convert`` at ss_cold stopped with

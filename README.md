@@ -175,11 +175,14 @@ rail.
 The always-off switches xsxp and xsxn are copies of the unity switches from xp to o1n and from xn
 to o1p. They cancel the unity switches' own drain-source coupling, which otherwise lies across the
 feedback capacitor and cost 0.5% of gain in the extracted netlist. Every xp and xn track runs
-between two grounded shield tracks, so no OTA node or far plate runs beside a summing node. From
-the extracted netlist of commit 2af4297:
+between two grounded shield tracks, so no OTA node or far plate runs beside a summing node, and in
+the channel above C2, where every control line crosses from one side to the other, o1p and o1n
+run between shields as well: there s1u had lain beside o1p alone, and its edge, sampled as the
+unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of commit 8d77320:
 
 | coupling | P half | N half |
 |---|---|---|
+| s1u to the own output | 10.85 fF | 10.89 fF |
 | x to own output, x to other output | 5.419 / 5.423 fF | 5.412 / 5.423 fF |
 | x to d1 of either input device, at most | 1.13 fF | 1.13 fF |
 | x to the far half's C0 plate | 0.20 fF | 0.20 fF |
