@@ -48,7 +48,7 @@ $(BUILD)/gds/stage1.gds: layout/stage1.py
 extracted: $(BUILD)/extracted/stage1_merged.spice
 
 $(BUILD)/extracted/stage1_merged.spice: $(BUILD)/gds/stage1.gds scripts/merge_fingers.py
-	signoff extract signoff/stage1.toml stage1
+	signoff extract layout/extract.toml stage1
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/stage1.spice $@
 
 # Short benches at the crossings of the specification's ranges, outside CI. Each run's figures

@@ -137,7 +137,16 @@ Switches, shifters and comparator
   DVDD 1.08 V at -40 C, against 3 ns, and 3.33 ns at ss there. Every other order and delay
   figure is met. The cause has not been analysed yet, and the margin is not fixed.
 - In the same run the AC decks of ``loop1``, ``loop2`` and ``cmfb`` fell back to gmin stepping
-  at ff, 3.6 V, -40 C and gave no figure. Not fixed yet.
+  at ff, 3.6 V, -40 C and gave no figure. Cause, read from the operating point that gmin stepping
+  found (copy of the ``loop1`` deck as ``signoff sim benches/crossings.toml loop1 --corner
+  ff_cold`` wrote it with the extracted stage 1 of 8d77320): both outputs and both summing nodes of each stage sit at AVDD with the
+  PMOS input pair off, the latched state that the start-up clamp keeps the transient out of, so
+  the loop gain never crosses 0 dB. Plain Newton iteration fails there even from the nodesets.
+  Two tries, neither kept: the bp nodeset taken relative to AVDD ({vdd-1.4} and {vdd-1.05}, the
+  node sits at 2.58 V there) still fell back to gmin stepping; an operating point first solved
+  with cm_preset high and then again with it low found the right state (outputs at 1.524 V, every
+  OTA node within 0.12 V of its nodeset but bp), but the first solve itself needed stepping, which
+  the ``*_plain_op`` rows refuse. The loops at that crossing are still not measured.
 
 Co-simulation
 -------------
