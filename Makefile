@@ -18,10 +18,10 @@ test: rtl
 	vvp -n $(LOGIC_TB)
 
 # Four DC inputs through the whole converter at the typical corner
-convert: setup rtl
+convert: setup rtl extracted
 	signoff sim signoff/adc.toml convert --corner tt
 
-signoff: rtl
+signoff: rtl extracted
 	signoff run signoff/adc.toml
 	signoff run signoff/stage1.toml
 
@@ -56,7 +56,7 @@ $(BUILD)/extracted/stage1_merged.spice: $(BUILD)/gds/stage1.gds scripts/merge_fi
 CROSSINGS       := ff_cold ff_hot_low ss_cold_shift sf_cold_shift ss_bcs ff_wcs
 CROSSING_BENCHES := drivers loop1 loop2 cmfb refbuf cmbuf startup comparator
 
-crossings: rtl
+crossings: rtl extracted
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \
@@ -67,7 +67,7 @@ crossings: rtl
 	@grep -h "^row" $(BUILD)/crossings/*.log
 
 # One conversion at each crossing; about half an hour a corner
-crossings-convert: rtl
+crossings-convert: rtl extracted
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml convert --corner $$corner \
@@ -76,7 +76,7 @@ crossings-convert: rtl
 	@grep -h "^row" $(BUILD)/crossings/convert_*.log
 
 # Shorted-input offset over 50 mismatch seeds at tt and at ss_cold, outside CI
-mismatch: rtl
+mismatch: rtl extracted
 	@mkdir -p $(BUILD)/mismatch
 	signoff sim signoff/adc.toml offset --corner tt,ss_cold --samples 50 -j 3 \
 	    --out $(BUILD)/signoff/mismatch > $(BUILD)/mismatch/run.log 2>&1

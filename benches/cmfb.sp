@@ -103,6 +103,8 @@ cdeadn xs1.xota.s1n 0 1e-18
 set num_threads=1
 
 * SAMPLE
+* cph unwraps from the lowest frequency, and at 10 Hz the common-mode loop can start a turn
+* away, so each phase margin is folded into -180 to 180 degrees.
 op
 ac dec 40 10 3g
 let zlive = v(o1p)+v(o1n)
@@ -115,7 +117,7 @@ let tph = 180*cph(t)/pi
 meas ac fu when tmag=1 fall=last
 meas ac phu find tph at=fu
 let ugb_sample_mhz = fu/1e6
-let pm_sample_deg = 180+phu
+let pm_sample_deg = 180+phu - 360*floor((360+phu)/360)
 echo "ugb_sample_mhz = $&ugb_sample_mhz"
 echo "pm_sample_deg = $&pm_sample_deg"
 set ugb_sample = $&ugb_sample_mhz
@@ -140,7 +142,7 @@ let tph = 180*cph(t)/pi
 meas ac fu when tmag=1 fall=last
 meas ac phu find tph at=fu
 let ugb_add_mhz = fu/1e6
-let pm_add_deg = 180+phu
+let pm_add_deg = 180+phu - 360*floor((360+phu)/360)
 echo "ugb_add_mhz = $&ugb_add_mhz"
 echo "pm_add_deg = $&pm_add_deg"
 set ugb_add = $&ugb_add_mhz
@@ -167,7 +169,7 @@ let tph = 180*cph(t)/pi
 meas ac fu when tmag=1 fall=last
 meas ac phu find tph at=fu
 let ugb_refuge_mhz = fu/1e6
-let pm_refuge_deg = 180+phu
+let pm_refuge_deg = 180+phu - 360*floor((360+phu)/360)
 echo "ugb_refuge_mhz = $&ugb_refuge_mhz"
 echo "pm_refuge_deg = $&pm_refuge_deg"
 set ugb_refuge = $&ugb_refuge_mhz
@@ -192,7 +194,7 @@ let tph = 180*cph(t)/pi
 meas ac fu when tmag=1 fall=last
 meas ac phu find tph at=fu
 let ugb_store_mhz = fu/1e6
-let pm_store_deg = 180+phu
+let pm_store_deg = 180+phu - 360*floor((360+phu)/360)
 echo "ugb_store_mhz = $&ugb_store_mhz"
 echo "pm_store_deg = $&pm_store_deg"
 set ugb_store = $&ugb_store_mhz

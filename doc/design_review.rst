@@ -42,7 +42,7 @@ The status column says what the latest runs show, and names what is still missin
        driver variants.
      - ``drivers`` (rows ``switch_order_plate``, ``switch_order_close``, ``driver_delay``),
        ``residue``, ``convert``
-     - crossing runs not yet made
+     - met at the four corners; at the crossings (``doc/crossings.rst``) E1 - E0 is 2.56 ns at ff, 3.6 V, -40 C and 2.68 ns at sf, 3.6 V / 1.08 V, -40 C against 3 ns, open in ``signoff/pending``; the conversion codes at every crossing are within 0.83 LSB
    * - R4
      - Test modes 10 and 11 sampled a reference against VCM, so the common-mode buffer offset
        moved both codes.
@@ -88,7 +88,7 @@ The status column says what the latest runs show, and names what is still missin
      - minor
      - That pair at ss and sf joins the crossings, and the shifters keep 2x pull-down margin.
      - crossing run of ``drivers`` and one conversion
-     - not yet run
+     - run (``doc/crossings.rst``): at ss the plate margin is 3.33 ns and at sf 2.68 ns against 3 ns (open); the conversions there give 0.83 and 0.63 LSB of worst code error
    * - R10
      - Faults run last and rerun their row at every corner, so a fault aimed at a long bench
        adds half an hour to CI.
@@ -96,7 +96,7 @@ The status column says what the latest runs show, and names what is still missin
      - Circuit faults aim at loop rows, the model fault at the model bench; ``offset`` and
        ``residue`` stop after five cycles.
      - CI wall time recorded in the README
-     - faults not built yet
+     - three faults built, aimed at ``loop2_pm_hold``, stage 1's DRC and ``logic_bench``; the model fault waits for the model
    * - R11
      - The finite-gain arithmetic (5/A0 at 86 dB) did not close.
      - minor
@@ -184,7 +184,7 @@ The status column says what the latest runs show, and names what is still missin
      - C2 of both halves in a group of its own behind a grounded shield, with at most 0.5 fF of
        extracted coupling to xp or xn per half.
      - the extracted netlist of stage 1 and ``residue`` on it
-     - stage 1 is drawn with C2 in its own group behind a grounded shield; the ``coupling`` bench of ``signoff/stage1.toml`` gives 1.48 and 1.50 fF, 1.23 fF of it the join switch's own stripes, so the row is open
+     - stage 1 is drawn with C2 in its own group behind a grounded shield, and the converter benches simulate its extracted netlist; the ``coupling`` bench of ``signoff/stage1.toml`` gives 1.485 and 1.501 fF (layout of 8d77320), 1.23 fF of it the join switch's own stripes, so the row is open
    * - R17
      - The model's parameter transient covers at least what ``residue`` simulates and runs twice,
        so it cannot fit in 5 minutes.
@@ -200,8 +200,13 @@ The status column says what the latest runs show, and names what is still missin
      - The loop fault aims at ``loop2``, the layout fault at LVS or DRC, and every inner net that
        a bench probes is labelled in stage 1's top cell.
      - ``[[fault]]`` entries in ``signoff/adc.toml``
-     - the loop fault (``ota_miller_bypass``) is aimed at ``loop2_pm_hold`` and the layout fault
-       (``layout_tie_strip``) at stage 1's DRC; the probed inner nets are labelled
+     - the layout fault (``layout_tie_strip``) is aimed at stage 1's DRC and the probed inner
+       nets are labelled. Once the converter benches simulate the extracted stage 1, a fault in
+       ``cells/ota.spice`` changes stage 1's schematic as well, so signoff finds the extracted
+       netlist no longer matching and voids every bench that holds stage 1: ``ota_miller_bypass``
+       was not caught in the CI run of 8163b8e and stays listed as a miss in ``signoff/pending``.
+       The loop fault aimed at ``loop2_pm_hold`` is now ``stage2_feedback_switch``, in stage 2's
+       own file
    * - R19
      - ``comparator`` was listed in the configuration, but no row read its figures, so its
        decision time and kickback were held nowhere.

@@ -74,14 +74,15 @@ code carries D itself about 512, so a tester can read offset and noise well belo
 
 ## Results
 
-The converter figures below come from the transistor schematics. Stage 1 is drawn and signed off
-on its extracted netlist in `signoff/stage1.toml` (next section), but the converter benches still
-simulate its schematic, now without the estimated wire loads, because the extracted stage 1
-shows a systematic offset that is not explained yet (see `signoff/pending`). The Python model is
-not built yet. The figures are from one `.ci/run` on a clean clone of commit ccdcc8f, with an
-empty HOME (`signoff run` on both configurations). The verdicts were SIGNOFF OPEN for `adc` and
-for `stage1`: everything that failed stands in `signoff/pending`. Figures that miss their limit
-are in bold.
+The converter benches (convert, testmodes, residue, offset, reset, loop1, loop2 and cmfb) simulate
+stage 1 from its extracted layout: Magic's extraction with the fingers of each transistor joined
+by `scripts/merge_fingers.py`, the netlist that `signoff/stage1.toml` holds to the schematic by
+LVS. Every other block is its transistor schematic, and the benches of the reference buffer, the
+common-mode buffer, the bias, the drivers and the comparator hold no stage 1. The Python model is
+not built yet. The figures are from one `.ci/run` on a clean clone of commit CIREF, with an empty
+HOME (`signoff run` on both configurations). The verdicts were SIGNOFF OPEN for `adc` and for
+`stage1`: everything that failed stands in `signoff/pending`. Figures that miss their limit are
+in bold.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -206,14 +207,21 @@ the schematic (see `signoff/pending` and `doc/design_notes.rst`). The picture be
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. All three
-were caught in the CI run of commit ccdcc8f.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
 
 | fault | slip | caught by |
 |---|---|---|
 | `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench` (failures) |
-| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | `loop2_pm_hold`, 55.2 to 57.9 deg at the four corners |
+| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold`, 56.2 deg at ss_hot and under 60 deg at two corners in a single run of the patched copy |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC (latch-up rule LU.a) |
+| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | **not caught**: listed in `signoff/pending` |
+
+`ota_miller_bypass` was caught (`loop2_pm_hold` at 55.2 to 57.9 deg) while the converter benches
+simulated the stage 1 schematic. Since they simulate its extracted netlist, a patch to
+`cells/ota.spice` changes stage 1's schematic too; signoff then finds that the extracted netlist
+no longer matches it and gives no value for any bench that holds stage 1, so the fault cannot move
+its row (CI run of 8163b8e). It stays in as a listed miss, and `stage2_feedback_switch` carries the
+loop fault in stage 2's own file.
 
 The fault that must move a model figure waits for the model.
 
@@ -232,7 +240,10 @@ bash .ci/run     # everything CI runs: build, tests and `signoff run` on each co
 ```
 
 `make test` runs the figure-script tests and the sequencer's self-checking bench on their own.
-`make layout` writes `build/gds/stage1.gds`. Three longer records run outside CI:
+`make layout` writes `build/gds/stage1.gds`, and `make extracted` writes Magic's extraction of it
+(`signoff extract layout/extract.toml stage1`) and the same netlist with the fingers of each
+transistor joined (`scripts/merge_fingers.py`), which the converter benches simulate. Three longer
+records run outside CI:
 
 | target | what it runs |
 |---|---|
