@@ -114,12 +114,63 @@ figures that miss their limit are in bold.
      - 2.02
      - 2.92
 
+The ``reset`` bench and one conversion of the four DC inputs then ran at each crossing, on the
+stage 1 schematic of commit c179c32 (``signoff sim benches/crossings.toml reset`` and
+``make crossings-convert``, whose commands ran by hand two at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff, 3.6 V, -40 C
+     - ff, 3.0 V, 125 C
+     - ss, 3.6 V / 1.08 V, -40 C
+     - sf, 3.6 V / 1.08 V, -40 C
+     - ss, bcs passives
+     - ff, wcs passives
+   * - DC codes, worst of four inputs (LSB)
+     - ≤ 1.5
+     - 0.63
+     - 0.83
+     - 0.83
+     - 0.63
+     - 0.83
+     - 1.17
+   * - power, both supplies (mW)
+     - ≤ 20
+     - 16.8
+     - 9.27
+     - 11.5
+     - 13.8
+     - 9.34
+     - 8.40
+   * - output common mode after a 20 us reset (mV)
+     - ≤ 50
+     - 13.0
+     - 22.0
+     - 15.1
+     - 13.9
+     - 12.9
+     - 20.9
+   * - first residue after that reset, error (mV)
+     - ≤ 1.6
+     - 0.00001
+     - 0.0009
+     - 0.004
+     - 0.0002
+     - 0.0007
+     - 0.0004
+
+The conversions at ss with bcs passives and at ff with wcs passives first timed out at 80 minutes
+after they had been set to the lowest priority beside a CI run; they were rerun from their own
+decks with ``ngspice -b`` and ``scripts/figures.py convert``. Every conversion meets its rows.
+
 Two failures are open and listed in ``signoff/pending``:
 
 - The plate switches open 2.56 ns and 2.68 ns after the summing-node switches at the two cold
   crossings with AVDD at 3.6 V (ff, and sf with DVDD at 1.08 V), against 3 ns.
 - At ff, 3.6 V, -40 C the AC decks of ``loop1``, ``loop2`` and ``cmfb`` fall back to gmin
-  stepping and print no figure, so the loops there are not measured.
-
-The conversion of the four DC inputs at each crossing (``make crossings-convert``) has not been
-run, and neither has the ``reset`` bench at the crossings.
+  stepping and print no figure, so the loops there are not measured. The operating point that
+  gmin stepping finds is the latched one, with both outputs of each stage at AVDD (see the design
+  notes).

@@ -356,7 +356,8 @@ Bench time
   ==========================  ==============  ==============  ==============  ==============
 
   The figures moved by at most 5.4 ppm and 0.005 LSB, but ``convert`` at ss_cold stopped with
-  "timestep too small" at 1.81 us, during power-up, as the kit's notes warn for its MOS models.
+  "timestep too small" at 1.81 us, in the first conversion, as the kit's notes warn for its MOS
+  models. The gear run of the residue deck at tt started 15 minutes before the others.
   A bench that can stop at some corner is no saving, so the decks keep gear.
 
 
@@ -429,5 +430,42 @@ Stage 1 layout
   kit's subcircuit passes to PSP as given, and drops the shorted dummies and the dummy MIM
   units; every wiring capacitor stays. That leaves 108 transistors and 1,488 equations, and the
   ``reset`` deck took 58 s with the first residue error at 0.41 mV against 0.40 mV on Magic's
-  flat netlist. ``signoff/adc.toml`` names the joined netlist as stage 1's ``extracted``, and
-  ``signoff/stage1.toml`` signs off Magic's own.
+  flat netlist. Both ``signoff/adc.toml`` and ``signoff/stage1.toml`` name the joined netlist as
+  stage 1's ``extracted``, so the LVS of ``signoff/stage1.toml`` holds it to the schematic; the
+  loop rows there moved by under 0.03 MHz and 0.03 deg against Magic's flat netlist.
+- ``make`` stopped in the first CI run with the joined netlist: ``signoff extract
+  signoff/stage1.toml`` refused to run while that configuration named an ``extracted`` file that
+  did not exist yet. Fix: Magic's extraction comes from ``layout/extract.toml``, a configuration
+  that only ``signoff extract`` reads.
+- On the extracted stage 1 the ``cmfb`` bench printed phase margins of 421 to 442 deg (CI run of
+  8163b8e). Cause: ``cph`` unwraps the phase from 10 Hz, where the common-mode loop gain now starts
+  a turn away, so every margin came out 360 deg high and the row passed on a wrong number. Fix:
+  each margin is folded into -180 to 180 deg; the bench then gives 69.5 deg at tt and 61.2 deg at
+  ff_hot for the worst phase (``signoff sim signoff/adc.toml cmfb --corner tt,ff_hot``), against
+  78.6 and 70.9 deg on the schematic.
+
+Planted faults
+--------------
+
+- ``ota_miller_bypass`` was not caught in the CI run of 8163b8e, the first with the extracted
+  stage 1 in the converter benches. Cause: ``cells/ota.spice`` is part of stage 1's schematic, so
+  the patch changes it, and signoff then finds that the extracted netlist no longer matches and
+  gives no value for any bench holding stage 1 (the same with a nulling resistor of 13 um for
+  130 um, a change of size only). Fix: the loop fault moved to stage 2's own file.
+  ``stage2_feedback_switch`` narrows stage 2's feedback switches to a tenth, which gave
+  ``loop2_pm_hold`` 56.2 deg at ss_hot and under 60 deg at two corners (``signoff sim
+  signoff/adc.toml loop2`` on a patched copy). Two other stage 2 slips were tried on such copies
+  and not caught: the extra compensation taken from s2u_b (sample PM 69.7 to 74.8 deg) and the
+  unity switches at 4u/4u (sample PM 78.5 deg and more). ``ota_miller_bypass`` stays in as a
+  listed miss in ``signoff/pending``.
+
+Offset under mismatch
+---------------------
+
+- The 50-seed record (``make mismatch`` on the stage 1 schematic of c179c32, summary by
+  ``scripts/mismatch.py``) gave a worst shorted-input offset of 1.045 LSB at tt (mean +0.120,
+  sigma 0.276 LSB) and 0.770 LSB at ss_cold (mean +0.121, sigma 0.200 LSB). Seed 19 is the worst
+  at both corners and misses the 1 LSB limit at tt, which the five seeds of the CI row do not
+  reach. Two ss_cold seeds (20 and 21) timed out in that run after it had been set to the lowest
+  priority beside a CI run, and were rerun from their own decks with ``ngspice -b`` (0.169 and 0.008 LSB). The
+  cause within the seed is not analysed, and the record on the extracted stage 1 is not run.

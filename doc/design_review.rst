@@ -42,7 +42,7 @@ The status column says what the latest runs show, and names what is still missin
        driver variants.
      - ``drivers`` (rows ``switch_order_plate``, ``switch_order_close``, ``driver_delay``),
        ``residue``, ``convert``
-     - met at the four corners; at the crossings (``doc/crossings.rst``) E1 - E0 is 2.56 ns at ff, 3.6 V, -40 C and 2.68 ns at sf, 3.6 V / 1.08 V, -40 C against 3 ns, open in ``signoff/pending``; the conversion codes at every crossing are within 0.83 LSB
+     - met at the four corners; at the crossings (``doc/crossings.rst``) E1 - E0 is 2.56 ns at ff, 3.6 V, -40 C and 2.68 ns at sf, 3.6 V / 1.08 V, -40 C against 3 ns, open in ``signoff/pending``; the conversion codes at every crossing are within 1.17 LSB of ideal
    * - R4
      - Test modes 10 and 11 sampled a reference against VCM, so the common-mode buffer offset
        moved both codes.
@@ -151,7 +151,7 @@ The status column says what the latest runs show, and names what is still missin
      - A bench of both stages held 20 us in reset after a supply ramp, at every corner, with rows
        of our own on the output common mode at the end of reset and the first residue after it.
      - ``reset`` (rows ``reset_common_mode``, ``reset_first_residue``)
-     - fixed by a start-up clamp in the OTA, active only while cm_preset is high; met at every corner in single-corner runs
+     - fixed by a start-up clamp in the OTA, active only while cm_preset is high; met at every corner in the CI run of 7cd3e6f on the extracted stage 1 (common mode 13.7 to 21.6 mV, first residue error 0.07 to 0.84 mV) and at the six crossings on the schematic
    * - R13
      - The one-cycle gain error of the first cut (513 ppm at tt, 1,404 at ss_cold) is charge
        frozen at the E0 edges of the unity-feedback switches, equal in all four cycles.
@@ -159,7 +159,7 @@ The status column says what the latest runs show, and names what is still missin
      - Measure the charge per edge and per stage, then remove it at its cause, sizing each remedy
        against the row that limits it.
      - ``residue`` and ``residue_c2_ratio`` at every corner
-     - open; the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
+     - open; on the extracted stage 1 the CI run of 7cd3e6f gives 609, 1,624, 1,351 and 298 ppm at tt, ss_cold, ss_hot and ff_hot; the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
    * - R14
      - The first CI run took 65 minutes and 436 CPU-minutes before the extracted stage 1, the
        model, the flow and the faults were added, against a 120-minute limit.
@@ -167,8 +167,11 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - open; ``rshunt=1e12`` in the conversion decks halves their CPU time at ss_cold with the
-       residue figure within 0.13 ppm, and the figures of the last CI run are in the README
+     - met in the CI run of 7cd3e6f: 34.7 minutes and 267 CPU minutes, the longest run 20.4
+       minutes (``convert`` at ss_cold), with the extracted stage 1 in every converter bench;
+       ``rshunt=1e12`` and the joined fingers of the extracted stage 1 are the savings, and the
+       README's run-time table gives each bench. The time depends on what else runs on the
+       machine (61 minutes for 8163b8e with other runs beside it)
    * - R15
      - ``adc_core`` passed ``c2_scale`` to ``stage1``, and an extracted subcircuit takes no
        parameter, so every converter bench would stop once stage 1 is drawn.
@@ -214,4 +217,4 @@ The status column says what the latest runs show, and names what is still missin
      - Rows of our own on the decision time at 1 mV overdrive (at most 20 ns) and on kickback
        (at most 5 mV) at every corner.
      - ``comparator`` (rows ``comparator_decision``, ``comparator_kickback``)
-     - met at every corner in single-corner runs
+     - met at every corner in the CI run of 7cd3e6f (decision 0.73 to 1.28 ns, kickback 2.03 to 2.92 mV)

@@ -79,33 +79,33 @@ stage 1 from its extracted layout: Magic's extraction with the fingers of each t
 by `scripts/merge_fingers.py`, the netlist that `signoff/stage1.toml` holds to the schematic by
 LVS. Every other block is its transistor schematic, and the benches of the reference buffer, the
 common-mode buffer, the bias, the drivers and the comparator hold no stage 1. The Python model is
-not built yet. The figures are from one `.ci/run` on a clean clone of commit CIREF, with an empty
+not built yet. The figures are from one `.ci/run` on a clean clone of commit 7cd3e6f, with an empty
 HOME (`signoff run` on both configurations). The verdicts were SIGNOFF OPEN for `adc` and for
 `stage1`: everything that failed stands in `signoff/pending`. Figures that miss their limit are
 in bold.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 1.17 |
-| test modes, worst of three (LSB) | ≤ 1.5 | 0.50 | | | |
-| one-cycle residue gain error (ppm) | ≤ 300 | **508** | **1544** | **499** | **394** |
-| the same with C2/C1 at 0.95 and 1.05 (ppm) | ≤ 300 | **507**, **499** | **1530**, **1527** | **497**, **488** | **386**, **398** |
-| shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.42 | 0.38 | 0.52 | 0.49 |
-| power, both supplies (mW) | ≤ 20 | 9.95 | | | |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 36.1 / 35.7 / 42.7 / 42.1 | 34.6 / 36.3 / 42.1 / 40.7 | 26.6 / 30.1 / 33.2 / 32.2 | 35.0 / 34.2 / 41.2 / 40.7 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 72.2 / 77.8 / 82.0 / 83.9 | 73.9 / 81.1 / 82.1 / 84.6 | 79.1 / 85.0 / 82.5 / 90.2 | 69.5 / 75.4 / 80.0 / 81.5 |
-| stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.6 / 73.5 | 91.4 / 74.5 | 97.6 / 75.7 | 88.2 / 71.2 |
-| CMFB loop PM, worst phase (deg) | ≥ 45 | 78.6 | 89.5 | 92.0 | 70.9 |
+| DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 0.37 |
+| test modes, worst of three (LSB) | ≤ 1.5 | 0.50 |  |  |  |
+| one-cycle residue gain error (ppm) | ≤ 300 | **609** | **1624** | **1351** | 298 |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | ≤ 300 | **602**, **604** | **1610**, **1612** | **1397**, **1387** | 291, **303** |
+| shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.49 | 0.24 | 0.52 | 0.92 |
+| power, both supplies (mW) | ≤ 20 | 10.03 |  |  |  |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.7 / 30.8 / 36.1 / 40.5 | 33.6 / 31.8 / 36.7 / 39.6 | 25.7 / 25.7 / 28.4 / 31.0 | 33.4 / 29.0 / 34.3 / 38.9 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 68.6 / 73.4 / 77.8 / 79.4 | 70.7 / 76.6 / 78.0 / 80.7 | 75.3 / 80.1 / 78.3 / 85.5 | 65.5 / 70.6 / 75.3 / 76.3 |
+| stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.8 / 73.4 | 91.6 / 74.4 | 97.8 / 75.6 | 88.5 / 71.1 |
+| CMFB loop PM, worst phase (deg) | ≥ 45 | 69.5 | 80.7 | 82.4 | 61.2 |
 | reference buffer PM, worse of two (deg) | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
 | common-mode buffer PM (deg) | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
 | bias start-up after a 10 us ramp (us) | ≤ 10 | 0 | 0 | 0 | 0 |
-| output common mode after a 20 us reset (mV) | ≤ 50 | 21.2 | 14.7 | 13.0 | 21.0 |
-| first residue after that reset, error (mV) | ≤ 1.6 | 0.0007 | 0.0008 | 0.0005 | 0.0005 |
-| switch order E1 - E0 / E2 - E1 (ns) | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.88 / 4.44 | 3.83 / 4.56 |
+| output common mode after a 20 us reset (mV) | ≤ 50 | 21.6 | 15.5 | 13.7 | 21.3 |
+| first residue after that reset, error (mV) | ≤ 1.6 | 0.41 | 0.10 | 0.07 | 0.84 |
+| switch order E1 - E0 / E2 - E1 (ns) | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
 | slowest driver (ns) | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
 | comparator decision at 1 mV overdrive (ns) | ≤ 20 | 0.79 | 0.73 | 1.28 | 0.97 |
 | comparator kickback (mV) | ≤ 5 | 2.91 | 2.72 | 2.03 | 2.92 |
-| sequencer bench failures / unknown outputs | 0 | 0 / 0 | | | |
+| sequencer bench failures / unknown outputs | 0 | 0 / 0 |  |  |  |
 
 The DC inputs are +1.1 V, -1.1 V, +0.37 V and -0.043 V, with ideal codes of 980.8, 42.2, 669.4
 and 493.2. The test modes give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row
@@ -113,48 +113,63 @@ counts the co-simulated sequencer as zero, since its RTL carries no current; the
 budgeted below 0.1 mW. The rows on the long reset, the comparator and the switch order are the
 project's own.
 
-The one-cycle gain error misses its limit at every corner. It is charge frozen at the E0 edges of
-the summing-node switches, and its error budget at tt, ss_cold and ff_hot is in
-`doc/design_notes.rst`: at ss_cold the stage 2 sample edge, the join edge and stage 1's store edge
-each give 600 to 1,600 ppm of the gain of 2, and the terms change sign between ss_cold and ff_hot.
-Five attempts are recorded there, and the row stays in `signoff/pending`. With C2 5% off C1 the
-gain error moves by at most 16 ppm, which shows the ratio independence of the multiply-by-two on
-transistors. Removing the estimated wire loads from the stage 1 schematic moved the figures from
-482 to 508 ppm at tt and from 1,407 to 1,544 ppm at ss_cold (CI runs of a46d87f and ccdcc8f).
+The one-cycle gain error misses its limit at tt, ss_cold and ss_hot, and meets it at ff_hot
+(298 ppm). It is charge frozen at the E0 edges of the summing-node switches, and its error budget
+at tt, ss_cold and ff_hot is in `doc/design_notes.rst`: at ss_cold the stage 2 sample edge, the
+join edge and stage 1's store edge each give 600 to 1,600 ppm of the gain of 2, and the terms
+change sign between ss_cold and ff_hot. Five attempts are recorded there, and the rows stay in
+`signoff/pending`. With C2 5% off C1 the gain error moves by at most 46 ppm, which shows the ratio
+independence of the multiply-by-two on transistors. On the stage 1 schematic the same rows gave
+508, 1,544, 499 and 394 ppm (CI run of ccdcc8f). With the extracted stage 1 the four gains of the
+cycles at ss_hot are 2.0027, 1.9984, 1.9988 and 1.9989: the first differs from the rest by 0.2%,
+which gives the 1,351 ppm there, while the other cycles stand at about 600 ppm; that first cycle
+is not analysed yet. The offset at ff_hot rose from 0.49 to 0.92 LSB for the worst of the five
+seeds, still under 1 LSB.
 
 The short benches also ran once at the six crossings of the specification's ranges
-(`make crossings` on commit 36a4d5c, table in `doc/crossings.rst`). The plate-switch margin misses
-3 ns at the two cold crossings with AVDD at 3.6 V, and the loop decks give no figure at ff, 3.6 V,
--40 C. The conversion at the crossings has not been run, and the 50-seed offset record
-(`make mismatch`, summarised by `scripts/mismatch.py`) has no complete run.
+(`make crossings` on commit 36a4d5c), and the `reset` bench and one conversion of the four DC
+inputs at each crossing on the stage 1 schematic of commit c179c32; the table is in
+`doc/crossings.rst`. The conversions give codes within 1.17 LSB of ideal at every crossing (limit 1.5 LSB). The
+plate-switch margin misses 3 ns at the two cold crossings with AVDD at 3.6 V, and the loop decks
+give no figure at ff, 3.6 V, -40 C, where their operating point falls into the latched state.
+
+The 50-seed shorted-input offset record (`make mismatch` on the stage 1 schematic of commit
+c179c32, summarised by `scripts/mismatch.py`) gave a worst of 1.045 LSB at tt (mean +0.120 LSB,
+sigma 0.276 LSB) and 0.770 LSB at ss_cold (mean +0.121 LSB, sigma 0.200 LSB). One seed of fifty
+misses the 1 LSB offset limit at tt, which the five seeds of the CI row do not show.
 
 Rows of the specification that are not built yet (INL, DNL, ENOB, code noise and the model
 agreement, which need the Python model, and the sequencer's OpenROAD flow) stand in
-`signoff/pending`, with the C2 coupling row of stage 1, the model fault, the corner crossings and
-the tester procedure.
+`signoff/pending`, with the C2 coupling row of stage 1, the model fault, the OTA fault that the
+extracted stage 1 keeps from being caught, the misses at the corner crossings, the 50-seed offset
+record and the tester procedure.
 
 ### Run time
 
-The `.ci/run` of commit ccdcc8f took 53 minutes of wall time and 408 CPU minutes on 8 cores,
-against the plan's 45 minutes and 300 CPU minutes. Each ngspice run is single-threaded. The
-times below are those of one run in that CI run, from the file times of its run folder, with
-eight runs sharing the machine:
+The `.ci/run` of commit 7cd3e6f took 34.7 minutes of wall time and 267 CPU minutes (user time)
+on 8 cores, within the plan's 45 minutes and 300 CPU minutes, with no run over 30 minutes. Two
+crossing conversions ran beside it at the lowest priority. Each ngspice run is single-threaded.
+The times below are those of one run in that CI run, from the file times of its run folder:
 
 | bench | tt | ss_cold | ss_hot | ff_hot | budget of the plan |
 |---|---|---|---|---|---|
-| convert | 31 min | 31 min | 29 min | 29 min | 15 min |
-| testmodes | 22 min | | | | 12 min |
-| residue, each of three runs | 14 min | 15 min | 13 min | 12 to 14 min | 5 min |
-| offset, each seed | 3 to 5 min | 4 to 5 min | 3 to 4 min | 3 min | 3 min |
-| reset | under 1 min | under 1 min | under 1 min | under 1 min | |
-| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers, comparator | under 2 min | under 2 min | under 2 min | under 2 min | 1 to 2 min |
+| convert | 19.8 min | 20.4 min | 18.6 min | 18.7 min | 15 min |
+| testmodes | 14.3 min | | | | 12 min |
+| residue, each of three runs | 9.6 to 10.1 min | 10.0 to 10.3 min | 8.8 to 9.3 min | 9.1 to 9.3 min | 5 min |
+| offset, each seed | 2.5 to 2.8 min | 2.9 to 3.1 min | 2.5 to 2.6 min | 2.6 min | 3 min |
+| reset | 0.8 min | 1.0 min | 0.7 min | 0.7 min | |
+| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers, comparator | under 1 min | under 1 min | under 1 min | under 1 min | 1 to 2 min |
 
-The conversion decks now carry `.option rshunt=1e12`, which cut the CPU time of the residue deck
-at ss_cold from 1,627 s to 723 s with its figure within 0.13 ppm (single runs, compared in the
-"Bench time" section of `doc/design_notes.rst`). convert at ss_cold is no longer the slowest run,
-but with eight runs sharing the machine each conversion bench took about 30 minutes, and the
-CPU total grew from 338 to 408 minutes for a reason not analysed yet. Run alone, the extracted stage 1 made the residue deck at tt take 1,095 s against
-696 s on the schematic.
+The bench times depend on what else runs on the machine: the CI run of 8163b8e, on the same
+benches but for the loop fault, took 61 minutes and 377 CPU minutes with up to five other
+ngspice runs beside it, three of them at normal priority, and the CI run of ccdcc8f (stage 1
+schematic) took 53 minutes and 408 CPU minutes; what ran beside that one is not recorded. The
+conversion decks carry `.option rshunt=1e12`, which halved the residue deck's time at ss_cold,
+and simulate the extracted stage 1 with its fingers joined: Magic's flat netlist had made the
+residue deck at tt take 1.6 times the schematic's CPU time, and in the `reset` deck the joined
+netlist took 58 s against 99 s flat and 39 s on the schematic; the conversion decks were not
+compared with the schematic under equal load. The trapezoidal rule was tried and taken
+out, because `convert` stopped at ss_cold ("Bench time" in `doc/design_notes.rst`).
 
 ## Stage 1 layout
 
@@ -183,14 +198,14 @@ unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of
 
 | coupling | P half | N half |
 |---|---|---|
-| s1u to the own output | 10.85 fF | 10.89 fF |
+| s1u to o1p (P half), to o1n (N half) | 10.85 fF | 10.89 fF |
 | x to own output, x to other output | 5.419 / 5.423 fF | 5.412 / 5.423 fF |
 | x to d1 of either input device, at most | 1.13 fF | 1.13 fF |
 | x to the far half's C0 plate | 0.20 fF | 0.20 fF |
 | C2's nets to xp and xn (row at most 0.5 fF) | **1.485 fF** | **1.501 fF** |
 
-`signoff run signoff/stage1.toml` in the CI run of ccdcc8f passed DRC with no error, LVS matched
-(dummies dropped), and the loop rows held on the extracted netlist:
+`signoff run signoff/stage1.toml` in the CI run of 7cd3e6f passed DRC with no error, LVS matched
+(dummies dropped) on the netlist with joined fingers, and the loop rows held on it:
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -198,16 +213,16 @@ unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of
 | PM, sample / add / refuge / store (deg) | ≥ 60 | 68.6 / 73.4 / 77.8 / 79.4 | 70.7 / 76.6 / 78.0 / 80.7 | 75.3 / 80.1 / 78.3 / 85.5 | 65.5 / 70.6 / 75.3 / 76.3 |
 
 The C2 coupling row misses: 1.23 fF of each half is the source and drain stripes of the join
-switch's own 12 um transistors. On the extracted stage 1 the `reset` bench shows a constant
-2.2 mV offset at out1 that the schematic does not have, so the converter benches still simulate
-the schematic (see `signoff/pending` and `doc/design_notes.rst`). The picture below is written by
+switch's own 12 um transistors, which the kit's PCell contacts over their full width; a switch
+contacted on part of each stripe is not drawn. The picture below is written by
 `make picture` (`layout/picture.py`).
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. The CI run
+of 7cd3e6f caught three of the four.
 
 | fault | slip | caught by |
 |---|---|---|
