@@ -271,6 +271,16 @@ Residue gain
   unity switch from xp to o1n and from xn to o1p, drawn like the unity switch, cancels the
   coupling in differential operation and follows it over the corners, because both are the same
   extracted structure.
+- On the extracted stage 1 the residue row at ss_hot is 1,351 ppm, and it comes from the first
+  cycle alone: the four gains are 2.0027, 1.9984, 1.9988 and 1.9989 (CI run of 7cd3e6f; the
+  schematic gave 499 ppm in the CI run of ccdcc8f). Read from that run's raw file: out1 still moves
+  at the read point at ss_hot, by 5 to 13 uV in the last 10 ns and by up to 0.19 mV over the
+  last 40 ns, and part of that movement does not scale with the residue and differs between the
+  two conversions (0.19 mV in the first cycle of the +12 mV conversion, 0.10 mV in that of the
+  -12 mV one); at tt the movement over 40 ns is about 0.01 mV in every cycle. So the first
+  cycle's gain at ss_hot carries a settling or drift term that the two conversions do not share.
+  Whether it is the first conversion starting 0.45 us after reset or a slow tail of the
+  extracted stage's loop at ss_hot is not found; nothing was changed.
 
 Bench time
 ----------
