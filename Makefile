@@ -6,7 +6,7 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer_cosim.vvp
 LOGIC_TB := $(BUILD)/rtl/sequencer_tb.vvp
 
-.PHONY: all rtl layout extracted setup test convert signoff clean crossings crossings-convert mismatch picture
+.PHONY: all rtl layout extracted setup test convert signoff clean crossings crossings-convert mismatch picture plots
 
 all: rtl layout extracted
 
@@ -82,6 +82,16 @@ mismatch: rtl extracted
 	    --out $(BUILD)/signoff/mismatch > $(BUILD)/mismatch/run.log 2>&1
 	python3 scripts/mismatch.py $(BUILD)/signoff/mismatch | tee $(BUILD)/mismatch/summary.txt
 
+# Datasheet plots from the last `signoff run signoff/adc.toml` and `make mismatch`, committed
+plots:
+	python3 scripts/plots.py $(BUILD)/signoff/adc $(BUILD)/signoff/mismatch doc
+
 # Layout picture for the README, committed
 picture: $(BUILD)/gds/stage1.gds
 	STAGE1_GDS=$< STAGE1_PNG=doc/stage1_layout.png $(PYTHON_EXE) layout/picture.py
+
+# Sequencer through OpenROAD-flow-scripts, with its timing at both corners and the bench on the
+# routed netlist. The work folder is build/flow.
+.PHONY: flow
+flow:
+	python3 flow/flow.py

@@ -24,6 +24,17 @@ Sequencer
   figure. Fix: with ``+figures`` the bench prints its figures and finishes normally, and
   ``make test`` still stops on a failure.
 
+- In the first routed sequencer the clock tree builder left the whole clock net unbuffered, with
+  55 sinks on the input port. Cause: ``cm1`` leaves through a port buffer (sg13g2_buf_1) on the
+  clock net itself, and with an inferred buffer list the builder took that buffer for a clock
+  buffer. Fix: ``CTS_BUF_LIST`` names sg13g2_buf_4 and sg13g2_buf_8 only.
+- The logic bench read the sample clock from ``dut.count``, which the routed netlist does not
+  have. Fix: the bench finds the sample clock from its ports, as the only clock of a conversion
+  with both unity switches closed.
+- vvp of Icarus 13 crashed on a byte cast to a string and on queues inside an automatic task,
+  and a function may have no output argument. Fix: the correction lines are parsed by a task
+  that copies characters with ``substr``, and the check is a static task.
+
 References and bias
 -------------------
 
@@ -282,6 +293,42 @@ Residue gain
   Whether it is the first conversion starting 0.45 us after reset or a slow tail of the
   extracted stage's loop at ss_hot is not found; nothing was changed.
 
+Error model
+-----------
+
+- The first parameter deck let the comparators make the decisions of its whole conversion. With
+  the comparators' thresholds moved past the redundant range (the planted comparator fault), the
+  residues ran to the rail within three cycles, no decision of -1 came, and the cycle fit had
+  nothing to solve, so the model gave no figure at all. Fix: the bench drives the sequencer's
+  decision inputs with the ideal decisions of its input, so the residues stay in range whatever
+  the comparators do, and the comparators are characterised on their own by the threshold deck.
+  The gain fitted at tt moved from 1.9977 to 1.9979.
+- The threshold search first bisected 40 mV on each side of the nominal trip point, so a trip
+  point outside that span read as the span's end. Fix: the search spans 0 to 0.8 V of either
+  sign and first tries both ends, and the deck stops with an error when they give the same
+  decision.
+- ``onoise_total`` was empty after every ``noise`` run of the noise deck. Cause: its input
+  source had no AC value, and ngspice then skips the analysis with a warning only. Fix: the
+  input source carries ``ac 1``.
+- The kit switch check first read 353 pF for a C0 unit, because the switch was on and its
+  conductance dominated the impedance. Fix: the capacitance is the imaginary part of the
+  admittance over the angular frequency. A switch held on in front of one unit then gives
+  0.93 kT of integrated noise energy at tt, from 10 kHz to 10 GHz.
+- The first noise sum took stage 1's output noise in refuge as the noise that C2 keeps. At the
+  end of refuge the join switch freezes the charge of the summing node, which follows the
+  summing node's noise times (C0 + C1)/C1, not the output's. Fix: the refuge and store terms use
+  the summing node, and stage 2's copy adds its output noise at the end of add, its sampled
+  summing node and its hold noise.
+- The cycle deck at reltol 1e-3 took 523 s of CPU at ss_cold on a loaded machine. reltol 2e-3
+  took 414 s and moved the fitted gain by 38 ppm, which moves INL by about 0.01 LSB, and the
+  trapezoidal rule took 396 s within 7 ppm. The deck uses reltol 2e-3 with gear, since the
+  trapezoidal rule stopped ``convert`` at ss_cold before.
+- A model test asks that comparator offsets inside the redundant range change no code. Moving
+  the lower threshold moves every code edge by 0.625 LSB a volt (0.094 LSB for 0.15 V), because
+  the eleventh decision has no redundancy after it, so up to 37,000 of 400,001 ramp points
+  change by one code. The six cases stay in ``tests/test_model.py`` as expected failures, and a
+  companion test holds the edges within 0.094 LSB and INL and DNL within 0.094 LSB.
+
 Bench time
 ----------
 
@@ -468,6 +515,15 @@ Planted faults
   and not caught: the extra compensation taken from s2u_b (sample PM 69.7 to 74.8 deg) and the
   unity switches at 4u/4u (sample PM 78.5 deg and more). ``ota_miller_bypass`` stays in as a
   listed miss in ``signoff/pending``.
+- The fault that must move a model figure was first tried in the bias block: stage 2's bias
+  output at a tenth of its current (a channel of 20 um for 2 um). The fitted gain at tt went from
+  1.9977 to 1.9981 and INL from 0.37 to 0.32 LSB, so it was not kept. Slips of the comparator
+  were then tried on the threshold deck at tt: a threshold pair ten times wider moved the trip
+  points to 0.28 V, an input pair of 1 um to 0.37 V, and a threshold tail three times wider, an
+  input pair of 0.3 um or 2 um long, and the input pair's width and length swapped left no trip
+  point below 0.8 V. The input pair at 0.5 um wide moves them to 0.56 to 0.67 V at the four
+  corners, beyond the 0.4 V that the decisions can correct, and is the fault
+  ``comparator_input_pair``.
 
 Offset under mismatch
 ---------------------

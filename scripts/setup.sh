@@ -17,4 +17,4 @@ for command in "${missing[@]}"; do
     fi
 done
 
-python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy
+python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy scipy matplotlib

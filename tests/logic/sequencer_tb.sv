@@ -29,9 +29,29 @@ module sequencer_tb;
     real analog_offset = 0.0;  // input-referred, added to what C0 samples
     real threshold_hi = 0.2, threshold_lo = -0.2;
     real q0, q1, q2, q3, out1, out2;
+    logic sampling;
 
-    assign comp_hi = out2 > threshold_hi;
-    assign comp_lo = out2 > threshold_lo;
+    // The sample clock is the only one with both unity switches closed during a conversion. It is
+    // read from the ports, so the bench also runs on the routed netlist.
+    assign sampling = busy && s1_unity && s2_unity;
+
+    // A correction line drives the comparators itself, one decision for each comp_en pulse.
+    logic  forcing = 1'b0;
+    logic  forced_hi = 1'b0, forced_lo = 1'b0;
+    string forced_decisions;  // d(1) to d(11) as "+", "0" and "-"
+    int    forced_count = 0;
+
+    assign comp_hi = forcing ? forced_hi : out2 > threshold_hi;
+    assign comp_lo = forcing ? forced_lo : out2 > threshold_lo;
+
+    always @(posedge comp_en)
+        if (forcing) begin
+            if (forced_count < forced_decisions.len()) begin
+                forced_hi = forced_decisions[forced_count] == "+";
+                forced_lo = forced_decisions[forced_count] != "-";
+            end
+            forced_count++;
+        end
 
     initial begin
         q0 = 0.0;
@@ -57,7 +77,7 @@ module sequencer_tb;
         real total;
         #1;
         if (s1_unity) begin
-            q0 = -c0 * (c0_plate() + (dut.count == 0 ? analog_offset : 0.0));
+            q0 = -c0 * (c0_plate() + (sampling ? analog_offset : 0.0));
             q1 = c1_out2 ? -c1 * out2 : 0.0;
             if (s1_join) q2 = 0.0;
             out1 = 0.0;
@@ -87,6 +107,7 @@ module sequencer_tb;
     int unknown_outputs = 0;
     int conversions = 0;
     real worst_error = 0.0;
+    realtime deadline = PERIOD * 40 * 250;  // time-out, extended by the correction lines
 
     always @(clk) begin
         // Icarus 13 returns 1 from $isunknown on some known concatenations, so an unknown bit is
@@ -145,6 +166,141 @@ module sequencer_tb;
         if (value > 1023.0) value = 1023.0;
         return value;
     endfunction
+
+    // CORRECTION LINES
+    // Each line reads MODE DECISIONS CODE, for example "00 +0-+00-+0+- 734", with d(1) first.
+    localparam int SHOWN_MISMATCHES = 5;
+    int correction_mismatches = 0;
+
+    function automatic bit is_space(input byte character);
+        return character == " " || character == "\t" || character == "\n" || character == "\r";
+    endfunction
+
+    // Icarus 13 allows no output argument in a function, so a task parses the line. A byte cast
+    // to a string crashes vvp, so characters are copied with substr.
+    task automatic parse_correction(input string line, output bit valid, output logic [1:0] mode,
+                                    output string decisions, output int expected);
+        string tokens[3];
+        string token;
+        int count;
+        count = 0;
+        token = "";
+        valid = 1'b0;
+        mode = 2'b00;
+        decisions = "";
+        expected = 0;
+        for (int i = 0; i <= line.len(); i++) begin
+            if (i == line.len() || is_space(line[i])) begin
+                if (token.len() > 0) begin
+                    if (count < 3) tokens[count] = token;
+                    count++;
+                end
+                token = "";
+            end else begin
+                token = {token, line.substr(i, i)};
+            end
+        end
+        if (count != 3) return;
+
+        token = tokens[0];
+        if (token.len() != 2) return;
+        for (int i = 0; i < 2; i++) begin
+            if (token[i] != "0" && token[i] != "1") return;
+            mode[1 - i] = token[i] == "1";
+        end
+
+        token = tokens[1];
+        if (token.len() != 11) return;
+        for (int i = 0; i < 11; i++)
+            if (token[i] != "+" && token[i] != "0" && token[i] != "-") return;
+        decisions = token;
+
+        token = tokens[2];
+        if (token.len() < 1 || token.len() > 4) return;
+        for (int i = 0; i < token.len(); i++) begin
+            if (token[i] < "0" || token[i] > "9") return;
+            expected = 10 * expected + (token[i] - "0");
+        end
+        valid = expected <= 1023;
+    endtask
+
+    task automatic convert_forced(input logic [1:0] mode, input string decisions,
+                                  input int expected, input string name);
+        tm = mode;
+        vin = 0.0;
+        forced_decisions = decisions;
+        forced_count = 0;
+        forcing = 1'b1;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        @(posedge done);
+        #1;
+        forcing = 1'b0;
+        if (forced_count != 11 || code !== 10'(expected)) begin
+            failures++;
+            correction_mismatches++;
+            if (correction_mismatches <= SHOWN_MISMATCHES)
+                $display("FAIL %s: code %0d after %0d decisions, expected %0d", name, code,
+                         forced_count, expected);
+        end
+        @(negedge clk);
+    endtask
+
+    // Static, because queues in an automatic task crash vvp.
+    task check_corrections();
+        string path, line, decisions;
+        int file, line_number, first, expected;
+        bit valid;
+        logic [1:0] mode;
+        logic [1:0] modes[$];
+        string decision_lists[$];
+        int expected_codes[$], line_numbers[$];
+
+        if (!$value$plusargs("corrections=%s", path)) path = "tests/cases/corrections.txt";
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            failures++;
+            $display("FAIL corrections: cannot open %s", path);
+            return;
+        end
+
+        // Every line is read before the first conversion, so the time-out can grow with the file.
+        line_number = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0) break;
+            line_number++;
+            first = 0;
+            while (first < line.len() && is_space(line[first])) first++;
+            if (first == line.len() || line[first] == "#") continue;
+            parse_correction(line, valid, mode, decisions, expected);
+            if (!valid) begin
+                failures++;
+                while (line.len() > 0 && is_space(line[line.len() - 1]))
+                    line = line.substr(0, line.len() - 2);
+                $display("FAIL %s line %0d is malformed: %s", path, line_number, line);
+                continue;
+            end
+            modes.push_back(mode);
+            decision_lists.push_back(decisions);
+            expected_codes.push_back(expected);
+            line_numbers.push_back(line_number);
+        end
+        $fclose(file);
+
+        if (modes.size() == 0) begin
+            failures++;
+            $display("FAIL corrections: %s holds no conversion", path);
+            return;
+        end
+
+        deadline = $realtime + PERIOD * 40 * (modes.size() + 10);
+        for (int n = 0; n < modes.size(); n++)
+            convert_forced(modes[n], decision_lists[n], expected_codes[n],
+                           $sformatf("%s line %0d", path, line_numbers[n]));
+        $display("correction lines checked: %0d from %s, %0d mismatched", modes.size(), path,
+                 correction_mismatches);
+    endtask
 
     // Quantization error is at most half an LSB plus the fixed 1/8 LSB shift of the mapping.
     localparam real TOLERANCE = 0.625 + 1e-6;
@@ -247,6 +403,9 @@ module sequencer_tb;
         repeat (3) @(negedge clk);
         convert_once(-0.05, 2'b00, ideal_code(-0.05), TOLERANCE, "after reset");
 
+        // DIGITAL CORRECTION
+        check_corrections();
+
         $display("conversions = %0d", conversions);
         $display("worst_error_codes = %.4f", worst_error);
         $display("failures = %0d", failures);
@@ -259,7 +418,7 @@ module sequencer_tb;
     end
 
     initial begin
-        #(PERIOD * 40 * 250);
+        while ($realtime < deadline) #(deadline - $realtime);
         $display("FAIL time-out");
         $display("failures = %0d", failures + 1);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -1,0 +1,163 @@
+Sourceprobe stage noise in each phase for the error model
+* KLU gives wrong .noise results, so the deck uses the sparse solver.
+.option itl1=1000 rshunt=1e12 sparse
+.include cells/stage2.spice
+
+* SUPPLIES AND REFERENCES
+vdd avdd 0 {vdd}
+vcm vcm 0 1.5
+vrefp vrefp 0 2.1
+vrefn vrefn 0 0.9
+vtap3 tap3 0 1.2
+vtap9 tap9 0 1.8
+vsp vsp 0 dc 1.5 ac 1    ; input of the noise analyses
+vsn vsn 0 1.5
+rsp vsp vip 1k
+rsn vsn vin 1k
+ib1 avdd ib1 10u
+ib2 avdd ib2 10u
+
+* STATIC SWITCH CONTROLS
+.param on_s1u=1 on_join=1 on_c0in=1 on_c0cm=0 on_c0tp=0 on_c0tn=0 on_c0rp=0 on_c0rn=0 on_c1fb=0 on_c1cm=1 on_c1o2=0 on_c2fb=0 on_c2cm=1 on_s2u=1 on_c3in=1 on_c3fb=0
+vs1u s1u 0 {vdd*on_s1u}
+vs1u_b s1u_b 0 {vdd*(1-on_s1u)}
+vjoin join 0 {vdd*on_join}
+vjoin_b join_b 0 {vdd*(1-on_join)}
+vc0in c0in 0 {vdd*on_c0in}
+vc0in_b c0in_b 0 {vdd*(1-on_c0in)}
+vc0cm c0cm 0 {vdd*on_c0cm}
+vc0cm_b c0cm_b 0 {vdd*(1-on_c0cm)}
+vc0tp c0tp 0 {vdd*on_c0tp}
+vc0tp_b c0tp_b 0 {vdd*(1-on_c0tp)}
+vc0tn c0tn 0 {vdd*on_c0tn}
+vc0tn_b c0tn_b 0 {vdd*(1-on_c0tn)}
+vc0rp c0rp 0 {vdd*on_c0rp}
+vc0rp_b c0rp_b 0 {vdd*(1-on_c0rp)}
+vc0rn c0rn 0 {vdd*on_c0rn}
+vc0rn_b c0rn_b 0 {vdd*(1-on_c0rn)}
+vc1fb c1fb 0 {vdd*on_c1fb}
+vc1fb_b c1fb_b 0 {vdd*(1-on_c1fb)}
+vc1cm c1cm 0 {vdd*on_c1cm}
+vc1cm_b c1cm_b 0 {vdd*(1-on_c1cm)}
+vc1o2 c1o2 0 {vdd*on_c1o2}
+vc1o2_b c1o2_b 0 {vdd*(1-on_c1o2)}
+vc2fb c2fb 0 {vdd*on_c2fb}
+vc2fb_b c2fb_b 0 {vdd*(1-on_c2fb)}
+vc2cm c2cm 0 {vdd*on_c2cm}
+vc2cm_b c2cm_b 0 {vdd*(1-on_c2cm)}
+vs2u s2u 0 {vdd*on_s2u}
+vs2u_b s2u_b 0 {vdd*(1-on_s2u)}
+vc3in c3in 0 {vdd*on_c3in}
+vc3in_b c3in_b 0 {vdd*(1-on_c3in)}
+vc3fb c3fb 0 {vdd*on_c3fb}
+vc3fb_b c3fb_b 0 {vdd*(1-on_c3fb)}
+
+* Refresh capacitors stay across the outputs, the heavier of the two CMFB clock states.
+vcm1 cm1 0 0
+vcm2 cm2 0 {vdd}
+vpre cm_preset 0 0
+
+* STAGES
+xs1 vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n
++ s1u s1u_b join join_b c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b
++ cm1 cm2 cm_preset ib1 avdd 0 stage1
+xs2 o1p o1n o2p o2n vcm s2u s2u_b c3in c3in_b c3fb c3fb_b cm1 cm2 cm_preset ib2 avdd 0 stage2
+ccmpp o2p 0 100f ; two comparators
+ccmpn o2n 0 100f
+
+* DC HOLDS
+* Summing nodes get 1 Gohm to their own output so that op sees a closed loop, and the floating C2
+* plates get 1 Gohm to VCM. Each CMFB control node gets 1 Gohm to its settled value, which is the
+* output common mode because both refresh plates are charged from VCM. 1 Tohm is not used because
+* the gmin that ngspice puts across every junction already drops about 17 mV over 1 Gohm.
+rh_xs1_xp xs1.xp o1p 1g
+rh_xs1_xn xs1.xn o1n 1g
+rh_xs2_x2p xs2.x2p o2p 1g
+rh_xs2_x2n xs2.x2n o2n 1g
+rh_xs1_c2tp xs1.c2tp vcm 1g
+rh_xs1_c2tn xs1.c2tn vcm 1g
+rh_xs1_c2p xs1.c2p vcm 1g
+rh_xs1_c2n xs1.c2n vcm 1g
+ecm1 cm1hold 0 vol='(v(o1p)+v(o1n))/2'
+rcm1 cm1hold xs1.xota_vctrl 1g
+ecm2 cm2hold 0 vol='(v(o2p)+v(o2n))/2'
+rcm2 cm2hold xs2.xota.vctrl 1g
+.nodeset v(xs1.xota_bp)=1.9 v(xs1.xota_tail)=2.3 v(xs1.xota_d1p)=1.8 v(xs1.xota_d1n)=1.8 v(xs1.xota_s1p)=0.95 v(xs1.xota_s1n)=0.95
++ v(xs1.xota_e1p)=0.45 v(xs1.xota_e1n)=0.45 v(o1p)=1.5 v(o1n)=1.5 v(xs1.xota_vctrl)=1.5 v(xs1.xota_md)=1.0 v(xs1.xota_ct)=2.3
++ v(xs1.xota_vcp)=0.9 v(xs1.xota_vcn)=1.35 v(xs1.xota_nld)=1.0 v(xs1.xota_ns)=2.4 v(xs1.xota_zp)=0.95 v(xs1.xota_zn)=0.95
+.nodeset v(xs2.xota.bp)=1.9 v(xs2.xota.tail)=2.3 v(xs2.xota.d1p)=1.8 v(xs2.xota.d1n)=1.8 v(xs2.xota.s1p)=0.95 v(xs2.xota.s1n)=0.95
++ v(xs2.xota.e1p)=0.45 v(xs2.xota.e1n)=0.45 v(o2p)=1.5 v(o2n)=1.5 v(xs2.xota.vctrl)=1.5 v(xs2.xota.md)=1.0 v(xs2.xota.ct)=2.3
++ v(xs2.xota.vcp)=0.9 v(xs2.xota.vcn)=1.35 v(xs2.xota.nld)=1.0 v(xs2.xota.ns)=2.4 v(xs2.xota.zp)=0.95 v(xs2.xota.zn)=0.95
+.nodeset v(xs1.xp)=1.5 v(xs1.xn)=1.5 v(xs2.x2p)=1.5 v(xs2.x2n)=1.5
+
+* SWITCH KT/C CHECK
+* One kit switch, held on, charges a C0 unit from VCM. Its integrated noise times the unit's
+* capacitance, measured at 1 MHz, must come out as kT: the kit can give an on switch negative
+* thermal noise, which would make every figure of this deck read low.
+xcheck vcm check s1u s1u_b avdd 0 tgate wn=6u wp=10u l=0.45u
+xccheck check 0 cap_cmim w=12.85u l=12.85u
+icheck 0 check dc 0 ac 0
+
+.control
+set num_threads=1
+
+* Each figure is the rms noise of a node difference at the end of a phase, where a switch freezes
+* it. Noise is integrated from 10 kHz, since correlated double sampling removes what lies below the
+* conversion rate, to 10 GHz, far past every closed-loop bandwidth.
+
+* SWITCH CHECK
+op
+noise v(check) vsp dec 20 1e4 1e10
+echo "check_noise_v = $&onoise_total"
+alter icheck ac = 1
+ac lin 1 1meg 1meg
+let check_cap = imag(1/v(check))/(2*pi*1e6)
+echo "check_cap_f = $&check_cap"
+alter icheck ac = 0
+
+* SAMPLE
+noise v(xs1.xp, xs1.xn) vsp dec 20 1e4 1e10
+echo "noise_sample_x_v = $&onoise_total"
+noise v(xs1.c0p, xs1.c0n) vsp dec 20 1e4 1e10
+echo "noise_sample_plate_v = $&onoise_total"
+
+* ADD
+alterparam on_s1u=0
+alterparam on_c0in=0
+alterparam on_c0cm=1
+alterparam on_c1fb=1
+alterparam on_c1cm=0
+reset
+op
+noise v(o1p, o1n) vsp dec 20 1e4 1e10
+echo "noise_add_out_v = $&onoise_total"
+noise v(xs2.x2p, xs2.x2n) vsp dec 20 1e4 1e10
+echo "noise_stage2_x_v = $&onoise_total"
+
+* REFUGE, WITH STAGE 2 IN HOLD
+alterparam on_c1fb=0
+alterparam on_c1cm=1
+alterparam on_c2fb=1
+alterparam on_c2cm=0
+alterparam on_s2u=0
+alterparam on_c3in=0
+alterparam on_c3fb=1
+reset
+op
+noise v(xs1.xp, xs1.xn) vsp dec 20 1e4 1e10
+echo "noise_refuge_x_v = $&onoise_total"
+noise v(o2p, o2n) vsp dec 20 1e4 1e10
+echo "noise_hold_out_v = $&onoise_total"
+
+* STORE
+alterparam on_s1u=1
+alterparam on_join=0
+alterparam on_c1cm=0
+alterparam on_c1o2=1
+alterparam on_c2fb=0
+reset
+op
+noise v(xs1.xp, xs1.xn) vsp dec 20 1e4 1e10
+echo "noise_store_x_v = $&onoise_total"
+.endc
+.end

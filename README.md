@@ -44,6 +44,10 @@ was sampled with the OTA in unity feedback, so the OTA offset cancels. Two compa
 | top | `cells/adc_core.spice` | every analog block and the drivers |
 | sequencer | `rtl/sequencer.sv` | phases, test modes, decisions and digital correction |
 | stage 1 layout | `layout/stage1.py` | KLayout script drawing and wiring stage 1 from the kit's PCells |
+| error model | `model/adc_model.py` | residue recursion, comparator thresholds, noise and the sequencer's correction |
+| parameter decks | `benches/model_*.sp`, `model/parameters.py` | one whole conversion, the comparator trip points and each phase's noise, on transistors |
+| tester procedure | `model/tester.py` | offset, noise and gain from records of test-mode codes |
+| sequencer flow | `flow/` | OpenROAD-flow-scripts on the sequencer, timing at both corners, bench on the routed netlist |
 
 ## Ports
 
@@ -221,13 +225,13 @@ contacted on part of each stripe is not drawn. The picture below is written by
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. The CI run
-of 7cd3e6f caught three of the four.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. FAULTS_CAUGHT
 
 | fault | slip | caught by |
 |---|---|---|
 | `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench` (failures) |
-| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold`, 56.2 deg at ss_hot and under 60 deg at two corners in a single run of the patched copy |
+| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | FAULT_MODEL |
+| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | FAULT_LOOP |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC (latch-up rule LU.a) |
 | `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | **not caught**: listed in `signoff/pending` |
 
@@ -237,8 +241,6 @@ simulated the stage 1 schematic. Since they simulate its extracted netlist, a pa
 no longer matches it and gives no value for any bench that holds stage 1, so the fault cannot move
 its row (CI run of 8163b8e). It stays in as a listed miss, and `stage2_feedback_switch` carries the
 loop fault in stage 2's own file.
-
-The fault that must move a model figure waits for the model.
 
 ## Running it
 
@@ -254,7 +256,12 @@ make convert     # converts the four DC inputs at the typical corner and prints 
 bash .ci/run     # everything CI runs: build, tests and `signoff run` on each configuration in signoff/
 ```
 
-`make test` runs the figure-script tests and the sequencer's self-checking bench on their own.
+`make test` runs the Python tests (figure scripts, model, tester, flow reports, finger merging)
+and the sequencer's self-checking bench on their own. `make flow` runs the sequencer's flow alone,
+and `make plots` writes the datasheet's plots from the last `signoff run signoff/adc.toml` and
+`make mismatch`. The tester procedure runs on code records as `python3 model/tester.py shorted
+FILE` and `python3 model/tester.py gain FILE10 FILE11`, and the model on a parameter file as
+`python3 model/adc_model.py FILE`.
 `make layout` writes `build/gds/stage1.gds`, and `make extracted` writes Magic's extraction of it
 (`signoff extract layout/extract.toml stage1`) and the same netlist with the fingers of each
 transistor joined (`scripts/merge_fingers.py`), which the converter benches simulate. Three longer
@@ -272,6 +279,11 @@ records run outside CI:
 - `benches/` holds the ngspice decks, the converter bench include and the d_cosim wrapper.
 - `rtl/` holds the sequencer; `tests/logic/` its self-checking bench around an ideal charge model.
 - `scripts/figures.py` turns the conversion decks' raw files into figures; `tests/` tests it.
+- `model/` holds the error model, the benches that run its parameter decks (`model/bench.py`) and
+  the tester procedure; `model/corrections.py` writes `tests/cases/corrections.txt`, the decision
+  sequences with which the logic bench checks the sequencer's correction bit for bit.
+- `flow/` holds the sequencer's flow script and its settings.
+- `doc/datasheet.rst` is the datasheet, with its plots in `doc/` (`scripts/plots.py`).
 - `layout/stage1.py` draws stage 1; `signoff/stage1.toml` holds its DRC, LVS, extraction and loop rows.
 - `tests/faults/` holds the planted faults, each a patch that signoff applies to a copy.
 - `signoff/adc.toml` lists the cells and benches and includes the specification's limits;
