@@ -42,6 +42,8 @@ save avdd q_hi q_lo
 
 * Bisection of the input difference from 0 to 0.8 V of either sign, to 0.2 mV. The ends are
 * tried first, so a trip point outside that span fails the deck instead of reading as its end.
+* A 0.2 ns step limit gave the same trip points as the default 20 ps at ss_cold and ff_hot, in a
+* third of the time.
 foreach side 1 -1
   let bound = 0.8*$side
   set far = $&bound
@@ -49,7 +51,7 @@ foreach side 1 -1
     let shift = -$end/2
     alter vshiftp dc = $&shift
     alter vshiftn dc = -$&shift
-    tran 20p 80n
+    tran 20p 80n 0 0.2n
     if $side gt 0
       meas tran decided max v(q_hi) from=60n to=66n
     else
@@ -83,7 +85,7 @@ foreach side 1 -1
     let shift = -$middle/2
     alter vshiftp dc = $&shift
     alter vshiftn dc = -$&shift
-    tran 20p 80n
+    tran 20p 80n 0 0.2n
     if $side gt 0
       meas tran decided max v(q_hi) from=60n to=66n
     else

@@ -25,7 +25,8 @@ vstart start 0 pwl(0 0 1.15u 0 1.152u {dvdd} 1.4u {dvdd} 1.402u 0 4.75u 0 4.752u
 vtm1 tm1 0 0
 vtm0 tm0 0 0
 
-.option gminsteps=0 srcsteps=0
+* reltol=5e-4 moved the gain error by at most 22 ppm from reltol=1e-4, in two thirds of the time.
+.option gminsteps=0 srcsteps=0 reltol=5e-4
 .save v(xadc.o1p) v(xadc.o1n) v(busy) v(c1_fb)
 
 .control

@@ -416,6 +416,30 @@ Bench time
   "timestep too small" at 1.81 us, in the first conversion, as the kit's notes warn for its MOS
   models. The gear run of the residue deck at tt started 15 minutes before the others.
   A bench that can stop at some corner is no saving, so the decks keep gear.
+- The threshold deck of the model took 113 s of CPU at ss_cold for its 28 transients of 80 ns,
+  because a print step of 20 ps also caps the time step at 20 ps. Fix: a step limit of 0.2 ns
+  (``tran 20p 80n 0 0.2n``). Copies of the deck as the model bench writes it, run one at a time
+  beside other runs, gave the same trip points to the last digit at ss_cold (+0.200684 and
+  -0.201074 V) and ff_hot (+0.200489 and -0.200684 V) in 39 and 36 s against 113 and 107 s. A
+  1 ns limit took 39 s as well, so the deck keeps 0.2 ns.
+- With the model's decks added, the residue deck's twelve runs were the largest share of CI's CPU
+  time. Fix: ``reltol=5e-4`` in ``benches/residue.sp`` in place of the global ``1e-4``. Copies of
+  the deck as ``signoff sim`` writes it (commit a46c1cf, extracted stage 1, C2/C1 of 1), run
+  with ``ngspice -b`` beside up to seven other runs on an 8-core machine:
+
+  ==========  ===========  ===========  ===========  ============  ============  ============
+  corner      CPU 5e-5     CPU 1e-4     CPU 5e-4     ppm, 5e-5     ppm, 1e-4     ppm, 5e-4
+  ==========  ===========  ===========  ===========  ============  ============  ============
+  tt          not run      772 s        490 s        not run       609.15        605.46
+  ss_cold     989 s        791 s        518 s        1628.65       1624.48       1602.63
+  ss_hot      not run      727 s        475 s        not run       1351.35       1350.20
+  ff_hot      not run      742 s        487 s        not run       297.95        289.07
+  ==========  ===========  ===========  ===========  ============  ============  ============
+
+  The largest move is 26 ppm at ss_cold against the run ten times finer, under a tenth of the
+  300 ppm limit, and every run takes about 35% less CPU. The ratio runs (C2/C1 at 0.95 and
+  1.05) were not compared on their own. The 1e-4 runs give the figures of the CI run of a46c1cf
+  (609, 1624, 1351 and 298 ppm).
 
 
 Stage 1 layout

@@ -119,6 +119,16 @@ class Parameters:
         return cls.from_mapping(read_figures(text))
 
 
+def finite_number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParameterError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ParameterError(f"{name} is not finite: {text!r}")
+    return value
+
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
@@ -136,12 +146,7 @@ def read_figures(text, wanted=None):
         name, text_value = match.groups()
         if wanted is not None and name not in wanted:
             continue
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise ParameterError(f"{name} is not a number: {text_value!r}") from None
-        if not math.isfinite(value):
-            raise ParameterError(f"{name} is not finite: {text_value!r}")
+        value = finite_number(text_value, name)
         if name in figures and figures[name] != value:
             raise ParameterError(f"{name} is given twice, as {figures[name]:.6g} and {value:.6g}")
         figures[name] = value
@@ -381,13 +386,7 @@ def parse_arguments(arguments):
         raise ParameterError("no input to convert")
     volts = []
     for text in rest:
-        try:
-            value = float(text)
-        except ValueError:
-            raise ParameterError(f"input is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ParameterError(f"input is not finite: {text!r}")
-        volts.append(value)
+        volts.append(finite_number(text, "input"))
     return command, path, seed, volts
 
 

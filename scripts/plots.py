@@ -2,9 +2,9 @@
 
 usage: python3 scripts/plots.py RUNDIR MISMATCHDIR OUTDIR
 
-RUNDIR is the output folder of `signoff run signoff/adc.toml` (or of `signoff sim`): the model
-bench leaves each corner's measured parameters in model/CORNER/parameters.txt, and spec/values.csv
-holds every row's figure. MISMATCHDIR is the --out folder of `make mismatch`.
+RUNDIR is the output folder of `signoff run signoff/adc.toml`: the model bench leaves each
+corner's measured parameters in spec/model/CORNER/parameters.txt, and spec/values.csv holds every
+row's figure. MISMATCHDIR is the --out folder of `make mismatch`.
 """
 
 import csv
@@ -37,7 +37,7 @@ FIGURE_SIZE = (6.4, 3.6)
 def model_parameters(run_dir):
     """Measured model parameters by corner."""
     found = {}
-    for path in sorted(pathlib.Path(run_dir).glob("**/model/*/parameters.txt")):
+    for path in sorted(pathlib.Path(run_dir).glob("spec/model/*/parameters.txt")):
         found[path.parent.name] = adc_model.Parameters.from_text(path.read_text())
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
@@ -47,14 +47,13 @@ def model_parameters(run_dir):
 
 def row_values(run_dir):
     """Figures of each row at each corner from spec/values.csv."""
-    paths = sorted(pathlib.Path(run_dir).glob("**/spec/values.csv"))
-    if not paths:
-        raise SystemExit(f"no spec/values.csv under {run_dir}")
+    path = pathlib.Path(run_dir, "spec", "values.csv")
+    if not path.exists():
+        raise SystemExit(f"no {path}")
     values = {}
-    for path in paths:
-        with open(path, newline="", encoding="utf-8") as handle:
-            for record in csv.DictReader(handle):
-                values[(record["row"], record["where"])] = float(record["value"])
+    with open(path, newline="", encoding="utf-8") as handle:
+        for record in csv.DictReader(handle):
+            values[(record["row"], record["where"])] = float(record["value"])
     return values
 
 
@@ -88,12 +87,11 @@ def spectrum_plot(parameters, path):
     enob_bits, spectrum = results[corner]
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     frequency = np.arange(spectrum.size) / adc_model.SINE_SAMPLES
-    axis.plot(frequency, spectrum, linewidth=0.6)
+    axis.plot(frequency[1:], spectrum[1:], linewidth=0.6)
     axis.set_xlabel("frequency / sample rate")
     axis.set_ylabel("dBFS")
     axis.set_ylim(-130, 5)
-    axis.set_title(f"Model, full-scale sine at {corner}: ENOB {enob_bits:.2f} bit "
-                   "(noise estimated from .noise)")
+    axis.set_title(f"Model at {corner}: ENOB {enob_bits:.2f} bit, noise estimated")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -114,7 +112,7 @@ def loop_plot(values, path):
     axis.axhline(60, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xticks(positions, list(LOOP_ROWS), rotation=20, fontsize=8)
     axis.set_ylabel("phase margin (deg)")
-    axis.set_title("Loop phase margin in each phase (stage 1 extracted, stage 2 schematic)")
+    axis.set_title("Stage 1 extracted, stage 2 schematic")
     axis.legend(fontsize=7, ncol=4)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
