@@ -128,3 +128,176 @@ The tester refuses a record that is empty, holds a line that is not a whole numb
 outside 0 to 1023, has fewer than 16 codes, or holds a clipped code (0 or 1023). A code further
 from the median than 8 codes or 8 robust standard deviations is excluded and counted, up to 1% of
 the record, and more refuse it.
+
+Results
+-------
+
+Every row of the specification, with its worst figure over the corners tt, ss_cold, ss_hot and
+ff_hot, from one ``.ci/run`` on a clean clone of commit 68bccf8 (``signoff run`` on
+``signoff/adc.toml`` and ``signoff/stage1.toml``). Transistor figures simulate stage 1 from its
+extracted layout and every other block from its schematic. Model figures come from the Python
+model with parameters measured on those transistors at the same corner. Noise figures are
+estimates from ``.noise``, because ngspice has no periodic noise analysis. Rows marked open stand
+in ``signoff/pending``. The residue deck runs at ``reltol=5e-4``, whose gain error lies within 26 ppm
+of a run ten times finer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 10 22 12
+
+   * - row
+     - limit
+     - worst
+     - corner
+     - source
+     - status
+   * - codes of four DC inputs against the ideal transfer (LSB)
+     - ≤ 1.5
+     - 0.83
+     - tt
+     - transistors
+     - met
+   * - test modes against their ideal codes (LSB)
+     - ≤ 1.5
+     - 0.50
+     - tt only
+     - transistors
+     - met
+   * - one-cycle residue gain error (ppm)
+     - ≤ 300
+     - 1,603
+     - ss_cold
+     - transistors
+     - open (tt 605, ss_hot 1,350, ff_hot 289)
+   * - shorted-input offset before trim, worst of five seeds (LSB)
+     - ≤ 1
+     - 0.92
+     - ff_hot
+     - transistors
+     - met
+   * - power, both supplies (mW)
+     - ≤ 20
+     - 10.07
+     - tt only
+     - transistors, and the flow's estimate for the sequencer (0.046 mW)
+     - met
+   * - stage 1 loop unity-gain frequency, worst phase (MHz)
+     - ≥ 25
+     - 25.7
+     - ss_hot
+     - extracted layout
+     - met
+   * - stage 1 loop phase margin, worst phase (deg)
+     - ≥ 60
+     - 65.5
+     - ff_hot
+     - extracted layout
+     - met
+   * - stage 2 loop phase margin, worst phase (deg)
+     - ≥ 60
+     - 71.1
+     - ff_hot
+     - schematic
+     - met
+   * - common-mode loop phase margin, worst phase (deg)
+     - ≥ 45
+     - 61.2
+     - ff_hot
+     - extracted layout
+     - met
+   * - reference buffer phase margin (deg)
+     - ≥ 60
+     - 64.6
+     - tt
+     - schematic
+     - met
+   * - common-mode buffer phase margin (deg)
+     - ≥ 60
+     - 89.0
+     - ff_hot
+     - schematic
+     - met
+   * - bias start-up after a 10 us supply ramp (us)
+     - ≤ 10
+     - 0
+     - every corner
+     - schematic
+     - met
+   * - INL over the full ramp (LSB)
+     - ≤ 0.5
+     - 0.56
+     - ss_cold
+     - model
+     - open (tt 0.34, ss_hot 0.29, ff_hot 0.04)
+   * - DNL over the full ramp (LSB)
+     - ≤ 0.5
+     - 0.45
+     - ss_cold
+     - model
+     - met
+   * - ENOB, full-scale sine (bit)
+     - ≥ 9.3
+     - 9.22
+     - ss_hot
+     - model, noise estimated
+     - open (tt 9.39, ss_cold 9.34, ff_hot 9.33)
+   * - shorted-input code noise, stretch row (LSB rms)
+     - ≤ 0.35
+     - 0.38
+     - ss_hot
+     - model, noise estimated
+     - missed, gates nothing (tt 0.32, ss_cold 0.28, ff_hot 0.38)
+   * - model against transistor codes, four DC inputs (LSB)
+     - ≤ 1
+     - 1
+     - ss_cold, ss_hot
+     - model and transistors
+     - met
+   * - sequencer bench failures and unknown outputs
+     - 0
+     - 0 and 0
+     - no corner
+     - RTL
+     - met
+   * - routing violations of the sequencer
+     - 0
+     - 0
+     - no corner
+     - routed sequencer
+     - met
+   * - setup and hold slack at the slow and fast corners with 5% derate (ns)
+     - ≥ 0
+     - 17.58 and 0.114
+     - slow, fast
+     - routed sequencer
+     - met
+
+The shorted-input offset over 50 mismatch seeds on the extracted stage 1 at tt (``make
+mismatch``, circuit of commit 5f0f128, which 68bccf8 leaves unchanged) has a worst of 0.539 LSB,
+a mean of -0.034 LSB and a sigma of 0.246 LSB. The other corners of that record are not run.
+
+Plots
+-----
+
+The plots are written by ``make plots`` (``scripts/plots.py``) from the run folder of the CI run
+of 68bccf8 and from the 50-seed record, and the layout picture by ``make picture``.
+
+.. figure:: linearity.png
+
+   INL and DNL of the model against code at the four corners.
+
+.. figure:: spectrum.png
+
+   Spectrum of the model's full-scale sine at ss_hot, the corner with the lowest ENOB.
+
+.. figure:: loop_margins.png
+
+   Phase margin of each loop in each phase at the four corners.
+
+.. figure:: offset_histogram.png
+
+   Shorted-input offset of 50 mismatch seeds at tt.
+
+.. figure:: stage1_layout.png
+
+   Stage 1 as drawn by ``layout/stage1.py``.

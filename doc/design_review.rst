@@ -49,7 +49,8 @@ The status column says what the latest runs show, and names what is still missin
      - serious
      - The half-scale inputs come from ladder taps 9/12 and 3/12, symmetric about the midpoint.
      - ``testmodes`` at the typical corner
-     - tester procedure not built yet
+     - met (``testmodes_tt``); the tester's gain procedure (``model/tester.py``) is built and
+       tested on records of known gain in ``tests/test_tester.py``
    * - R5
      - The CMFB control node touches only capacitors and a gate, so ``op`` has no DC point and
        the first conversion is spoiled.
@@ -68,14 +69,18 @@ The status column says what the latest runs show, and names what is still missin
      - alpha = 2/3 with C0 = 1.0 pF and C1 to C3 = 1.5 pF, thresholds at 0.2 V from taps 5/12
        and 7/12.
      - ``model`` (ENOB and code noise) and a model test with a known noise answer
-     - capacitors built; model not built yet
+     - built; the model's noise, estimated from ``.noise`` of each phase with its noise gain, is
+       0.28 to 0.38 LSB rms against the 0.25 LSB of the budget, and ENOB is 9.22 bit at ss_hot
+       (CI runs of a46c1cf and 68bccf8), open in ``signoff/pending``
    * - R7
      - A model built from OTA gain and capacitors alone cannot see switch charge injection.
      - minor
      - The model takes one-cycle gain and offset from a short transient of both stages with
        their drivers.
      - ``convert`` model agreement, the model fault
-     - model not built yet
+     - built: the model takes G, R+, R-, e, a and s from one whole conversion on transistors with
+       the extracted stage 1, and its codes agree with the transistors' within 1 LSB at every
+       corner (CI runs of a46c1cf and 68bccf8)
    * - R8
      - The offset figure left out the fixed 1/8 LSB shift of the code mapping.
      - minor
@@ -96,7 +101,10 @@ The status column says what the latest runs show, and names what is still missin
      - Circuit faults aim at loop rows, the model fault at the model bench; ``offset`` and
        ``residue`` stop after five cycles.
      - CI wall time recorded in the README
-     - three faults built, aimed at ``loop2_pm_hold``, stage 1's DRC and ``logic_bench``; the model fault waits for the model
+     - four faults built, aimed at ``loop2_pm_hold``, stage 1's DRC, ``logic_bench`` and the
+       model's ``dnl``, and all four were caught in the CI run of 68bccf8; the model fault reruns
+       the model bench at four corners, two at a time, and the fault phase took 9.8 minutes;
+       CI took 51.9 minutes against 45, open in ``signoff/pending`` (README, run time)
    * - R11
      - The finite-gain arithmetic (5/A0 at 86 dB) did not close.
      - minor
@@ -159,7 +167,7 @@ The status column says what the latest runs show, and names what is still missin
      - Measure the charge per edge and per stage, then remove it at its cause, sizing each remedy
        against the row that limits it.
      - ``residue`` and ``residue_c2_ratio`` at every corner
-     - open; on the extracted stage 1 the CI run of 7cd3e6f gives 609, 1,624, 1,351 and 298 ppm at tt, ss_cold, ss_hot and ff_hot; the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
+     - open; on the extracted stage 1 the CI run of 68bccf8 gives 605, 1,603, 1,350 and 289 ppm at tt, ss_cold, ss_hot and ff_hot (609, 1,624, 1,351 and 298 ppm in the CI run of 7cd3e6f, at a tighter tolerance); the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
    * - R14
      - The first CI run took 65 minutes and 436 CPU-minutes before the extracted stage 1, the
        model, the flow and the faults were added, against a 120-minute limit.
@@ -167,11 +175,12 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - met in the CI run of 7cd3e6f: 34.7 minutes and 267 CPU minutes, the longest run 20.4
-       minutes (``convert`` at ss_cold), with the extracted stage 1 in every converter bench;
-       ``rshunt=1e12`` and the joined fingers of the extracted stage 1 are the savings, and the
-       README's run-time table gives each bench. The time depends on what else runs on the
-       machine (61 minutes for 8163b8e with other runs beside it)
+     - open: the CI run of 68bccf8 took 51.9 minutes and 346 CPU minutes, the longest run 28.5
+       minutes (``convert`` at ss_cold), after the model's parameter decks (twelve runs at four
+       corners) and the model fault were added; the CI run of 7cd3e6f, before them, took 34.7
+       minutes and 267 CPU minutes. ``rshunt=1e12``, the joined fingers of the extracted stage
+       1, the residue deck at ``reltol=5e-4`` and the threshold deck's step limit are the
+       savings, and the README's run-time table gives each bench; listed in ``signoff/pending``
    * - R15
      - ``adc_core`` passed ``c2_scale`` to ``stage1``, and an extracted subcircuit takes no
        parameter, so every converter bench would stop once stage 1 is drawn.
@@ -195,7 +204,9 @@ The status column says what the latest runs show, and names what is still missin
      - One ten-cycle conversion as the parameter deck, gain, offset and both reference terms
        fitted by least squares, 10 minutes at the slowest corner.
      - run-time table in the README
-     - model not built yet
+     - built: the parameter deck is one whole conversion of 8.3 us with the decisions driven by
+       the bench; the model bench took 5.7 to 6.4 minutes at each corner in the CI run of 68bccf8,
+       and 8.0 minutes at ss_cold alone on the machine
    * - R18
      - A fault in ``cells/ota.spice`` cannot move ``loop1`` once stage 1 is extracted, and a
        layout fault aimed at the extracted loop row voids the run.

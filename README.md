@@ -14,6 +14,9 @@ was sampled with the OTA in unity feedback, so the OTA offset cancels. Two compa
 ±alpha·Vref/4 give 1.5 bits a cycle, and the sequencer corrects the redundant decisions into the
 10-bit code.
 
+The datasheet is `doc/datasheet.rst`: pins, operating conditions, test modes, the tester
+procedure and every row of the specification with its worst figure, source and run.
+
 ## Block diagram
 
 ```
@@ -78,55 +81,70 @@ code carries D itself about 512, so a tester can read offset and noise well belo
 
 ## Results
 
-The converter benches (convert, testmodes, residue, offset, reset, loop1, loop2 and cmfb) simulate
-stage 1 from its extracted layout: Magic's extraction with the fingers of each transistor joined
-by `scripts/merge_fingers.py`, the netlist that `signoff/stage1.toml` holds to the schematic by
-LVS. Every other block is its transistor schematic, and the benches of the reference buffer, the
-common-mode buffer, the bias, the drivers and the comparator hold no stage 1. The Python model is
-not built yet. The figures are from one `.ci/run` on a clean clone of commit 7cd3e6f, with an empty
-HOME (`signoff run` on both configurations). The verdicts were SIGNOFF OPEN for `adc` and for
-`stage1`: everything that failed stands in `signoff/pending`. Figures that miss their limit are
-in bold.
+The converter benches (convert, testmodes, residue, offset, reset, loop1, loop2 and cmfb) and the
+model's parameter decks simulate stage 1 from its extracted layout: Magic's extraction with the
+fingers of each transistor joined by `scripts/merge_fingers.py`, the netlist that
+`signoff/stage1.toml` holds to the schematic by LVS. Every other block is its transistor schematic,
+and the benches of the reference buffer, the common-mode buffer, the bias, the drivers and the
+comparator hold no stage 1. The model rows come from the Python model with parameters measured on
+those transistors at the same corner, and their noise is an estimate from `.noise`. The figures
+are from one `.ci/run` on a clean clone of commit 68bccf8, with an empty HOME (`signoff run` on
+both configurations). The verdicts were SIGNOFF OPEN for `adc` and for `stage1`: everything that
+failed stands in `signoff/pending`. Figures that miss their limit are in bold. Every row but the
+two residue rows gave the same figures in the CI run of a46c1cf, before the residue deck's
+tolerance was loosened.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| DC codes, worst of four inputs (LSB) | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 0.37 |
-| test modes, worst of three (LSB) | ≤ 1.5 | 0.50 |  |  |  |
-| one-cycle residue gain error (ppm) | ≤ 300 | **609** | **1624** | **1351** | 298 |
-| the same with C2/C1 at 0.95 and 1.05 (ppm) | ≤ 300 | **602**, **604** | **1610**, **1612** | **1397**, **1387** | 291, **303** |
-| shorted-input offset, worst of five seeds (LSB) | ≤ 1 | 0.49 | 0.24 | 0.52 | 0.92 |
-| power, both supplies (mW) | ≤ 20 | 10.03 |  |  |  |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.7 / 30.8 / 36.1 / 40.5 | 33.6 / 31.8 / 36.7 / 39.6 | 25.7 / 25.7 / 28.4 / 31.0 | 33.4 / 29.0 / 34.3 / 38.9 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | ≥ 60 | 68.6 / 73.4 / 77.8 / 79.4 | 70.7 / 76.6 / 78.0 / 80.7 | 75.3 / 80.1 / 78.3 / 85.5 | 65.5 / 70.6 / 75.3 / 76.3 |
-| stage 2 loop PM, sample / hold (deg) | ≥ 60 | 90.8 / 73.4 | 91.6 / 74.4 | 97.8 / 75.6 | 88.5 / 71.1 |
-| CMFB loop PM, worst phase (deg) | ≥ 45 | 69.5 | 80.7 | 82.4 | 61.2 |
-| reference buffer PM, worse of two (deg) | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
-| common-mode buffer PM (deg) | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
-| bias start-up after a 10 us ramp (us) | ≤ 10 | 0 | 0 | 0 | 0 |
-| output common mode after a 20 us reset (mV) | ≤ 50 | 21.6 | 15.5 | 13.7 | 21.3 |
-| first residue after that reset, error (mV) | ≤ 1.6 | 0.41 | 0.10 | 0.07 | 0.84 |
-| switch order E1 - E0 / E2 - E1 (ns) | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
-| slowest driver (ns) | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
-| comparator decision at 1 mV overdrive (ns) | ≤ 20 | 0.79 | 0.73 | 1.28 | 0.97 |
-| comparator kickback (mV) | ≤ 5 | 2.91 | 2.72 | 2.03 | 2.92 |
-| sequencer bench failures / unknown outputs | 0 | 0 / 0 |  |  |  |
+| row | source | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| DC codes, worst of four inputs (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 0.37 |
+| test modes, worst of three (LSB) | transistors | ≤ 1.5 | 0.50 |  |  |  |
+| one-cycle residue gain error (ppm) | transistors | ≤ 300 | **605** | **1603** | **1350** | 289 |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | **598**, **601** | **1588**, **1591** | **1405**, **1388** | 289, 297 |
+| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.49 | 0.24 | 0.52 | 0.92 |
+| power, both supplies (mW) | transistors and flow | ≤ 20 | 10.07 |  |  |  |
+| INL, full ramp (LSB) | model | ≤ 0.5 | 0.34 | **0.56** | 0.29 | 0.04 |
+| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.25 | 0.45 | 0.23 | 0.03 |
+| ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.39 | 9.34 | **9.22** | 9.33 |
+| shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.32 | 0.28 | **0.38** | **0.38** |
+| model against transistor codes, four inputs (LSB) | model and transistors | ≤ 1 | 0 | 1 | 1 | 0 |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.7 / 30.8 / 36.1 / 40.5 | 33.6 / 31.8 / 36.7 / 39.6 | 25.7 / 25.7 / 28.4 / 31.0 | 33.4 / 29.0 / 34.3 / 38.9 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 68.6 / 73.4 / 77.8 / 79.4 | 70.7 / 76.6 / 78.0 / 80.7 | 75.3 / 80.1 / 78.3 / 85.5 | 65.5 / 70.6 / 75.3 / 76.3 |
+| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 90.8 / 73.4 | 91.6 / 74.4 | 97.8 / 75.6 | 88.5 / 71.1 |
+| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 69.5 | 80.7 | 82.4 | 61.2 |
+| reference buffer PM, worse of two (deg) | schematic | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
+| common-mode buffer PM (deg) | schematic | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
+| bias start-up after a 10 us ramp (us) | schematic | ≤ 10 | 0 | 0 | 0 | 0 |
+| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 21.6 | 15.5 | 13.7 | 21.3 |
+| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.41 | 0.10 | 0.07 | 0.84 |
+| switch order E1 - E0 / E2 - E1 (ns) | schematic | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
+| slowest driver (ns) | schematic | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
+| comparator decision at 1 mV overdrive (ns) | schematic | ≤ 20 | 0.79 | 0.73 | 1.28 | 0.97 |
+| comparator kickback (mV) | schematic | ≤ 5 | 2.91 | 2.72 | 2.03 | 2.92 |
+| sequencer bench failures / unknown outputs | RTL | 0 | 0 / 0 |  |  |  |
+| routing violations, setup / hold slack (ns) | routed sequencer | 0, ≥ 0 | 0, 17.58 / 0.114 |  |  |  |
+| bench on the routed netlist, failures / unknown outputs | routed sequencer | 0 | 0 / 0 |  |  |  |
+| sequencer power (mW) | routed sequencer, estimate | ≤ 0.1 | 0.046 |  |  |  |
 
 The DC inputs are +1.1 V, -1.1 V, +0.37 V and -0.043 V, with ideal codes of 980.8, 42.2, 669.4
 and 493.2. The test modes give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row
-counts the co-simulated sequencer as zero, since its RTL carries no current; the logic is
-budgeted below 0.1 mW. The rows on the long reset, the comparator and the switch order are the
-project's own.
+is the 10.027 mW that `convert` measures on both supplies, where the co-simulated sequencer draws
+nothing, plus the flow's 0.046 mW estimate of the routed sequencer. The slack figures are the
+worse of the flow's slow and fast corners. The rows on the long reset, the comparator, the switch
+order and the routed sequencer are the project's own.
 
 The one-cycle gain error misses its limit at tt, ss_cold and ss_hot, and meets it at ff_hot
-(298 ppm). It is charge frozen at the E0 edges of the summing-node switches, and its error budget
+(289 ppm). It is charge frozen at the E0 edges of the summing-node switches, and its error budget
 at tt, ss_cold and ff_hot is in `doc/design_notes.rst`: at ss_cold the stage 2 sample edge, the
 join edge and stage 1's store edge each give 600 to 1,600 ppm of the gain of 2, and the terms
 change sign between ss_cold and ff_hot. Five attempts are recorded there, and the rows stay in
-`signoff/pending`. With C2 5% off C1 the gain error moves by at most 46 ppm, which shows the ratio
-independence of the multiply-by-two on transistors. On the stage 1 schematic the same rows gave
+`signoff/pending`. With C2 5% off C1 the gain error moves by at most 55 ppm, which shows the ratio
+independence of the multiply-by-two on transistors. The residue deck now runs at `reltol=5e-4`,
+which moved the gain error by at most 26 ppm from a run at `5e-5` ("Bench time" in
+`doc/design_notes.rst`); at the global `1e-4` the CI runs of 7cd3e6f and a46c1cf gave 609, 1,624,
+1,351 and 298 ppm. On the stage 1 schematic the same rows gave
 508, 1,544, 499 and 394 ppm (CI run of ccdcc8f). With the extracted stage 1 the four gains of the
 cycles at ss_hot are 2.0027, 1.9984, 1.9988 and 1.9989: the first differs from the rest by 0.2%,
-which gives the 1,351 ppm there, while the other cycles stand at about 600 ppm; that first cycle
+which gives the 1,350 ppm there, while the other cycles stand at about 600 ppm; that first cycle
 is not analysed yet. The offset at ff_hot rose from 0.49 to 0.92 LSB for the worst of the five
 seeds, still under 1 LSB.
 
@@ -137,43 +155,135 @@ inputs at each crossing on the stage 1 schematic of commit c179c32; the table is
 plate-switch margin misses 3 ns at the two cold crossings with AVDD at 3.6 V, and the loop decks
 give no figure at ff, 3.6 V, -40 C, where their operating point falls into the latched state.
 
-The 50-seed shorted-input offset record (`make mismatch` on the stage 1 schematic of commit
-c179c32, summarised by `scripts/mismatch.py`) gave a worst of 1.045 LSB at tt (mean +0.120 LSB,
-sigma 0.276 LSB) and 0.770 LSB at ss_cold (mean +0.121 LSB, sigma 0.200 LSB). One seed of fifty
-misses the 1 LSB offset limit at tt, which the five seeds of the CI row do not show.
+The model misses INL at ss_cold (0.56 LSB) and ENOB at ss_hot (9.22 bit). Its INL comes from the
+one-cycle gain that the cycle fit measures over the full swing, 1.9965 at ss_cold: the same frozen
+charge as the residue rows, seen at full scale, and 5/8 of its error times Vref is 0.56 LSB. ENOB
+misses through noise. The estimate from `.noise` is 0.28 to 0.38 LSB rms of code noise against
+the 0.25 LSB of the plan's budget, because the sampled summing-node noise is about three times
+kT/C of the summing node and each later cycle adds stage 2's copy and the frozen summing-node
+noise of refuge and store. Both rows stand in `signoff/pending`. The model's codes for the four
+DC inputs agree with the transistors' within 1 LSB at every corner. At ss_cold and ss_hot they
+differ by one code for two inputs, and the gain that the model fits there is the one that the
+residue rows miss.
 
-Rows of the specification that are not built yet (INL, DNL, ENOB, code noise and the model
-agreement, which need the Python model, and the sequencer's OpenROAD flow) stand in
-`signoff/pending`, with the C2 coupling row of stage 1, the model fault, the OTA fault that the
-extracted stage 1 keeps from being caught, the misses at the corner crossings, the 50-seed offset
-record and the tester procedure.
+A 50-seed shorted-input offset record on the extracted stage 1 ran at tt (`make mismatch` with
+its ss_cold half stopped, on the circuit of commit 5f0f128, which 68bccf8 leaves unchanged,
+summarised by `scripts/mismatch.py`): worst 0.539 LSB, mean -0.034 LSB, sigma 0.246 LSB, so every
+seed meets the 1 LSB limit there. The earlier record on the stage 1 schematic (commit c179c32)
+gave a worst of 1.045 LSB at tt (mean +0.120, sigma 0.276 LSB) and 0.770 LSB at ss_cold (mean
++0.121, sigma 0.200 LSB). The record on the extracted stage 1 at ss_cold, ss_hot and ff_hot is
+not run.
+
+Still open in `signoff/pending`: the residue rows, INL and ENOB of the model, CI's wall time,
+the six model test cases that fail, the misses at the corner crossings, the rest of the 50-seed offset record, the
+C2 coupling row of stage 1, and the OTA fault that the extracted stage 1 keeps from being caught.
 
 ### Run time
 
-The `.ci/run` of commit 7cd3e6f took 34.7 minutes of wall time and 267 CPU minutes (user time)
-on 8 cores, within the plan's 45 minutes and 300 CPU minutes, with no run over 30 minutes. Two
-crossing conversions ran beside it at the lowest priority. Each ngspice run is single-threaded.
-The times below are those of one run in that CI run, from the file times of its run folder:
+The `.ci/run` of commit 68bccf8 on a clean clone, with an empty HOME and nothing else running on
+the 8-core machine, took 51.9 minutes of wall time and 346 CPU minutes (user time). That misses
+the plan's 45 minutes and 300 CPU minutes, and the miss stands in `signoff/pending`. Setup, build
+and tests took under a minute. `signoff run signoff/adc.toml` then spent 41.7 minutes on its spec
+phase, with every core busy, and 9.8 minutes on its planted faults, where mostly two to four cores
+were busy: each fault runs two simulations at a time, and the comparator fault reruns the model
+bench at all four corners. `signoff run signoff/stage1.toml` ran beside it and took 1 minute.
+Each ngspice run is single-threaded, and no run took over 30 minutes.
 
-| bench | tt | ss_cold | ss_hot | ff_hot | budget of the plan |
+The times below are wall times of single runs in that CI run, from the file times of its run
+folder. They include the wait for a core, since `convert` and `model` each start three or four
+ngspice runs while signoff counts them as one, so the machine carried up to 20 runs at the start.
+
+| bench | tt | ss_cold | ss_hot | ff_hot | CPU budget of the plan |
 |---|---|---|---|---|---|
-| convert | 19.8 min | 20.4 min | 18.6 min | 18.7 min | 15 min |
-| testmodes | 14.3 min | | | | 12 min |
-| residue, each of three runs | 9.6 to 10.1 min | 10.0 to 10.3 min | 8.8 to 9.3 min | 9.1 to 9.3 min | 5 min |
-| offset, each seed | 2.5 to 2.8 min | 2.9 to 3.1 min | 2.5 to 2.6 min | 2.6 min | 3 min |
-| reset | 0.8 min | 1.0 min | 0.7 min | 0.7 min | |
-| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers, comparator | under 1 min | under 1 min | under 1 min | under 1 min | 1 to 2 min |
+| convert (conversion deck beside the parameter decks) | 27.4 min | 28.5 min | 26.1 min | 26.4 min | 30 min |
+| testmodes | 21.1 min | | | | 20 min |
+| residue, C2/C1 of 1 | 11.1 min | 11.4 min | 11.0 min | 6.9 min | 10 min |
+| residue, C2/C1 of 0.95 and 1.05 | 7.2, 6.8 min | 7.0, 7.0 min | 6.1, 6.1 min | 6.2, 6.2 min | 10 min |
+| offset, each of five seeds | 3.0 to 3.2 min | 3.3 to 3.4 min | 3.1 to 3.4 min | 3.5 to 3.9 min | 5 min |
+| model (cycle deck; threshold and noise decks beside it) | 6.2 min | 6.4 min | 6.0 min | 5.7 min | 10 min |
+| reset | 0.7 min | 1.0 min | 0.7 min | 0.8 min | |
+| comparator | 0.8 min | 0.8 min | 0.8 min | 0.7 min | |
+| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers | under 0.5 min | under 0.5 min | under 0.5 min | under 0.5 min | 1 to 2 min |
 
-The bench times depend on what else runs on the machine: the CI run of 8163b8e, on the same
-benches but for the loop fault, took 61 minutes and 377 CPU minutes with up to five other
-ngspice runs beside it, three of them at normal priority, and the CI run of ccdcc8f (stage 1
-schematic) took 53 minutes and 408 CPU minutes; what ran beside that one is not recorded. The
-conversion decks carry `.option rshunt=1e12`, which halved the residue deck's time at ss_cold,
-and simulate the extracted stage 1 with its fingers joined: Magic's flat netlist had made the
-residue deck at tt take 1.6 times the schematic's CPU time, and in the `reset` deck the joined
-netlist took 58 s against 99 s flat and 39 s on the schematic; the conversion decks were not
-compared with the schematic under equal load. The trapezoidal rule was tried and taken
-out, because `convert` stopped at ss_cold ("Bench time" in `doc/design_notes.rst`).
+Alone on the machine, the model bench took 8.0 minutes of wall time at ss_cold (`signoff sim`
+on commit a46c1cf). The parameter decks run twelve times in CI: in `model`, in
+`convert` and in the comparator fault, at four corners each. Two cuts were made for this run:
+the residue deck at `reltol=5e-4` (about 35% less CPU a run) and a 0.2 ns step limit in the
+threshold deck (a third of its time), both checked against finer runs ("Bench time" in
+`doc/design_notes.rst`). The CI run of a46c1cf, before them, had a spec phase of 62.9 minutes
+on a machine whose other load was not recorded, so the two cuts explain only part of that
+difference; its fault phase and total were not recorded, because the machine was shut down during
+its fault phase. The CI run of 7cd3e6f, before the model, took 34.7 minutes and 267 CPU minutes. Looser
+tolerances in the convert, offset and testmodes decks, checked the same way, are not tried yet.
+The conversion decks carry `.option rshunt=1e12`, which halved the residue deck's time at ss_cold,
+and simulate the extracted stage 1 with its fingers joined. The trapezoidal rule was tried and
+taken out, because `convert` stopped at ss_cold ("Bench time" in `doc/design_notes.rst`).
+
+## Error model
+
+The model (`model/adc_model.py`) follows the converter's residue recursion. The first residue is
+r(1) = a·vin + s, each decision d(k) compares r(k) with the two comparator thresholds, and each
+later residue is r(k+1) = G·r(k) - d(k)·R + e, with R+ after d = +1 and R- after d = -1.
+Gaussian noise is added to the first residue and to each later one. The code is formed from the
+eleven decisions exactly as `rtl/sequencer.sv` forms it, and the logic bench checks that bit for
+bit on the 841 decision sequences of `tests/cases/corrections.txt`, which `model/corrections.py`
+writes from the model.
+
+The ten parameters are measured on transistors at each corner by three decks, which the `model`
+bench (`model/bench.py`) runs through signoff's header and netlist with the extracted stage 1.
+No parameter is typed in or kept between runs.
+
+| deck | what it simulates | parameters |
+|---|---|---|
+| `benches/model_cycle.sp` | the whole converter for one conversion of 0.4191 V, then the first cycle of a shorted-input conversion | G, R+, R- and e by least squares over the ten cycles, a and s from the two first residues |
+| `benches/model_thresholds.sp` | both comparators on the converter's tap wiring, taps at 1.4 and 1.6 V through 1 kohm, trip points by bisection from 0 to 0.8 V | both thresholds |
+| `benches/model_noise.sp` | both stages with static switches in each phase, `.noise` from 10 kHz to 10 GHz | noise of the first residue and of each later one (an estimate) |
+
+The cycle deck drives the sequencer's decision inputs with the ideal decisions of its input
+(+1 -1 +1 0 -1 0 +1 -1 +1 0 -1), so each value comes at least three times and the residues stay in
+range whatever the comparators do. The noise of the first residue is the charge frozen on the
+summing node and on C0's plates at the end of sample. Each later residue adds the summing node's
+noise at the ends of refuge and store, times (C0 + C1)/C1, and the noise of stage 2's copy. The
+summing node's wiring capacitance is left out of these factors. The noise deck also runs one kit
+switch, held on, in front of a C0 unit, and the bench fails unless its integrated noise times the
+unit's capacitance lies between 0.8 and 1.25 kT, because the kit can give an on switch negative
+thermal noise.
+
+From these parameters the model finds every code transition by bisection and gives INL and DNL
+against the line through the first and last transition. ENOB comes from a coherent full-scale sine
+of 4096 samples with 1021 cycles at 0.999 Vref, and the code noise from 4096 shorted-input
+conversions. Noise figures are estimates from `.noise`. `convert` runs the same three decks beside
+its conversion deck and prints the model's codes for the four inputs that the deck sampled.
+
+`tests/test_model.py` holds the model to known answers: ideal parameters give INL and DNL of 0
+and ENOB within 0.05 bit of 10 bits at 0.999 Vref, a gain error of 2,000 ppm gives the INL of a
+hand calculation (0.64 LSB), thresholds beyond the redundant range give missing codes, and a known
+noise comes back within 5%. Six cases fail and stay in as expected failures, listed in
+`signoff/pending`: a comparator offset inside the redundant range does change codes when it moves
+the lower threshold, because the eleventh decision has nothing after it to correct it (0.094 LSB
+of edge shift for 0.15 V).
+
+## Tester procedure
+
+`model/tester.py` turns a record of mode-01 codes into the input-referred offset and the noise,
+each with a 95% interval, by a maximum-likelihood fit of a Gaussian seen through the quarter-LSB
+quantizer, and a mode-10 and a mode-11 record into gain and mid-scale offset. It refuses an empty,
+garbled, clipped or out-of-range record. `tests/test_tester.py` feeds it quantized Gaussian
+records of known offset (-3 to +3 LSB) and noise (0.05 to 1.2 LSB rms), a constant record, a
+record with a wild code and bad files. The procedure, with the number of codes and the confidence
+it gives, is in the datasheet (`doc/datasheet.rst`).
+
+## Sequencer flow
+
+`make flow` (`flow/flow.py`) takes `rtl/sequencer.sv` through the kit's OpenROAD-flow-scripts on
+ihp-sg13g2 at 5 MHz, in `build/flow/`. The die is 150 by 150 um, because the platform's power
+ring needs a core of about 100 um, and the logic (410 cells, 53 registers) fills about half of it.
+The routed design is then timed in OpenSTA with one corner loaded at a time, slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C), with the flow's extracted parasitics and 5% early and late derates on
+cells and nets. `cm1` and `cm2` are the clock itself and carry no output delay. The self-checking
+bench then runs on the routed netlist in Icarus with the kit's cell models, without delays, with
+the correction lines included. The power figure is OpenSTA's `report_power` of the routed netlist
+at the typical Liberty (1.2 V, 25 C), 5 MHz and the default activity, so it is an estimate.
 
 ## Stage 1 layout
 
@@ -208,7 +318,7 @@ unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of
 | x to the far half's C0 plate | 0.20 fF | 0.20 fF |
 | C2's nets to xp and xn (row at most 0.5 fF) | **1.485 fF** | **1.501 fF** |
 
-`signoff run signoff/stage1.toml` in the CI run of 7cd3e6f passed DRC with no error, LVS matched
+`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f and 68bccf8 passed DRC with no error, LVS matched
 (dummies dropped) on the netlist with joined fingers, and the loop rows held on it:
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -225,14 +335,16 @@ contacted on part of each stripe is not drawn. The picture below is written by
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. FAULTS_CAUGHT
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. In the CI run of
+68bccf8 four of the five were caught, one of each kind that the plan asks for (a loop slip, a slip
+that moves the model, a layout slip and a logic slip), and the fifth is a listed miss.
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench` (failures) |
-| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | FAULT_MODEL |
-| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | FAULT_LOOP |
-| `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC (latch-up rule LU.a) |
+| `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench`: 1,024 failures |
+| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 99 to 167 LSB, with the trip points measured at 0.56 to 0.67 V (also INL 100 to 167 LSB, ENOB 2.6 to 3.6 bit) |
+| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 56.2 deg at ss_hot and 59.9 deg at ff_hot (tt 61.5, ss_cold 60.5) |
+| `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC: 4 errors of the latch-up rule LU.a |
 | `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | **not caught**: listed in `signoff/pending` |
 
 `ota_miller_bypass` was caught (`loop2_pm_hold` at 55.2 to 57.9 deg) while the converter benches
