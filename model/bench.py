@@ -31,7 +31,7 @@ def write_parameters(params, folder):
 
 
 def model_bench(folder):
-    logs = parameters.run(parameters.DECKS)
+    logs = parameters.run([("model_cycle",), ("model_thresholds", "model_noise")])
     params, extra = parameters.measured(logs, folder, parameters.temperature())
     write_parameters(params, folder)
     print_figures(vars(params))
@@ -41,7 +41,7 @@ def model_bench(folder):
 
 
 def convert_bench(folder):
-    logs = parameters.run(parameters.DECKS + ("convert",))
+    logs = parameters.run([("convert",), parameters.DECKS])
     figures.check_operating_point(logs["convert"])
     waves = parameters.read_raw(os.path.join(folder, "convert.raw"))
     transistor = figures.convert_figures(waves)

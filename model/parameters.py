@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -68,26 +69,36 @@ def compose(name, folder):
     return path
 
 
-def run(names):
-    """Run the named decks side by side; return each one's log text."""
-    folder = environment("SIGNOFF_DIR")
-    jobs = {}
+def run_lane(names, folder, logs, failed):
     for name in names:
         path = compose(name, folder)
-        log = open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8")
-        jobs[name] = (subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    logs = {}
-    failed = []
-    for name, (process, log) in jobs.items():
-        status = process.wait()
-        log.close()
-        with open(log.name, encoding="utf-8", errors="replace") as handle:
-            logs[name] = handle.read()
+        with open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8") as log:
+            status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, check=False).returncode
+        with open(os.path.join(folder, f"{name}.log"), encoding="utf-8", errors="replace") as log:
+            logs[name] = log.read()
         if status != 0 or "Circuit:" not in logs[name]:
             failed.append(f"{name} (exit {status})")
+
+
+def run(lanes):
+    """Run the decks of each lane one after another and the lanes side by side.
+
+    Return each deck's log text. signoff already runs eight benches at a time on eight cores, and
+    an offset run took 23% more CPU time with sixteen runs on the machine than with eight, so a
+    bench keeps to two lanes.
+    """
+    folder = environment("SIGNOFF_DIR")
+    logs = {}
+    failed = []
+    threads = [threading.Thread(target=run_lane, args=(lane, folder, logs, failed))
+               for lane in lanes]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
     if failed:
-        raise DeckError("ngspice failed: " + ", ".join(failed))
+        raise DeckError("ngspice failed: " + ", ".join(sorted(failed)))
     return logs
 
 
@@ -213,7 +224,7 @@ def temperature():
 
 if __name__ == "__main__":
     try:
-        for name, text in run(sys.argv[1:]).items():
+        for name, text in run([(name,) for name in sys.argv[1:]]).items():
             print(f"{name}: {len(text.splitlines())} log lines")
     except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
