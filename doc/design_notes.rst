@@ -441,6 +441,43 @@ Bench time
   1.05) were not compared on their own. The 1e-4 runs give the figures of the CI run of a46c1cf
   (609, 1624, 1351 and 298 ppm).
 
+- The CI run of 68bccf8 took 51.9 minutes against 45. Cause: ``convert`` and ``model`` started
+  all their decks at once (four and three ngspice runs) while signoff ran eight benches on eight
+  cores, so up to 20 runs shared the machine, and a run pays for that in CPU time. Sixteen copies
+  of the offset deck (ss_cold, seed 3, reltol 2e-3) started together took 200.9 to 211.7 s of CPU
+  each, mean 206.4 s, against 167.6 s for the same deck among eight runs. Fix: each bench runs
+  its decks in two lanes (``model/parameters.py``), the conversion deck beside the three parameter
+  decks in ``convert``, and the cycle deck beside the threshold and noise decks in ``model``. The
+  model bench at tt (``signoff sim``, commit 678af8f) gave the figures of the CI run of 68bccf8
+  to the last digit in 5.7 minutes of wall time.
+- Looser tolerances in the conversion decks, tried on copies of the decks as ``signoff sim``
+  writes them (commit a446b42), run with ``ngspice -b`` beside up to seven other runs:
+
+  ======================================  ============  ============  ============
+  run                                     reltol        CPU           figure
+  ======================================  ============  ============  ============
+  offset, ss_cold, seed 3                 2e-4          338 s         0.2471 LSB
+  offset, ss_cold, seed 3                 1e-3          222 s         0.2424 LSB
+  offset, ss_cold, seed 3                 2e-3          168 s         0.2411 LSB
+  offset, ff_hot, seed 2                  2e-4          305 s         0.9260 LSB
+  offset, ff_hot, seed 2                  1e-3          199 s         0.9181 LSB
+  offset, ff_hot, seed 2                  2e-3          153 s         0.9156 LSB
+  testmodes, tt                           2e-3          859 s         511, 767, 255
+  convert, tt, ss_hot and ff_hot          2e-3          1036-1114 s   codes of the CI run
+  convert, ss_cold                        1e-3          1345 s        980 43 669 493
+  convert, ss_cold                        2e-3          stopped       no figure
+  model cycle deck, ss_cold               2e-3          354 s         (the deck as it is)
+  model cycle deck, ss_cold               4e-3          stopped       no figure
+  ======================================  ============  ============  ============
+
+  The offset at 2e-3 lies within 0.011 LSB of the run ten times finer, and all 20 seeds at the
+  four corners ran to the end at 2e-3 (``signoff sim``, worst 0.483, 0.241, 0.521 and 0.916 LSB
+  against 0.486, 0.242, 0.516 and 0.918 LSB in the CI run of 68bccf8). The test modes gave the
+  codes of the reltol 1e-3 run. So the offset and test-mode decks run at 2e-3. ``convert`` at
+  2e-3 stopped at ss_cold with "timestep too small" at 9.01 us, and the cycle deck at 4e-3 at
+  4.81 us (node vrefp_ext), so both keep their tolerances (1e-3 and 2e-3). The test modes were
+  not run ten times finer.
+
 
 Stage 1 layout
 --------------
