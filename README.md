@@ -180,6 +180,14 @@ C2 coupling row of stage 1, and the OTA fault that the extracted stage 1 keeps f
 
 ### Run time
 
+The latest `.ci/run`, of commit 678af8f on a clean clone with an empty HOME, took 48.5 minutes of
+wall time and 325 CPU minutes, still over the plan's 45 minutes and 300 CPU minutes and listed in
+`signoff/pending`. Its spec phase took 39.1 minutes and its planted faults 8.9 minutes. That
+commit runs each bench's parameter decks in two lanes and the offset and test-mode decks at
+`reltol=2e-3` ("Bench time" in `doc/design_notes.rst`). The figures and the table below are still
+those of the run of 68bccf8. In the run of 678af8f the worst offset of each corner moved by at
+most 0.006 LSB and the test-mode figure not at all, and this README was not brought up to date with that run.
+
 The `.ci/run` of commit 68bccf8 on a clean clone, with an empty HOME and nothing else running on
 the 8-core machine, took 51.9 minutes of wall time and 346 CPU minutes (user time). That misses
 the plan's 45 minutes and 300 CPU minutes, and the miss stands in `signoff/pending`. Setup, build
