@@ -17,7 +17,7 @@ test: rtl
 	python3 -m pytest -q tests
 	vvp -n $(LOGIC_TB)
 
-# Four DC inputs through the whole converter at the typical corner
+# Four DC inputs, each after an input beyond full scale, through the whole converter at tt
 convert: setup rtl extracted
 	signoff sim signoff/adc.toml convert --corner tt
 
@@ -66,7 +66,7 @@ crossings: rtl extracted
 	done; wait
 	@grep -h "^row" $(BUILD)/crossings/*.log
 
-# One conversion at each crossing; about half an hour a corner
+# The convert bench at each crossing, eight conversions; about 35 minutes a corner
 crossings-convert: rtl extracted
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSSINGS); do \

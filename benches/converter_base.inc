@@ -39,20 +39,21 @@ abridge_in [clk_core rst_n start tm1 tm0] [d_clk d_rst_n d_start d_tm1 d_tm0] br
 asequencer [d_clk d_rst_n d_start d_tm1 d_tm0 d_hi d_lo]
 + [~d_s1_unity ~d_s1_join d_c0_in ~d_c0_cm d_c0_tap_pos d_c0_tap_neg d_c0_ref_pos d_c0_ref_neg d_c1_fb ~d_c1_cm
 +  d_c1_out2 d_c2_fb ~d_c2_cm ~d_s2_unity ~d_c3_in d_c3_fb d_comp_en d_cm1 ~d_cm2 ~d_cm_preset
-+  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_busy] sequencer
++  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_busy
++  d_s1_clamp d_s2_clamp] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
 * The bridge stands for the sequencer's output pins; the kit's buffers inside adc_core load it.
 abridge_out [d_s1_unity d_s1_join d_c0_in d_c0_cm d_c0_tap_pos d_c0_tap_neg d_c0_ref_pos d_c0_ref_neg d_c1_fb d_c1_cm
-+  d_c1_out2 d_c2_fb d_c2_cm d_s2_unity d_c3_in d_c3_fb d_comp_en d_cm1 d_cm2 d_cm_preset
++  d_c1_out2 d_c2_fb d_c2_cm d_s2_unity d_c3_in d_c3_fb d_comp_en d_cm1 d_cm2 d_cm_preset d_s1_clamp d_s2_clamp
 +  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_busy]
 + [s1_unity s1_join c0_in c0_cm c0_tap_pos c0_tap_neg c0_ref_pos c0_ref_neg c1_fb c1_cm
-+  c1_out2 c2_fb c2_cm s2_unity c3_in c3_fb comp_en cm1 cm2 cm_preset
++  c1_out2 c2_fb c2_cm s2_unity c3_in c3_fb comp_en cm1 cm2 cm_preset s1_clamp s2_clamp
 +  code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done busy] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n
 
 * CONVERTER
 xadc vip vin vrefp_ext vrefn_ext
 + s1_unity s1_join c0_in c0_cm c0_tap_pos c0_tap_neg c0_ref_pos c0_ref_neg c1_fb c1_cm
-+ c1_out2 c2_fb c2_cm s2_unity c3_in c3_fb comp_en cm1 cm2 cm_preset
++ c1_out2 c2_fb c2_cm s2_unity c3_in c3_fb comp_en cm1 cm2 cm_preset s1_clamp s2_clamp
 + comp_hi comp_lo avdd 0 dvdd adc_core

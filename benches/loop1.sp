@@ -54,13 +54,14 @@ vc3fb_b c3fb_b 0 {vdd*(1-on_c3fb)}
 * Refresh capacitors stay across the outputs, the heavier of the two CMFB clock states.
 vcm1 cm1 0 0
 vcm2 cm2 0 {vdd}
+* The preset and both start-up clamps are open, as in the second half of every clock.
 vpre cm_preset 0 0
 
 * STAGES
 xs1 vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n
 + s1u s1u_b join join_b c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b
-+ cm1 cm2 cm_preset ib1 avdd 0 stage1
-xs2 o1p o1n o2p o2n vcm s2u s2u_b c3in c3in_b c3fb c3fb_b cm1 cm2 cm_preset ib2 avdd 0 stage2
++ cm1 cm2 cm_preset cm_preset ib1 avdd 0 stage1
+xs2 o1p o1n o2p o2n vcm s2u s2u_b c3in c3in_b c3fb c3fb_b cm1 cm2 cm_preset cm_preset ib2 avdd 0 stage2
 ccmpp o2p 0 100f ; two comparators
 ccmpn o2n 0 100f
 

@@ -9,8 +9,8 @@ vstart start 0 pwl(0 0 1.15u 0 1.152u {dvdd} 1.4u {dvdd} 1.402u 0)
 vtm1 tm1 0 0
 vtm0 tm0 0 pwl(0 0 0.4u {dvdd})
 
-* reltol=2e-3 moved the worst offset of each corner by at most 0.006 LSB from reltol=1e-3, in three quarters of the time.
-.option gminsteps=0 srcsteps=0 reltol=2e-3
+* At reltol=2e-3 one seed in five stopped with a time step too small at a comparator strobe.
+.option gminsteps=0 srcsteps=0 reltol=1e-3
 .save v(xadc.o1p) v(xadc.o1n) v(busy) v(c1_fb)
 
 .control

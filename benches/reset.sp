@@ -72,11 +72,18 @@ xcm1 p_cm1 cm1 cm1_b avdd control
 xcm2 p_cm2 cm2 cm2_b avdd control
 xpreset p_preset cm_preset cm_preset_b avdd control
 
+* UNITY-PHASE CLAMPS
+* Closed in the first half of each unity clock after the preset, as the sequencer drives them
+bclamp1 p_clamp1 0 v=(1-v(p_preset))*v(p_s1u)*v(p_cm1)
+bclamp2 p_clamp2 0 v=(1-v(p_preset))*v(p_s2u)*v(p_cm1)
+xclamp1 p_clamp1 clamp1 clamp1_b avdd control
+xclamp2 p_clamp2 clamp2 clamp2_b avdd control
+
 * STAGES
 xs1 vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n
 + s1u s1u_b join join_b c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b
-+ cm1 cm2 cm_preset ib1 avdd 0 stage1
-xs2 o1p o1n o2p o2n vcm s2u s2u_b c3in c3in_b c3fb c3fb_b cm1 cm2 cm_preset ib2 avdd 0 stage2
++ cm1 cm2 cm_preset clamp1 ib1 avdd 0 stage1
+xs2 o1p o1n o2p o2n vcm s2u s2u_b c3in c3in_b c3fb c3fb_b cm1 cm2 cm_preset clamp2 ib2 avdd 0 stage2
 ccmpp o2p 0 100f ; two comparators
 ccmpn o2n 0 100f
 

@@ -3,8 +3,12 @@
 
 module sequencer_cosim (
     input  logic [6:0]  din,   // clk rst_n start tm[1] tm[0] comp_hi comp_lo
-    output logic [31:0] dout   // 20 switch controls, code[9:0], done, busy
+    output logic [31:0] dout,  // 20 switch controls, code[9:0], done, busy
+    output logic [1:0]  clamps // s1_clamp, s2_clamp
 );
+
+    // The Icarus shim passes at most 32 bits a port, so the start-up clamps leave on a port of
+    // their own, after dout in the deck's list of outputs.
 
     // d_cosim passes each input change through an unknown value, so a rising clock would give
     // two posedge events (0 to x, x to 1). Only known levels reach the sequencer.
@@ -17,6 +21,7 @@ module sequencer_cosim (
     logic [9:0] code;
     logic       done, busy;
     logic [19:0] controls;
+    logic [1:0]  clamp_controls;
 
     sequencer sequencer (
         .clk        (inputs[6]),
@@ -45,6 +50,8 @@ module sequencer_cosim (
         .cm1        (controls[2]),
         .cm2        (controls[1]),
         .cm_preset  (controls[0]),
+        .s1_clamp   (clamp_controls[1]),
+        .s2_clamp   (clamp_controls[0]),
         .code       (code),
         .done       (done),
         .busy       (busy)
@@ -55,6 +62,7 @@ module sequencer_cosim (
     // operating point sees the reset state.
     localparam logic [19:0] HIGH_IN_RESET = 20'b1101_0000_0100_1110_0011;
 
-    assign dout = {controls ^ HIGH_IN_RESET, code, done, busy};
+    assign dout   = {controls ^ HIGH_IN_RESET, code, done, busy};
+    assign clamps = clamp_controls;  // both low in reset
 
 endmodule

@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm cc_hi cm1 cm2 cm_preset ibias avdd avss
+.subckt ota inp inn outp outn vcm cc_hi cm1 cm2 cm_preset clamp ibias avdd avss
 
 * BIAS
 xmb0 ibias ibias avss avss sg13_hv_nmos w=2u l=1u ng=1           ; 10 uA reference diode
@@ -76,7 +76,7 @@ xsbn2 rbn cm2 vctrl avss sg13_hv_nmos w=1u l=0.45u ng=1          ; 0.1 pF settle
 xspp vctrl cm_preset outp avss sg13_hv_nmos w=1u l=0.45u ng=1    ; small, only sets a DC point
 xspn vctrl cm_preset outn avss sg13_hv_nmos w=1u l=0.45u ng=1    ; matches xspp
 
-* START-UP CLAMP
+* START-UP CLAMPS
 * After a slow supply ramp the outputs can sit at AVDD with the input pair off. While cm_preset is
 * high, an output above about 1.7 V drives its own first-stage output up and turns the NMOS output
 * device on, which brings the inputs down into the pair's range. At VCM the clamp passes about
@@ -85,4 +85,13 @@ xkp kp vcp outp outp sg13_hv_pmos w=8u l=0.5u ng=1               ; 85 uA, the fi
 xkn kn vcp outn outn sg13_hv_pmos w=8u l=0.5u ng=1               ; matches xkp
 xskp kp cm_preset s1p avss sg13_hv_nmos w=4u l=0.45u ng=1        ; keeps the clamp current at 1 V on s1p
 xskn kn cm_preset s1n avss sg13_hv_nmos w=4u l=0.45u ng=1        ; matches xskp
+
+* An overrange residue can leave both outputs high when the unity switches close, with the same
+* result. The larger clamp acts in the first half of every unity clock outside reset (clamp high)
+* and opens at mid-clock, so the stage settles without it. It is kept out of reset, where it would
+* pull the common mode 87 mV low at ff_hot.
+xkbp jp vcp outp outp sg13_hv_pmos w=32u l=0.5u ng=4             ; holds a latched output at 1.66 V at ss_cold, within the pair's range
+xkbn jn vcp outn outn sg13_hv_pmos w=32u l=0.5u ng=4             ; matches xkbp
+xsbp jp clamp s1p avss sg13_hv_nmos w=4u l=0.45u ng=1            ; as xskp
+xsbn jn clamp s1n avss sg13_hv_nmos w=4u l=0.45u ng=1            ; matches xsbp
 .ends ota

@@ -1,10 +1,10 @@
 .subckt stage1 vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n
 + s1u s1u_b join join_b c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b
 + c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b
-+ cm1 cm2 cm_preset ibias avdd avss
++ cm1 cm2 cm_preset clamp ibias avdd avss
 
 * OTA
-xota xn xp o1p o1n vcm s1u cm1 cm2 cm_preset ibias avdd avss ota
+xota xn xp o1p o1n vcm s1u cm1 cm2 cm_preset clamp ibias avdd avss ota
 
 * P HALF
 xsup xp o1p s1u s1u_b avdd avss tgate wn=36u wp=36u l=0.45u                          ; 179 ohm at VCM at ss_hot, equal N and P charge

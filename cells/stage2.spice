@@ -1,7 +1,7 @@
-.subckt stage2 o1p o1n o2p o2n vcm s2u s2u_b c3in c3in_b c3fb c3fb_b cm1 cm2 cm_preset ibias avdd avss
+.subckt stage2 o1p o1n o2p o2n vcm s2u s2u_b c3in c3in_b c3fb c3fb_b cm1 cm2 cm_preset clamp ibias avdd avss
 
 * OTA
-xota x2n x2p o2p o2n vcm s2u cm1 cm2 cm_preset ibias avdd avss ota
+xota x2n x2p o2p o2n vcm s2u cm1 cm2 cm_preset clamp ibias avdd avss ota
 
 * P HALF
 xsup x2p o2p s2u s2u_b avdd avss tgate wn=36u wp=36u l=0.45u                         ; 179 ohm at VCM at ss_hot, equal N and P charge

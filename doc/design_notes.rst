@@ -113,6 +113,36 @@ OTA and stages
   (``loop1`` before and after). ``loop1``, ``loop2`` and ``cmfb`` meet every
   row at tt and ff_hot with the fix, with plain operating points, and the shorted-input offset
   at tt is 0.36 LSB at worst over its five seeds (``offset --corner tt``).
+- An input beyond full scale latched both stages at ss_cold and ss_hot (AVDD 3.0 V). With
+  +2.0 V at ss_cold the residue doubled its excess every cycle until stage 1's outputs sat at
+  3.000 V and 0.289 V. In the next store clock the unity switches closed on them: the low output
+  rose faster than the high one fell, both inputs passed the PMOS pair's upper limit, and all
+  four outputs went to AVDD with the AVDD current down from 2.8 to 0.8 mA. The overrange
+  conversion read 960 and every later one 512 (scratch copy of the conversion deck, inputs
+  +2.0, +0.37, rails of the negative sign and -0.043 V). At ss_hot the same deck read 1023, 669,
+  64 and 512. Cause: in unity feedback the pair's inputs are the outputs, and at 3.0 V the pair
+  has only about 0.2 V of common-mode room above VCM, so nothing pulls a stage back once both
+  outputs are high. The start-up clamp does, but it acted only in reset.
+- A first fix, two PMOS devices on the tail with their gates at tap 9/12 (VCM + 0.3 V) that take
+  the tail current when both inputs rise and share it between the pair's drains, cost the loop
+  its margin: stage 1's add-phase UGB fell from 25.7 to 24.31 MHz at ss_hot on the extracted
+  stage (``signoff run signoff/stage1.toml``), because at ss_hot the pair's overdrive is about
+  as large as the 0.3 V offset and the devices take tail current at VCM. Not kept.
+- The fix kept is a clamp for the unity phases. The start-up clamp closed in the first half of
+  every clock in which the stage's unity switches are closed, and open at the falling edge so
+  that each unity phase settles for 100 ns without it, held the latch off at ss_hot (codes 1023,
+  668, 0 and 492 for the inputs above) but not at ss_cold: at 8u/0.5u it held both outputs at
+  1.87 V, above the pair's range, and the stage latched again at mid-clock. At 32u/0.5u it holds
+  them at 1.66 V, the pair takes over, and the +2.0 V conversion at ss_cold read 1023 with the
+  next conversion starting from normal levels (64u gave the same). These were scratch copies of
+  the conversion deck with the clamp controls from ideal gates.
+- A 32u start-up clamp closed in reset too pulled the output common mode 87.5 mV low at the end
+  of the ``reset`` bench at ff_hot, against the 50 mV row (21.1 mV before). So the 8u start-up
+  clamp stays on cm_preset alone, and a second clamp of 32u/0.5u on each side closes only in the
+  first half of each unity clock outside reset (``s1_clamp``, ``s2_clamp`` from the sequencer).
+  ``reset`` then gave 21.1 mV and 0.84 mV at ff_hot and 15.5 mV and 0.17 mV at ss_cold
+  (``signoff sim``). The ``convert`` bench holds the overrange case with the sequencer's controls
+  at every corner (rows ``overrange_clamp`` and ``overrange_next``).
 - The first ``reset`` deck printed 31.3 mV of common-mode error at ff_hot, where the worst end
   of the window was 21.0 mV. Cause: ``compose`` read the two negative ends as a subtraction.
   Fix: the deck takes the larger size as (a + b + abs(a - b))/2.
@@ -172,6 +202,11 @@ Co-simulation
   the controls that are high in reset inverted, and the deck inverts them back on the d_cosim
   ports, so the operating point sees the reset state. The conversion decks also ramp every
   source from 0 V, so the operating point is the trivial one.
+- With the two clamp controls added, the wrapper's output vector grew to 34 bits and the
+  conversion decks stopped advancing at the first clock edge (an offset run did not reach
+  0.502 us in 110 s, against 0.65 us in 13 s before). Cause: the Icarus shim of d_cosim passes at
+  most 32 bits a port, so the two top controls, the unity switches, were lost. Fix: the clamps
+  leave on a second output port of two bits, listed after the first on the d_cosim instance.
 - A transient at 1,000 PSP transistors cost about 25 ms per time point, and a 4 us offset run took
   over 10 minutes. Cause: the 20 shifters held 680 transistors with slow internal edges. Fix: a
   14-transistor shifter, a 5 ns step limit in the flat part of each clock, and ``reltol=1e-3`` in
@@ -477,6 +512,14 @@ Bench time
   2e-3 stopped at ss_cold with "timestep too small" at 9.01 us, and the cycle deck at 4e-3 at
   4.81 us (node vrefp_ext), so both keep their tolerances (1e-3 and 2e-3). The test modes were
   not run ten times finer.
+- With the start-up clamps added, one of the five offset seeds at tt stopped at 2e-3 with
+  "timestep too small" at 1.81 us, at the comparator strobe of the first refuge clock
+  (``signoff sim signoff/adc.toml offset --corner tt``). The offset and test-mode decks are back
+  at ``reltol=1e-3``, where every CI run before 678af8f finished, at about a third more CPU time.
+- Each overrange input in ``convert`` is a whole conversion, because its clamp code comes only at
+  the end. The four overrange inputs and the four DC inputs run as two decks of four
+  conversions, each as long as the former four-input deck, so no single run grows. The second
+  deck shares a lane with the cycle deck, the first with the threshold and noise decks.
 
 
 Stage 1 layout

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation only. A second
 review of the plan and the specification followed later (cases S1 to S4), and a third one read
-the measured first cut and the plan's later sections (cases R12 to R19). Each finding below has
+the measured first cut and the plan's later sections (cases R12 to R19). Case R31 came from
+converting inputs beyond full scale. Each finding below has
 its failing case, its severity, the fix now in the design, and the bench or run that covers it.
 The status column says what the latest runs show, and names what is still missing.
 
@@ -229,3 +230,17 @@ The status column says what the latest runs show, and names what is still missin
        (at most 5 mV) at every corner.
      - ``comparator`` (rows ``comparator_decision``, ``comparator_kickback``)
      - met at every corner in the CI run of 7cd3e6f (decision 0.73 to 1.28 ns, kickback 2.03 to 2.92 mV)
+   * - R31
+     - An input beyond full scale doubles its excess every cycle until a stage's outputs
+       saturate. When the unity switches then close, both outputs reach AVDD and the PMOS pair
+       turns off: at ss_cold and ss_hot the overrange conversion read 7 to 16 LSB inside its
+       clamp code and every later conversion read 512 until a reset.
+     - serious
+     - Each OTA has a second clamp beside its start-up clamp, 32u/0.5u, closed in the first half
+       of every clock outside reset in which its stage's unity switches are closed (``s1_clamp``,
+       ``s2_clamp`` from the sequencer). It holds a latched output at 1.66 V, within the pair's
+       range, at ss_cold, and opens at mid-clock, before the unity phase's charge is stored.
+     - ``convert``: inputs with each pin at a rail and 4% beyond full scale, both signs, each
+       followed by an in-range input (rows ``overrange_clamp`` and ``overrange_next``, every
+       corner); ``logic`` checks the clamp controls; the corner crossings are not run yet
+     - see the results table in the README

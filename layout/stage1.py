@@ -43,6 +43,8 @@ OTA_PAIRS = {
     "xmc1":  ("pmos", 16, 0.5, 1, "md", "vctrl", "ct", "ct"),
     "xkp":   ("pmos", 8, 0.5, 1, "kp", "vcp", "o1p", "o1p"),
     "xskp":  ("nmos", 4, 0.45, 1, "kp", "cm_preset", "s1p", "avss"),
+    "xkbp":  ("pmos", 32, 0.5, 4, "jp", "vcp", "o1p", "o1p"),
+    "xsbp":  ("nmos", 4, 0.45, 1, "jp", "clamp", "s1p", "avss"),
 }
 # the CMFB pair is mirrored in place but not in its nets
 N_NETS = {"xmc1": ("avss", "vcm", "ct", "ct")}
@@ -81,7 +83,7 @@ MIRROR = {}
 PAIRED = [("xp", "xn"), ("o1p", "o1n"), ("o2p", "o2n"), ("vip", "vin"), ("c0p", "c0n"),
                      ("c1p", "c1n"), ("c2p", "c2n"), ("c2tp", "c2tn"), ("d1p", "d1n"), ("s1p", "s1n"),
                      ("e1p", "e1n"), ("zp", "zn"), ("hp", "hn"), ("rap", "ran"), ("rbp", "rbn"),
-                     ("kp", "kn"), ("tap9", "tap3"), ("vrefp", "vrefn")]
+                     ("kp", "kn"), ("jp", "jn"), ("tap9", "tap3"), ("vrefp", "vrefn")]
 for p_net, n_net in PAIRED:
     MIRROR[p_net], MIRROR[n_net] = n_net, p_net
 P_NETS = {p_net for p_net, _ in PAIRED}
@@ -337,8 +339,8 @@ for members in bias_rows:
 
 # OTA PAIRS
 # one dummy finger outside each group
-PAIR_ROWS = [["xm7a", "xm7b"], ["xm5", "xskp"], ["xsrp", "xspp", "xsap1", "xsbp1", "xsap2", "xsbp2"],
-             ["xshp"], ["xm9"], ["xm11"], ["xmc1", "xkp"], ["xm3"]]
+PAIR_ROWS = [["xm7a", "xm7b"], ["xm5", "xskp", "xsbp"], ["xsrp", "xspp", "xsap1", "xsbp1", "xsap2", "xsbp2"],
+             ["xshp"], ["xm9"], ["xm11"], ["xmc1", "xkp", "xkbp"], ["xm3"]]
 for members in PAIR_ROWS:
     row = new_row(members[0])
     x = GAP / 2
@@ -606,7 +608,7 @@ for (net, side), ys in track_ys.items():
 ports = ("vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n s1u s1u_b join join_b "
          "c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b "
          "c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b "
-         "cm1 cm2 cm_preset ibias avdd avss").split()
+         "cm1 cm2 cm_preset clamp ibias avdd avss").split()
 probes = "xp xn c2tp c2tn c2p c2n vctrl d1p d1n".split()
 for net in ports + probes:
     x, ty = label_at[net]

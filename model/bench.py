@@ -3,8 +3,9 @@
 usage: python3 model/bench.py model|convert
 
 Both run the model's parameter decks on transistors. `model` then prints INL, DNL, ENOB and the
-shorted-input code noise of the model; `convert` also runs the four-input conversion deck and
-prints the transistor codes beside the model's codes for the same inputs.
+shorted-input code noise of the model; `convert` also runs the two conversion decks, each with
+two inputs beyond full scale and two within it, and prints the transistor codes beside the
+model's codes for the inputs within full scale.
 """
 
 import os
@@ -17,6 +18,7 @@ from adc_model import MODE_NORMAL, convert, figures as model_figures
 from parameters import ERRORS, figures
 
 SEED = 1
+CONVERSION_DECKS = ("convert_rails", "convert_edges")
 
 
 def print_figures(values):
@@ -41,21 +43,20 @@ def model_bench(folder):
 
 
 def convert_bench(folder):
-    logs = parameters.run([("convert",), parameters.DECKS])
-    figures.check_operating_point(logs["convert"])
-    waves = parameters.read_raw(os.path.join(folder, "convert.raw"))
-    transistor = figures.convert_figures(waves)
+    logs = parameters.run([("convert_rails", "model_thresholds", "model_noise"),
+                           ("model_cycle", "convert_edges")])
+    decks = []
+    for name in CONVERSION_DECKS:
+        figures.check_operating_point(logs[name])
+        decks.append(parameters.read_raw(os.path.join(folder, f"{name}.raw")))
+    transistor = figures.convert_figures(decks)
     params, _ = parameters.measured(logs, folder, parameters.temperature())
     write_parameters(params, folder)
 
-    # the model converts the inputs that the deck sampled, without noise
-    starts = figures.conversion_starts(waves)
-    inputs = figures.sampled_inputs(waves)
-    readings = figures.codes_at_done(waves)
-    volts = np.array([figures.input_of(inputs, figures.start_before(starts, done))
-                      for done, _ in readings])
+    # the model converts the in-range inputs that the decks sampled, without noise
+    volts = np.array(figures.in_range_inputs(decks))
     codes = convert(params, volts, MODE_NORMAL)
-    errors = [abs(int(model) - code) for model, (_, code) in zip(codes, readings)]
+    errors = [abs(int(model) - transistor[f"code_{index}"]) for index, model in enumerate(codes)]
     print_figures(transistor)
     print_figures({f"model_code_{index}": int(code) for index, code in enumerate(codes)})
     print_figures({"model_error_max_lsb": max(errors)})

@@ -69,14 +69,17 @@ def compose(name, folder):
     return path
 
 
-def run_lane(names, folder, logs, failed):
-    for name in names:
-        path = compose(name, folder)
-        with open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8") as log:
-            status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, check=False).returncode
-        with open(os.path.join(folder, f"{name}.log"), encoding="utf-8", errors="replace") as log:
-            logs[name] = log.read()
+def run_lane(paths, folder, logs, failed):
+    for name, path in paths:
+        try:
+            with open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8") as log:
+                status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                        stderr=subprocess.STDOUT, check=False).returncode
+            with open(os.path.join(folder, f"{name}.log"), encoding="utf-8", errors="replace") as log:
+                logs[name] = log.read()
+        except OSError as error:
+            failed.append(f"{name} ({error})")
+            return
         if status != 0 or "Circuit:" not in logs[name]:
             failed.append(f"{name} (exit {status})")
 
@@ -86,13 +89,15 @@ def run(lanes):
 
     Return each deck's log text. signoff already runs eight benches at a time on eight cores, and
     an offset run took 23% more CPU time with sixteen runs on the machine than with eight, so a
-    bench keeps to two lanes.
+    bench keeps to two lanes. Every deck is written before the first one starts, so that a deck
+    that cannot be written stops the bench at once.
     """
     folder = environment("SIGNOFF_DIR")
+    composed = [[(name, compose(name, folder)) for name in lane] for lane in lanes]
     logs = {}
     failed = []
     threads = [threading.Thread(target=run_lane, args=(lane, folder, logs, failed))
-               for lane in lanes]
+               for lane in composed]
     for thread in threads:
         thread.start()
     for thread in threads:

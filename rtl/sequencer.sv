@@ -34,6 +34,8 @@ module sequencer (
     output logic       cm1,
     output logic       cm2,
     output logic       cm_preset,
+    output logic       s1_clamp,    // unity-phase clamp of each OTA
+    output logic       s2_clamp,
 
     output logic [9:0] code,
     output logic       done,
@@ -56,6 +58,15 @@ module sequencer (
     // The common-mode feedback runs from the clock itself, so it keeps refreshing in reset and idle.
     assign cm1 = clk;
     assign cm2 = ~clk;
+
+    // UNITY-PHASE CLAMPS
+    // Each clamp acts in the first half of every clock outside reset in which its stage's unity
+    // switches are closed. A unity phase that begins with both outputs of a stage near AVDD, as
+    // after an overrange residue, would otherwise carry them to the PMOS pair's gates and latch
+    // the stage there. The clamp opens at the falling edge, so the stage settles without it before
+    // the unity switches open.
+    assign s1_clamp = ~cm_preset & s1_unity & clk;
+    assign s2_clamp = ~cm_preset & s2_unity & clk;
 
     // PHASE COUNTER
     logic [5:0] count, count_next;

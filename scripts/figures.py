@@ -151,20 +151,53 @@ def input_of(inputs, start):
     raise FigureError(f"no sample phase at the start at {start * 1e9:.0f} ns")
 
 
-def convert_figures(waves):
-    readings = codes_at_done(waves)
+def conversions(waves):
+    """(input volts, code) of each conversion whose code was read, in order."""
     inputs = sampled_inputs(waves)
     starts = conversion_starts(waves)
+    return [(input_of(inputs, start_before(starts, done_edge)), code)
+            for done_edge, code in codes_at_done(waves)]
+
+
+def convert_figures(decks):
+    """Codes of the conversion decks, each given as its waves.
+
+    An input beyond full scale must give exactly its clamp code, 0 or 1023. The other inputs are
+    judged against the ideal transfer, and those that follow an overrange conversion in the same
+    deck again on their own. Power is the mean over the decks of each deck's average over its
+    conversions.
+    """
     figures = {}
-    pairs = []
-    for index, (done_edge, code) in enumerate(readings):
-        volts = input_of(inputs, start_before(starts, done_edge))
-        figures[f"code_{index}"] = code
-        figures[f"ideal_{index}"] = ideal_code(volts)
-        pairs.append((code, ideal_code(volts)))
+    pairs, after_overrange, clamp_errors, powers = [], [], [], []
+    for waves in decks:
+        records = conversions(waves)
+        previous_over = False
+        for volts, code in records:
+            if abs(volts) > VREF:
+                clamp = 1023 if volts > 0 else 0
+                figures[f"overrange_code_{len(clamp_errors)}"] = code
+                clamp_errors.append(abs(code - clamp))
+                previous_over = True
+                continue
+            figures[f"code_{len(pairs)}"] = code
+            figures[f"ideal_{len(pairs)}"] = ideal_code(volts)
+            pairs.append((code, ideal_code(volts)))
+            if previous_over:
+                after_overrange.append((code, ideal_code(volts)))
+            previous_over = False
+        inputs = sampled_inputs(waves)
+        powers.append(average_power_mw(waves, inputs[0][0], codes_at_done(waves)[-1][0]))
     figures["code_error_max_lsb"] = worst_error(pairs)
-    figures["power_mw"] = average_power_mw(waves, inputs[0][0], readings[-1][0])
+    if clamp_errors:
+        figures["overrange_clamp_error_codes"] = max(clamp_errors)
+        figures["overrange_next_error_lsb"] = worst_error(after_overrange)
+    figures["power_mw"] = float(np.mean(powers))
     return figures
+
+
+def in_range_inputs(decks):
+    """Inputs of the conversions within full scale, in the order of convert_figures' codes."""
+    return [volts for waves in decks for volts, _ in conversions(waves) if abs(volts) <= VREF]
 
 
 def conversion_starts(waves):
@@ -270,7 +303,7 @@ def offset_figures(waves):
 
 
 BENCHES = {
-    "convert": convert_figures,
+    "convert": lambda waves: convert_figures([waves]),
     "testmodes": testmodes_figures,
     "residue": residue_figures,
     "offset": offset_figures,

@@ -83,10 +83,55 @@ def test_convert_error_is_the_worst_in_either_order():
                       "v(dvdd)": np.full_like(waves["time"], DVDD),
                       "i(vavdd)": np.full_like(waves["time"], -2e-3),
                       "i(vdvdd)": np.full_like(waves["time"], -0.1e-3)})
-        result = figures.convert_figures(waves)
+        result = figures.convert_figures([waves])
         worst = max(abs(code - figures.ideal_code(volts)) for code, volts in zip(codes, inputs))
         assert result["code_error_max_lsb"] == pytest.approx(worst)
         assert result["code_error_max_lsb"] >= 2.5
+
+
+def with_supplies(waves, avdd_current=-2e-3):
+    time = waves["time"]
+    waves.update({"v(avdd)": np.full_like(time, 3.3), "v(dvdd)": np.full_like(time, DVDD),
+                  "i(vavdd)": np.full_like(time, avdd_current), "i(vdvdd)": np.full_like(time, 0.0)})
+    return waves
+
+
+def test_overrange_needs_its_exact_clamp_code():
+    for codes, inputs, error in (([1023, 700, 0, 300], [3.3, 0.4, -3.3, -0.5], 0),
+                                 ([1020, 700, 0, 300], [1.25, 0.4, -1.25, -0.5], 3),
+                                 ([1023, 700, 2, 300], [1.25, 0.4, -3.0, -0.5], 2)):
+        result = figures.convert_figures([with_supplies(conversion_waves(codes, inputs))])
+        assert result["overrange_clamp_error_codes"] == error
+        assert (result["overrange_code_0"], result["overrange_code_1"]) == (codes[0], codes[2])
+        assert (result["code_0"], result["code_1"]) == (700, 300)
+
+
+def test_input_after_overrange_judged_in_either_order():
+    inputs = [1.3, 0.4, -0.5, -1.3, 0.2]
+    exact = [0 if volts < -1.2 else 1023 if volts > 1.2 else int(figures.ideal_code(volts))
+             for volts in inputs]
+    for index, worst in ((1, 4.0), (4, 6.0)):
+        codes = list(exact)
+        codes[index] += int(worst)
+        result = figures.convert_figures([with_supplies(conversion_waves(codes, inputs))])
+        assert result["overrange_next_error_lsb"] == pytest.approx(
+            abs(codes[index] - figures.ideal_code(inputs[index])))
+    # the input at index 2 follows an in-range conversion and does not count
+    codes = list(exact)
+    codes[2] += 9
+    result = figures.convert_figures([with_supplies(conversion_waves(codes, inputs))])
+    assert result["overrange_next_error_lsb"] < 1
+    assert result["code_error_max_lsb"] > 8
+
+
+def test_convert_joins_decks_and_averages_power():
+    first = with_supplies(conversion_waves([1023, 700], [2.0, 0.4]), -2e-3)
+    second = with_supplies(conversion_waves([0, 300], [-2.0, -0.5]), -4e-3)
+    result = figures.convert_figures([first, second])
+    assert (result["code_0"], result["code_1"]) == (700, 300)
+    assert figures.in_range_inputs([first, second]) == pytest.approx([0.4, -0.5])
+    assert result["power_mw"] == pytest.approx(3.3 * 3)
+    assert "overrange_code_1" in result
 
 
 def test_power_counts_both_supplies():
@@ -280,6 +325,6 @@ def test_convert_ignores_a_conversion_without_code():
     waves["v(c0_in)"] += pulse(time, 14e-6, 14e-6 + CLOCK)
     waves.update({"v(avdd)": np.full_like(time, 3.3), "v(dvdd)": np.full_like(time, DVDD),
                   "i(vavdd)": np.full_like(time, -1e-3), "i(vdvdd)": np.full_like(time, 0.0)})
-    result = figures.convert_figures(waves)
+    result = figures.convert_figures([waves])
     assert result["ideal_1"] == pytest.approx(figures.ideal_code(-0.5))
     assert "code_2" not in result

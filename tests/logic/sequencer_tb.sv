@@ -15,7 +15,7 @@ module sequencer_tb;
 
     logic s1_unity, s1_join, c0_in, c0_cm, c0_tap_pos, c0_tap_neg, c0_ref_pos, c0_ref_neg;
     logic c1_fb, c1_cm, c1_out2, c2_fb, c2_cm, s2_unity, c3_in, c3_fb;
-    logic comp_en, cm1, cm2, cm_preset, done, busy;
+    logic comp_en, cm1, cm2, cm_preset, s1_clamp, s2_clamp, done, busy;
     logic [9:0] code;
 
     sequencer dut (.*);
@@ -114,7 +114,8 @@ module sequencer_tb;
         // found by the XOR reduction instead.
         if ($time > 1 && (^{s1_unity, s1_join, c0_in, c0_cm, c0_tap_pos, c0_tap_neg, c0_ref_pos,
                             c0_ref_neg, c1_fb, c1_cm, c1_out2, c2_fb, c2_cm, s2_unity,
-                            c3_in, c3_fb, comp_en, cm1, cm2, cm_preset, code, done, busy}) === 1'bx)
+                            c3_in, c3_fb, comp_en, cm1, cm2, cm_preset, s1_clamp, s2_clamp, code, done,
+                            busy}) === 1'bx)
         begin
             unknown_outputs++;
             if (unknown_outputs < 5) $display("unknown output at %0t ns", $time);
@@ -131,6 +132,16 @@ module sequencer_tb;
             if (failures < 5) $display("FAIL overlapping switches at %0t: %b", $time,
                 {c0_in, c0_cm, c0_tap_pos, c0_tap_neg, c0_ref_pos, c0_ref_neg, c1_fb, c1_cm,
                  c1_out2, c2_fb, c2_cm, c3_in, c3_fb, s1_unity, s2_unity});
+        end
+    end
+
+    // Each unity-phase clamp is closed in the first half of every clock outside reset in which its
+    // stage's unity switches are closed, and open in the second half of every clock.
+    always @(clk) begin
+        #50;
+        if (s1_clamp !== (!cm_preset && s1_unity && clk) || s2_clamp !== (!cm_preset && s2_unity && clk)) begin
+            failures++;
+            if (failures < 5) $display("FAIL unity-phase clamps at %0t: %b%b", $time, s1_clamp, s2_clamp);
         end
     end
 
@@ -315,7 +326,8 @@ module sequencer_tb;
         rst_n = 1'b0;
         // RESET TEST
         repeat (3) @(negedge clk);
-        if (cm_preset !== 1'b1 || busy !== 1'b0 || done !== 1'b0 || s1_unity !== 1'b1) begin
+        if (cm_preset !== 1'b1 || s1_clamp !== 1'b0 || s2_clamp !== 1'b0 || busy !== 1'b0 ||
+            done !== 1'b0 || s1_unity !== 1'b1) begin
             failures++;
             $display("FAIL reset state");
         end

@@ -33,7 +33,7 @@ procedure and every row of the specification with its worst figure, source and r
 
 | block | file | contents |
 |---|---|---|
-| OTA | `cells/ota.spice` | two-stage Miller OTA with switched CMFB and switched compensation |
+| OTA | `cells/ota.spice` | two-stage Miller OTA with switched CMFB, switched compensation, a start-up clamp and a unity-phase clamp |
 | stage 1 | `cells/stage1.spice` | OTA, C0 (1.0 pF), C1 and C2 (1.5 pF), switches with the C2 join switch |
 | stage 2 | `cells/stage2.spice` | OTA, C3 (1.5 pF), flip-around switches |
 | comparator | `cells/comparator.spice` | dynamic latch with a differential-difference input |
@@ -78,6 +78,13 @@ procedure and every row of the specification with its worst figure, source and r
 D is the sum of the eleven decisions d(k)·2^(11-k). In the normal mapping every code edge sits
 1/8 LSB below its ideal place, so the offset figure carries +1/8 LSB. With the input shorted the
 code carries D itself about 512, so a tester can read offset and noise well below one LSB.
+
+An input beyond full scale, up to either pin at a rail, gives the clamp code, 1023 or 0, and the
+next conversion is unaffected; no reset is needed. Its residue grows every cycle until the stage
+outputs saturate, and each OTA then has a clamp that acts in the first half of every unity clock
+and brings a saturated stage back into the input pair's range (`s1_clamp`, `s2_clamp` from the
+sequencer). The `convert` bench converts inputs with each pin at a rail and 4% beyond full scale,
+of both signs, each followed by an in-range input, at every corner.
 
 ## Results
 
