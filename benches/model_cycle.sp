@@ -25,7 +25,9 @@ vdecide_lo decide_lo 0 pwl(0 0 1.75u 0 1.752u {dvdd} 2.35u {dvdd} 2.352u 0 2.95u
 + 7.75u {dvdd} 7.752u 0 7.95u 0 7.952u {dvdd})
 abridge_decide [decide_hi decide_lo] [d_hi d_lo] bridge_in
 
-.option gminsteps=0 srcsteps=0 reltol=2e-3
+* At reltol=2e-3 the deck stopped at ss_cold with a time step too small at the first strobe
+* (1.81 us) on the circuit with the comparator fault applied.
+.option gminsteps=0 srcsteps=0 reltol=1e-3
 .save v(xadc.o1p) v(xadc.o1n) v(busy) v(done) v(c1_fb) v(c0_in) v(c0_ref_pos) v(c0_ref_neg)
 + v(vip_src) v(vin_src)
 

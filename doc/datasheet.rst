@@ -75,6 +75,12 @@ rises with the first clock, and ``done`` pulses for one clock when the code is r
 ``start`` held high the next conversion samples in the clock in which ``done`` rises. After
 ``rst_n`` is released, two clocks pass before ``start`` is seen.
 
+An input beyond full scale, up to either pin at a rail, gives the clamp code, 1023 or 0, and the
+next conversion is unaffected, with no reset. Each OTA has a clamp that acts in the first half of
+every clock in which its stage is in unity feedback and brings a saturated stage back into the
+input pair's range. One case still misses: with vip at 0 V and vin at 3.0 V at ss_cold the code
+was 34 (CI run of d2faa7d), and it is open in ``signoff/pending``.
+
 Test modes
 ----------
 
@@ -133,8 +139,9 @@ Results
 -------
 
 Every row of the specification, with its worst figure over the corners tt, ss_cold, ss_hot and
-ff_hot, from one ``.ci/run`` on a clean clone of commit 68bccf8 (``signoff run`` on
-``signoff/adc.toml`` and ``signoff/stage1.toml``). Transistor figures simulate stage 1 from its
+ff_hot, from one ``.ci/run`` on a clean clone of commit d2faa7d (``signoff run`` on
+``signoff/adc.toml`` and ``signoff/stage1.toml``), which ended SIGNOFF FAIL for ``adc`` on the
+overrange row and the comparator fault, both now listed in ``signoff/pending``. Transistor figures simulate stage 1 from its
 extracted layout and every other block from its schematic. Model figures come from the Python
 model with parameters measured on those transistors at the same corner. Noise figures are
 estimates from ``.noise``, because ngspice has no periodic noise analysis. Rows marked open stand
@@ -157,6 +164,18 @@ of a run ten times finer.
      - tt
      - transistors
      - met
+   * - overrange inputs (each pin at a rail, 4% beyond full scale) against their clamp codes
+     - 0 codes
+     - 34
+     - ss_cold
+     - transistors
+     - open (0 at tt, ss_hot and ff_hot; the negative rail at ss_cold)
+   * - in-range input converted right after an overrange input (LSB)
+     - ≤ 1.5
+     - 0.83
+     - tt
+     - transistors
+     - met
    * - test modes against their ideal codes (LSB)
      - ≤ 1.5
      - 0.50
@@ -165,43 +184,43 @@ of a run ten times finer.
      - met
    * - one-cycle residue gain error (ppm)
      - ≤ 300
-     - 1,603
+     - 1,567
      - ss_cold
      - transistors
-     - open (tt 605, ss_hot 1,350, ff_hot 289)
+     - open (tt 510, ss_hot 775, ff_hot 376)
    * - shorted-input offset before trim, worst of five seeds (LSB)
      - ≤ 1
-     - 0.92
+     - 0.53
      - ff_hot
      - transistors
      - met
    * - power, both supplies (mW)
      - ≤ 20
-     - 10.07
+     - 9.64
      - tt only
-     - transistors, and the flow's estimate for the sequencer (0.046 mW)
+     - transistors, and the flow's estimate for the sequencer (0.050 mW)
      - met
    * - stage 1 loop unity-gain frequency, worst phase (MHz)
      - ≥ 25
-     - 25.7
+     - 25.5
      - ss_hot
      - extracted layout
      - met
    * - stage 1 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 65.5
+     - 65.2
      - ff_hot
      - extracted layout
      - met
    * - stage 2 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 71.1
+     - 70.5
      - ff_hot
      - schematic
      - met
    * - common-mode loop phase margin, worst phase (deg)
      - ≥ 45
-     - 61.2
+     - 57.0
      - ff_hot
      - extracted layout
      - met
@@ -228,7 +247,7 @@ of a run ten times finer.
      - 0.56
      - ss_cold
      - model
-     - open (tt 0.34, ss_hot 0.29, ff_hot 0.04)
+     - open (tt 0.32, ss_hot 0.29, ff_hot 0.03)
    * - DNL over the full ramp (LSB)
      - ≤ 0.5
      - 0.45
@@ -237,16 +256,16 @@ of a run ten times finer.
      - met
    * - ENOB, full-scale sine (bit)
      - ≥ 9.3
-     - 9.22
+     - 9.23
      - ss_hot
      - model, noise estimated
-     - open (tt 9.39, ss_cold 9.34, ff_hot 9.33)
+     - open (tt 9.39, ss_cold 9.34, ff_hot 9.34)
    * - shorted-input code noise, stretch row (LSB rms)
      - ≤ 0.35
      - 0.38
      - ss_hot
      - model, noise estimated
-     - missed, gates nothing (tt 0.32, ss_cold 0.28, ff_hot 0.38)
+     - missed, gates nothing (tt 0.32, ss_cold 0.28, ff_hot 0.37)
    * - model against transistor codes, four DC inputs (LSB)
      - ≤ 1
      - 1
@@ -267,20 +286,22 @@ of a run ten times finer.
      - met
    * - setup and hold slack at the slow and fast corners with 5% derate (ns)
      - ≥ 0
-     - 17.58 and 0.114
+     - 16.44 and 0.128
      - slow, fast
      - routed sequencer
      - met
 
 The shorted-input offset over 50 mismatch seeds on the extracted stage 1 at tt (``make
-mismatch``, circuit of commit 5f0f128, which 68bccf8 leaves unchanged) has a worst of 0.539 LSB,
-a mean of -0.034 LSB and a sigma of 0.246 LSB. The other corners of that record are not run.
+mismatch``, circuit of commit 5f0f128, before the unity-phase clamps) has a worst of 0.539 LSB,
+a mean of -0.034 LSB and a sigma of 0.246 LSB. The record is not run on the present circuit, nor
+at the other corners.
 
 Plots
 -----
 
-The plots are written by ``make plots`` (``scripts/plots.py``) from the run folder of the CI run
-of 68bccf8 and from the 50-seed record, and the layout picture by ``make picture``.
+The INL, spectrum and loop plots are written by ``scripts/plots.py`` from the run folder of the
+CI run of d2faa7d, the offset histogram by the same script from the 50-seed record on the
+circuit of commit 5f0f128, and the layout picture by ``make picture``.
 
 .. figure:: linearity.png
 

@@ -143,6 +143,14 @@ OTA and stages
   ``reset`` then gave 21.1 mV and 0.84 mV at ff_hot and 15.5 mV and 0.17 mV at ss_cold
   (``signoff sim``). The ``convert`` bench holds the overrange case with the sequencer's controls
   at every corner (rows ``overrange_clamp`` and ``overrange_next``).
+- In the CI run of d2faa7d every overrange input gave its clamp code except the negative rail at
+  ss_cold, which read 34 for 0; the conversion after it read 980 for 980.8. A scratch run of the
+  rails deck at ss_cold with the negative rail first gave 34 again: in three of the ten store
+  clocks stage 1 was still near AVDD when its unity-phase clamp opened at mid-clock (both outputs
+  at 2.985 V at the end of the clock, after its summing node had reached 2.0 V in refuge), so
+  stage 2 then held both outputs at 3.0 V and those decisions were 0. The stage came back in the
+  next unity clock each time. For this sign the 32u clamp is not enough; no remedy is tried yet,
+  and the row stays open.
 - The first ``reset`` deck printed 31.3 mV of common-mode error at ff_hot, where the worst end
   of the window was 21.0 mV. Cause: ``compose`` read the two negative ends as a subtraction.
   Fix: the deck takes the larger size as (a + b + abs(a - b))/2.
@@ -519,7 +527,13 @@ Bench time
 - Each overrange input in ``convert`` is a whole conversion, because its clamp code comes only at
   the end. The four overrange inputs and the four DC inputs run as two decks of four
   conversions, each as long as the former four-input deck, so no single run grows. The second
-  deck shares a lane with the cycle deck, the first with the threshold and noise decks.
+  deck shares a lane with the cycle deck, the first with the threshold and noise decks. In the
+  CI run of d2faa7d each conversion deck took 27.6 to 31.3 CPU minutes with the machine carrying
+  up to 16 runs, and the edges decks ended 53.5 minutes into the spec phase.
+- In that run the comparator fault's model bench stopped at ss_cold: its cycle deck, at
+  ``reltol=2e-3``, hit a time step too small at 1.81 us, at the first strobe. The cycle deck now
+  runs at ``1e-3``; the patched model bench at ss_cold then ran to the end with a DNL of
+  166.6 LSB (``signoff sim`` on a patched copy). Not yet run in CI.
 
 
 Stage 1 layout

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work, by reading and hand calculation only. A second
 review of the plan and the specification followed later (cases S1 to S4), and a third one read
 the measured first cut and the plan's later sections (cases R12 to R19). Case R31 came from
-converting inputs beyond full scale. Each finding below has
-its failing case, its severity, the fix now in the design, and the bench or run that covers it.
+converting inputs beyond full scale. Each finding below has its failing case, its severity, the
+fix now in the design, and the bench or run that covers it.
 The status column says what the latest runs show, and names what is still missing.
 
 .. list-table::
@@ -168,7 +168,7 @@ The status column says what the latest runs show, and names what is still missin
      - Measure the charge per edge and per stage, then remove it at its cause, sizing each remedy
        against the row that limits it.
      - ``residue`` and ``residue_c2_ratio`` at every corner
-     - open; on the extracted stage 1 the CI run of 68bccf8 gives 605, 1,603, 1,350 and 289 ppm at tt, ss_cold, ss_hot and ff_hot (609, 1,624, 1,351 and 298 ppm in the CI run of 7cd3e6f, at a tighter tolerance); the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
+     - open; on the extracted stage 1 the CI run of d2faa7d, with the unity-phase clamps, gives 510, 1,567, 775 and 376 ppm at tt, ss_cold, ss_hot and ff_hot, and the CI run of 68bccf8 gave 605, 1,603, 1,350 and 289 ppm (609, 1,624, 1,351 and 298 ppm in the CI run of 7cd3e6f, at a tighter tolerance); the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
    * - R14
      - The first CI run took 65 minutes and 436 CPU-minutes before the extracted stage 1, the
        model, the flow and the faults were added, against a 120-minute limit.
@@ -176,7 +176,9 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - open: the CI run of 68bccf8 took 51.9 minutes and 346 CPU minutes, the longest run 28.5
+     - open: the CI run of d2faa7d took 76.6 minutes and 525 CPU minutes, with eight conversions
+       a corner in ``convert`` and its conversion decks at 27.6 to 31.3 CPU minutes each (README,
+       run time); the CI run of 68bccf8 took 51.9 minutes and 346 CPU minutes, the longest run 28.5
        minutes (``convert`` at ss_cold), after the model's parameter decks (twelve runs at four
        corners) and the model fault were added; the CI run of 7cd3e6f, before them, took 34.7
        minutes and 267 CPU minutes. ``rshunt=1e12``, the joined fingers of the extracted stage
@@ -243,4 +245,7 @@ The status column says what the latest runs show, and names what is still missin
      - ``convert``: inputs with each pin at a rail and 4% beyond full scale, both signs, each
        followed by an in-range input (rows ``overrange_clamp`` and ``overrange_next``, every
        corner); ``logic`` checks the clamp controls; the corner crossings are not run yet
-     - see the results table in the README
+     - CI run of d2faa7d: no stage latched at any corner, every conversion after an overrange
+       input within 0.83 LSB, and every clamp code exact but the negative rail at ss_cold (34 for
+       0), where stage 1 was still high when the clamp opened in three store clocks; open in
+       ``signoff/pending``

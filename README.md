@@ -95,144 +95,137 @@ fingers of each transistor joined by `scripts/merge_fingers.py`, the netlist tha
 and the benches of the reference buffer, the common-mode buffer, the bias, the drivers and the
 comparator hold no stage 1. The model rows come from the Python model with parameters measured on
 those transistors at the same corner, and their noise is an estimate from `.noise`. The figures
-are from one `.ci/run` on a clean clone of commit 68bccf8, with an empty HOME (`signoff run` on
+are from one `.ci/run` on a clean clone of commit d2faa7d, with an empty HOME (`signoff run` on
 both configurations). The verdicts were SIGNOFF OPEN for `adc` and for `stage1`: everything that
-failed stands in `signoff/pending`. Figures that miss their limit are in bold. Every row but the
-two residue rows gave the same figures in the CI run of a46c1cf, before the residue deck's
-tolerance was loosened.
+failed stands in `signoff/pending`. Figures that miss their limit are in bold.
 
 | row | source | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | DC codes, worst of four inputs (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 0.37 |
+| overrange inputs against their clamp codes, worst of four (codes) | transistors | 0 | 0 | **34** | 0 | 0 |
+| in-range input after an overrange input, worst of four (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 0.37 |
 | test modes, worst of three (LSB) | transistors | ≤ 1.5 | 0.50 |  |  |  |
-| one-cycle residue gain error (ppm) | transistors | ≤ 300 | **605** | **1603** | **1350** | 289 |
-| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | **598**, **601** | **1588**, **1591** | **1405**, **1388** | 289, 297 |
-| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.49 | 0.24 | 0.52 | 0.92 |
-| power, both supplies (mW) | transistors and flow | ≤ 20 | 10.07 |  |  |  |
-| INL, full ramp (LSB) | model | ≤ 0.5 | 0.34 | **0.56** | 0.29 | 0.04 |
-| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.25 | 0.45 | 0.23 | 0.03 |
-| ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.39 | 9.34 | **9.22** | 9.33 |
-| shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.32 | 0.28 | **0.38** | **0.38** |
+| one-cycle residue gain error (ppm) | transistors | ≤ 300 | **510** | **1567** | **775** | **376** |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | **504**, **507** | **1550**, **1556** | **760**, **775** | **374**, **383** |
+| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.23 | 0.23 | 0.28 | 0.53 |
+| power, both supplies (mW) | transistors and flow | ≤ 20 | 9.64 |  |  |  |
+| INL, full ramp (LSB) | model | ≤ 0.5 | 0.32 | **0.56** | 0.29 | 0.03 |
+| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.23 | 0.45 | 0.23 | 0.01 |
+| ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.39 | 9.34 | **9.23** | 9.34 |
+| shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.32 | 0.28 | **0.38** | **0.37** |
 | model against transistor codes, four inputs (LSB) | model and transistors | ≤ 1 | 0 | 1 | 1 | 0 |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.7 / 30.8 / 36.1 / 40.5 | 33.6 / 31.8 / 36.7 / 39.6 | 25.7 / 25.7 / 28.4 / 31.0 | 33.4 / 29.0 / 34.3 / 38.9 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 68.6 / 73.4 / 77.8 / 79.4 | 70.7 / 76.6 / 78.0 / 80.7 | 75.3 / 80.1 / 78.3 / 85.5 | 65.5 / 70.6 / 75.3 / 76.3 |
-| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 90.8 / 73.4 | 91.6 / 74.4 | 97.8 / 75.6 | 88.5 / 71.1 |
-| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 69.5 | 80.7 | 82.4 | 61.2 |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.6 / 30.5 / 35.7 / 40.3 | 33.5 / 31.5 / 36.3 / 39.4 | 25.6 / 25.5 / 28.1 / 30.9 | 33.3 / 28.7 / 33.8 / 38.7 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 68.3 / 73.1 / 77.3 / 79.0 | 70.6 / 76.6 / 78.0 / 80.5 | 75.0 / 79.8 / 77.9 / 85.0 | 65.2 / 70.2 / 74.8 / 75.9 |
+| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 90.4 / 72.9 | 91.4 / 74.1 | 97.4 / 75.0 | 87.9 / 70.5 |
+| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 66.0 | 79.5 | 78.0 | 57.0 |
 | reference buffer PM, worse of two (deg) | schematic | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
 | common-mode buffer PM (deg) | schematic | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
 | bias start-up after a 10 us ramp (us) | schematic | ≤ 10 | 0 | 0 | 0 | 0 |
-| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 21.6 | 15.5 | 13.7 | 21.3 |
-| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.41 | 0.10 | 0.07 | 0.84 |
+| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 21.6 | 15.5 | 13.6 | 21.1 |
+| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.42 | 0.17 | 0.07 | 0.84 |
 | switch order E1 - E0 / E2 - E1 (ns) | schematic | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
 | slowest driver (ns) | schematic | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
 | comparator decision at 1 mV overdrive (ns) | schematic | ≤ 20 | 0.79 | 0.73 | 1.28 | 0.97 |
 | comparator kickback (mV) | schematic | ≤ 5 | 2.91 | 2.72 | 2.03 | 2.92 |
 | sequencer bench failures / unknown outputs | RTL | 0 | 0 / 0 |  |  |  |
-| routing violations, setup / hold slack (ns) | routed sequencer | 0, ≥ 0 | 0, 17.58 / 0.114 |  |  |  |
+| routing violations, setup / hold slack (ns) | routed sequencer | 0, ≥ 0 | 0, 16.44 / 0.128 |  |  |  |
 | bench on the routed netlist, failures / unknown outputs | routed sequencer | 0 | 0 / 0 |  |  |  |
-| sequencer power (mW) | routed sequencer, estimate | ≤ 0.1 | 0.046 |  |  |  |
+| sequencer power (mW) | routed sequencer, estimate | ≤ 0.1 | 0.050 |  |  |  |
 
 The DC inputs are +1.1 V, -1.1 V, +0.37 V and -0.043 V, with ideal codes of 980.8, 42.2, 669.4
-and 493.2. The test modes give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row
-is the 10.027 mW that `convert` measures on both supplies, where the co-simulated sequencer draws
-nothing, plus the flow's 0.046 mW estimate of the routed sequencer. The slack figures are the
-worse of the flow's slow and fast corners. The rows on the long reset, the comparator, the switch
-order and the routed sequencer are the project's own.
+and 493.2. `convert` runs them as two decks of four conversions. In the first, each pin at a rail
+(+AVDD, then -AVDD) comes before -1.1 V and +1.1 V; in the second, +1.25 V and -1.25 V, 4% beyond
+full scale, come before -0.043 V and +0.37 V. The overrange rows and the rows on the long reset,
+the comparator, the switch order and the routed sequencer are the project's own. The test modes
+give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row is the 9.594 mW that
+`convert` measures on both supplies over its eight conversions, where the co-simulated sequencer
+draws nothing, plus the flow's 0.050 mW estimate of the routed sequencer. The slack figures are
+the worse of the flow's slow and fast corners.
 
-The one-cycle gain error misses its limit at tt, ss_cold and ss_hot, and meets it at ff_hot
-(289 ppm). It is charge frozen at the E0 edges of the summing-node switches, and its error budget
-at tt, ss_cold and ff_hot is in `doc/design_notes.rst`: at ss_cold the stage 2 sample edge, the
-join edge and stage 1's store edge each give 600 to 1,600 ppm of the gain of 2, and the terms
-change sign between ss_cold and ff_hot. Five attempts are recorded there, and the rows stay in
-`signoff/pending`. With C2 5% off C1 the gain error moves by at most 55 ppm, which shows the ratio
-independence of the multiply-by-two on transistors. The residue deck now runs at `reltol=5e-4`,
-which moved the gain error by at most 26 ppm from a run at `5e-5` ("Bench time" in
-`doc/design_notes.rst`); at the global `1e-4` the CI runs of 7cd3e6f and a46c1cf gave 609, 1,624,
-1,351 and 298 ppm. On the stage 1 schematic the same rows gave
-508, 1,544, 499 and 394 ppm (CI run of ccdcc8f). With the extracted stage 1 the four gains of the
-cycles at ss_hot are 2.0027, 1.9984, 1.9988 and 1.9989: the first differs from the rest by 0.2%,
-which gives the 1,350 ppm there, while the other cycles stand at about 600 ppm; that first cycle
-is not analysed yet. The offset at ff_hot rose from 0.49 to 0.92 LSB for the worst of the five
-seeds, still under 1 LSB.
+Every overrange input gave its clamp code and no conversion after one was disturbed, except the
+negative rail at ss_cold (vip at 0 V, vin at 3.0 V), which read 34 instead of 0; the +1.1 V
+conversion after it read 980 against 980.8, so the stages were not latched. The same deck on the commit before (scratch runs) latched
+both stages at ss_cold and ss_hot ("OTA and stages" in `doc/design_notes.rst`). The
+`overrange_clamp` row at ss_cold stays open in `signoff/pending`.
+
+The unity-phase clamp moved the one-cycle gain error: 510, 1,567, 775 and 376 ppm against 605,
+1,603, 1,350 and 289 ppm in the CI run of 68bccf8. It now misses at ff_hot too, where it met
+before. The error is charge frozen at the E0 edges of the summing-node switches, with its error
+budget at tt, ss_cold and ff_hot in `doc/design_notes.rst`; how the clamp changes it is not
+analysed yet. With C2 5% off C1 the gain error moves by at most 16 ppm, which shows the ratio
+independence of the multiply-by-two on transistors. The residue deck runs at `reltol=5e-4`, which
+moved the gain error by at most 26 ppm from a run at `5e-5` ("Bench time" in
+`doc/design_notes.rst`). The worst offset seed fell at every corner (0.23 to 0.53 LSB against
+0.24 to 0.92 LSB), and the CMFB phase margin at ff_hot fell from 61.2 to 57.0 deg, still above
+45 deg.
 
 The short benches also ran once at the six crossings of the specification's ranges
 (`make crossings` on commit 36a4d5c), and the `reset` bench and one conversion of the four DC
 inputs at each crossing on the stage 1 schematic of commit c179c32; the table is in
-`doc/crossings.rst`. The conversions give codes within 1.17 LSB of ideal at every crossing (limit 1.5 LSB). The
-plate-switch margin misses 3 ns at the two cold crossings with AVDD at 3.6 V, and the loop decks
-give no figure at ff, 3.6 V, -40 C, where their operating point falls into the latched state.
+`doc/crossings.rst`. The conversions gave codes within 1.17 LSB of ideal at every crossing
+(limit 1.5 LSB). The plate-switch margin misses 3 ns at the two cold crossings with AVDD at 3.6 V,
+and the loop decks give no figure at ff, 3.6 V, -40 C, where their operating point falls into
+the latched state. The crossings were not run again after the unity-phase clamps were added.
 
-The model misses INL at ss_cold (0.56 LSB) and ENOB at ss_hot (9.22 bit). Its INL comes from the
-one-cycle gain that the cycle fit measures over the full swing, 1.9965 at ss_cold: the same frozen
-charge as the residue rows, seen at full scale, and 5/8 of its error times Vref is 0.56 LSB. ENOB
-misses through noise. The estimate from `.noise` is 0.28 to 0.38 LSB rms of code noise against
-the 0.25 LSB of the plan's budget, because the sampled summing-node noise is about three times
-kT/C of the summing node and each later cycle adds stage 2's copy and the frozen summing-node
-noise of refuge and store. Both rows stand in `signoff/pending`. The model's codes for the four
-DC inputs agree with the transistors' within 1 LSB at every corner. At ss_cold and ss_hot they
-differ by one code for two inputs, and the gain that the model fits there is the one that the
-residue rows miss.
+The model misses INL at ss_cold (0.56 LSB) and ENOB at ss_hot (9.23 bit). Its INL comes from the
+one-cycle gain that the cycle fit measures over the full swing: the same frozen charge as the
+residue rows, seen at full scale. ENOB misses through noise. The estimate from `.noise` is 0.28
+to 0.38 LSB rms of code noise against the 0.25 LSB of the plan's budget, because the sampled
+summing-node noise is about three times kT/C of the summing node and each later cycle adds stage
+2's copy and the frozen summing-node noise of refuge and store. Both rows stand in
+`signoff/pending`. The model's codes for the four DC inputs agree with the transistors' within
+1 LSB at every corner.
 
-A 50-seed shorted-input offset record on the extracted stage 1 ran at tt (`make mismatch` with
-its ss_cold half stopped, on the circuit of commit 5f0f128, which 68bccf8 leaves unchanged,
-summarised by `scripts/mismatch.py`): worst 0.539 LSB, mean -0.034 LSB, sigma 0.246 LSB, so every
-seed meets the 1 LSB limit there. The earlier record on the stage 1 schematic (commit c179c32)
-gave a worst of 1.045 LSB at tt (mean +0.120, sigma 0.276 LSB) and 0.770 LSB at ss_cold (mean
-+0.121, sigma 0.200 LSB). The record on the extracted stage 1 at ss_cold, ss_hot and ff_hot is
-not run.
+A 50-seed shorted-input offset record on the extracted stage 1 ran at tt on the circuit of commit
+5f0f128, before the unity-phase clamps (`make mismatch` with its ss_cold half stopped, summarised
+by `scripts/mismatch.py`): worst 0.539 LSB, mean -0.034 LSB, sigma 0.246 LSB. The earlier record
+on the stage 1 schematic (commit c179c32) gave a worst of 1.045 LSB at tt (mean +0.120, sigma
+0.276 LSB) and 0.770 LSB at ss_cold (mean +0.121, sigma 0.200 LSB). The record is not run on the
+present circuit, nor at ss_cold, ss_hot and ff_hot on the extracted stage 1.
 
-Still open in `signoff/pending`: the residue rows, INL and ENOB of the model, CI's wall time,
-the six model test cases that fail, the misses at the corner crossings, the rest of the 50-seed offset record, the
-C2 coupling row of stage 1, and the OTA fault that the extracted stage 1 keeps from being caught.
+Still open in `signoff/pending`: the residue rows, the overrange clamp code at ss_cold, INL and
+ENOB of the model, CI's wall time, the six model test cases that fail, the misses at the corner
+crossings, the rest of the 50-seed offset record, the C2 coupling row of stage 1, and the OTA
+fault that the extracted stage 1 keeps from being caught.
 
 ### Run time
 
-The latest `.ci/run`, of commit 678af8f on a clean clone with an empty HOME, took 48.5 minutes of
-wall time and 325 CPU minutes, still over the plan's 45 minutes and 300 CPU minutes and listed in
-`signoff/pending`. Its spec phase took 39.1 minutes and its planted faults 8.9 minutes. That
-commit runs each bench's parameter decks in two lanes and the offset and test-mode decks at
-`reltol=2e-3` ("Bench time" in `doc/design_notes.rst`). The figures and the table below are still
-those of the run of 68bccf8. In the run of 678af8f the worst offset of each corner moved by at
-most 0.006 LSB and the test-mode figure not at all, and this README was not brought up to date with that run.
+The `.ci/run` of commit d2faa7d on a clean clone, with an empty HOME, took 76.6 minutes of wall
+time and 525 CPU minutes (user time) on the 8-core machine, far over the plan's 45 minutes and
+300 CPU minutes; the miss stands in `signoff/pending`. One scratch run of the conversion deck ran
+beside its fault phase on one core. `signoff run signoff/adc.toml` spent 63.7 minutes on its spec
+phase and 12.5 minutes on its planted faults, and `signoff run signoff/stage1.toml` ran beside it.
+That run ended SIGNOFF FAIL for `adc`: the new `overrange_clamp` row missed at ss_cold and the
+comparator fault went uncaught, both now listed in `signoff/pending` (see above and "Planted
+faults"). Earlier runs took 48.5 minutes and 325 CPU minutes (678af8f) and 51.9 minutes and
+346 CPU minutes (68bccf8).
 
-The `.ci/run` of commit 68bccf8 on a clean clone, with an empty HOME and nothing else running on
-the 8-core machine, took 51.9 minutes of wall time and 346 CPU minutes (user time). That misses
-the plan's 45 minutes and 300 CPU minutes, and the miss stands in `signoff/pending`. Setup, build
-and tests took under a minute. `signoff run signoff/adc.toml` then spent 41.7 minutes on its spec
-phase, with every core busy, and 9.8 minutes on its planted faults, where mostly two to four cores
-were busy: each fault runs two simulations at a time, and the comparator fault reruns the model
-bench at all four corners. `signoff run signoff/stage1.toml` ran beside it and took 1 minute.
-Each ngspice run is single-threaded, and no run took over 30 minutes.
+The table gives single ngspice runs of that CI run: their start and end within the spec phase
+and their own CPU time, sampled every 10 s from the process list. The machine carried up to 16
+runs at once in the first 45 minutes, so CPU times include about a quarter of contention.
 
-The times below are wall times of single runs in that CI run, from the file times of its run
-folder. They include the wait for a core, since `convert` and `model` each start three or four
-ngspice runs while signoff counts them as one, so the machine carried up to 20 runs at the start.
+| run | corners | ends at (min) | CPU each (min) | CPU budget of the plan |
+|---|---|---|---|---|
+| convert, rails deck (four conversions) | 4 | 43.2 to 46.6 | 28.5 to 31.3 | 30 min for the bench |
+| convert, edges deck (four conversions, after the cycle deck) | 4 | 49.8 to 53.5 | 27.6 to 29.7 | |
+| convert, cycle, threshold and noise decks | 4 | 10.3 to 47.6 | 6.7 to 7.1, under 1 | |
+| testmodes | tt | 33.8 | 22.1 | 20 min |
+| residue, C2/C1 of 1 | 4 | 12.8 to 25.8 | 8.4 to 9.2 | 10 min |
+| residue, C2/C1 of 0.95 and 1.05 | 4 | 59.6 to 63.5 | 7.2 to 8.4 | 10 min |
+| offset, each of five seeds (reltol 1e-3) | 4 | 19.1 to 51.6 | 3.2 to 4.3 | 5 min |
+| model (cycle deck; threshold and noise decks beside it) | 4 | 55.1 to 55.6 | 5.2 to 5.8 | 10 min |
+| reset, comparator | 4 | 61.0 to 63.4 | 0.7 to 1.4 | |
+| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers | 4 | 48.0 to 60.2 | under 0.2 | 1 to 2 min |
 
-| bench | tt | ss_cold | ss_hot | ff_hot | CPU budget of the plan |
-|---|---|---|---|---|---|
-| convert (conversion deck beside the parameter decks) | 27.4 min | 28.5 min | 26.1 min | 26.4 min | 30 min |
-| testmodes | 21.1 min | | | | 20 min |
-| residue, C2/C1 of 1 | 11.1 min | 11.4 min | 11.0 min | 6.9 min | 10 min |
-| residue, C2/C1 of 0.95 and 1.05 | 7.2, 6.8 min | 7.0, 7.0 min | 6.1, 6.1 min | 6.2, 6.2 min | 10 min |
-| offset, each of five seeds | 3.0 to 3.2 min | 3.3 to 3.4 min | 3.1 to 3.4 min | 3.5 to 3.9 min | 5 min |
-| model (cycle deck; threshold and noise decks beside it) | 6.2 min | 6.4 min | 6.0 min | 5.7 min | 10 min |
-| reset | 0.7 min | 1.0 min | 0.7 min | 0.8 min | |
-| comparator | 0.8 min | 0.8 min | 0.8 min | 0.7 min | |
-| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers | under 0.5 min | under 0.5 min | under 0.5 min | under 0.5 min | 1 to 2 min |
-
-Alone on the machine, the model bench took 8.0 minutes of wall time at ss_cold (`signoff sim`
-on commit a46c1cf). The parameter decks run twelve times in CI: in `model`, in
-`convert` and in the comparator fault, at four corners each. Two cuts were made for this run:
-the residue deck at `reltol=5e-4` (about 35% less CPU a run) and a 0.2 ns step limit in the
-threshold deck (a third of its time), both checked against finer runs ("Bench time" in
-`doc/design_notes.rst`). The CI run of a46c1cf, before them, had a spec phase of 62.9 minutes
-on a machine whose other load was not recorded, so the two cuts explain only part of that
-difference; its fault phase and total were not recorded, because the machine was shut down during
-its fault phase. The CI run of 7cd3e6f, before the model, took 34.7 minutes and 267 CPU minutes. Looser
-tolerances in the convert, offset and testmodes decks, checked the same way, are not tried yet.
-The conversion decks carry `.option rshunt=1e12`, which halved the residue deck's time at ss_cold,
-and simulate the extracted stage 1 with its fingers joined. The trapezoidal rule was tried and
-taken out, because `convert` stopped at ss_cold ("Bench time" in `doc/design_notes.rst`).
+Each overrange input is a whole conversion, so `convert` now simulates eight conversions a corner
+where it simulated four, and the conversion decks are on the critical path. The offset and
+test-mode decks went back to `reltol=1e-3` after a seed stopped at 2e-3, and the cycle deck too
+after the comparator fault's run stopped there ("Bench time" in `doc/design_notes.rst`); the
+cycle deck's change is not yet in a CI run. The conversion decks carry `.option rshunt=1e12` and
+simulate the extracted stage 1 with its fingers joined. The CI run of 7cd3e6f, before the model,
+took 34.7 minutes and 267 CPU minutes. Shorter power-up and reset in every conversion deck are not
+tried, because the first conversion at ss_hot already samples before stage 1's common mode has
+settled.
 
 ## Error model
 
@@ -333,13 +326,13 @@ unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of
 | x to the far half's C0 plate | 0.20 fF | 0.20 fF |
 | C2's nets to xp and xn (row at most 0.5 fF) | **1.485 fF** | **1.501 fF** |
 
-`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f and 68bccf8 passed DRC with no error, LVS matched
-(dummies dropped) on the netlist with joined fingers, and the loop rows held on it:
+`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8 and d2faa7d passed DRC with no error, LVS matched
+(dummies dropped) on the netlist with joined fingers, and the loop rows held on it (figures of d2faa7d):
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.7 / 30.8 / 36.1 / 40.5 | 33.6 / 31.8 / 36.7 / 39.6 | 25.7 / 25.7 / 28.4 / 31.0 | 33.4 / 29.0 / 34.3 / 38.9 |
-| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.6 / 73.4 / 77.8 / 79.4 | 70.7 / 76.6 / 78.0 / 80.7 | 75.3 / 80.1 / 78.3 / 85.5 | 65.5 / 70.6 / 75.3 / 76.3 |
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.6 / 30.5 / 35.7 / 40.3 | 33.5 / 31.5 / 36.3 / 39.4 | 25.6 / 25.5 / 28.1 / 30.9 | 33.3 / 28.7 / 33.8 / 38.7 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.3 / 73.1 / 77.3 / 79.0 | 70.6 / 76.6 / 78.0 / 80.5 | 75.0 / 79.8 / 77.9 / 85.0 | 65.2 / 70.2 / 74.8 / 75.9 |
 
 The C2 coupling row misses: 1.23 fF of each half is the source and drain stripes of the join
 switch's own 12 um transistors, which the kit's PCell contacts over their full width; a switch
@@ -350,9 +343,14 @@ contacted on part of each stripe is not drawn. The picture below is written by
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. In the CI run of
-68bccf8 four of the five were caught, one of each kind that the plan asks for (a loop slip, a slip
-that moves the model, a layout slip and a logic slip), and the fifth is a listed miss.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. In the CI runs of
+68bccf8 and 678af8f four of the five were caught, one of each kind that the plan asks for (a loop
+slip, a slip that moves the model, a layout slip and a logic slip), and the fifth is a listed miss.
+In the CI run of d2faa7d the comparator fault was not caught: its model bench stopped at ss_cold,
+where the cycle deck hit a time step too small at the first strobe. The cycle deck now runs at
+`reltol=1e-3`, and the patched model bench at ss_cold then gave a DNL of 166.6 LSB (`signoff sim`
+on a patched copy), but no CI run has had it yet, so the fault is listed in `signoff/pending`.
+The table gives the figures of the run of 68bccf8.
 
 | fault | slip | caught by |
 |---|---|---|
