@@ -15,14 +15,15 @@ xshiftp2 shift shiftb avdd avdd sg13_hv_pmos w=1u l=2u ng=1    ; matched to xshi
 * DELAY NODE
 * Every edge of the driver comes from this one node. shift falls fast on turn-off, so the
 * PMOS charges the gate capacitor in 0.6 ns for late=0 and about 4 ns later for late=1.
-* The turn-on discharges it through a weak stack and is slower than both.
-* Keep the weak devices at minimum length. In this kit the current at -40 C over that at
-* 125 C grows quickly above it (1.27 at 0.45u, 1.95 at 3u for the NMOS at ss), and that
-* ratio sets how far the delay at ss_hot exceeds what the margins at ss_cold need.
-xdelayp delay shift avdd avdd sg13_hv_pmos w={late>0.5 ? 0.3u : 4u} l=0.4u ng=1    ; minimum for late=1, fast charge for late=0
-xdelayn1 delay shift stack avss sg13_hv_nmos w={late>0.5 ? 0.3u : 0.37u} l=0.45u ng=1    ; wider for late=0 to win sooner against its strong PMOS
-xdelayn2 stack shift avss avss sg13_hv_nmos w={late>0.5 ? 0.3u : 0.37u} l=0.45u ng=1    ; stack halves the current at minimum length
-xdelayc avss delay avss avss sg13_hv_nmos w=15u l=5u ng=1    ; 3.2 ns turn-on margin at ss_cold, inverted over the turn-on swing
+* The turn-on discharges it and is slower than both.
+* Both slow paths run through rppd, so the late edges are RC delays that follow its 10%
+* process spread and the supply. Weak transistors in their place moved them 2.4 times
+* between ff at -40 C and ss_hot. The switches stay under 5% of the resistors.
+xdelayp pullup shift avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1    ; fast charge for late=0, switch for late=1
+xdelayr delay pullup avss rppd w={late>0.5 ? 0.5u : 4u} l={late>0.5 ? 68u : 0.5u}    ; 35 kohm sets E1 for late=1, 50 ohm for late=0
+xdelayn pulldown shift avss avss sg13_hv_nmos w=2u l=0.45u ng=1    ; switch, 0.5 to 1.2 kohm
+xdelayrn delay pulldown avss rppd w=0.5u l={late>0.5 ? 42u : 36u}    ; 22 kohm, 19 kohm for late=0 because its strong PMOS holds delay up until shift is nearly high
+xdelayc avss delay avss avss sg13_hv_nmos w=15u l=5u ng=1    ; MOS gate, steadier than cap_cmim, inverted over the turn-on swing
 
 * SWITCH DRIVERS
 * The out inverter switches near 1.3 V, so the turn-on swing from AVDD is longer than the

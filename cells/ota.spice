@@ -68,6 +68,14 @@ xsbp2 rbp cm2 vctrl avss sg13_hv_nmos w=1u l=0.45u ng=1          ; 0.1 pF settle
 xsan2 ran cm2 outn avss sg13_hv_nmos w=1u l=0.45u ng=1           ; 0.1 pF settles in a few ns
 xsbn2 rbn cm2 vctrl avss sg13_hv_nmos w=1u l=0.45u ng=1          ; 0.1 pF settles in a few ns
 
+* An output beyond the NMOS switch's reach (about AVDD - 1 V) gave the refresh capacitor a false
+* common mode, so after an overrange residue the loop settled 0.4 V high and latched at AVDD 3.0 V.
+* A PMOS half makes each output-side refresh switch pass the whole rail-to-rail swing.
+xsap3 rap cm2_b outp avdd sg13_hv_pmos w=1u l=0.45u ng=1         ; PMOS half of xsap2
+xsan3 ran cm2_b outn avdd sg13_hv_pmos w=1u l=0.45u ng=1         ; matches xsap3
+xilr cm2_b cm2 avss avss sg13_hv_nmos w=1u l=0.45u ng=1          ; minimum inverter for cm2
+xihr cm2_b cm2 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1          ; minimum inverter for cm2
+
 * PRESET
 * In reset the control node is tied to both outputs rather than to VCM. The common-mode loop then
 * stays closed, so the outputs settle at VCM with empty sense capacitors. A control node held at

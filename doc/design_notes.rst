@@ -149,8 +149,18 @@ OTA and stages
   clocks stage 1 was still near AVDD when its unity-phase clamp opened at mid-clock (both outputs
   at 2.985 V at the end of the clock, after its summing node had reached 2.0 V in refuge), so
   stage 2 then held both outputs at 3.0 V and those decisions were 0. The stage came back in the
-  next unity clock each time. For this sign the 32u clamp is not enough; no remedy is tried yet,
-  and the row stays open.
+  next unity clock each time.
+- Cause of that miss, read from the same run's common-mode nodes: the refresh switches on the
+  output side of the switched-capacitor CMFB were NMOS only (1u/0.45u). After the saturated
+  cycles an output above about AVDD - 1 V was not passed, so the refresh capacitor stored a false
+  common mode. The CMFB then drove the output common mode to 1.8 to 2.0 V, and stage 1 ended at
+  AVDD in the store clocks. Fix: a PMOS half (1u/0.45u, on the inverse of cm2 from a minimum
+  inverter) beside each output-side refresh switch, so the switch passes the whole swing. Stage 1
+  was redrawn with the four devices (DRC, LVS and extraction passed, ``signoff run
+  signoff/stage1.toml --only drc,lvs,pex``). ``signoff sim signoff/adc.toml convert --corner
+  ss_cold`` then gave 1023, 43, 0 and 980 in the rails deck, where 34 had stood for 0, and the
+  stage 1 loop rows at the four corners moved by under 0.1 MHz and 0.1 deg from the CI run of
+  d2faa7d, while the CMFB margin rose by 0.2 to 1.3 deg (57.0 to 58.3 deg at ff_hot).
 - The first ``reset`` deck printed 31.3 mV of common-mode error at ff_hot, where the worst end
   of the window was 21.0 mV. Cause: ``compose`` read the two negative ends as a subtraction.
   Fix: the deck takes the larger size as (a + b + abs(a - b))/2.
@@ -180,11 +190,26 @@ Switches, shifters and comparator
   devices, which give 3.1 mV and a decision time of 0.77 ns at tt.
 - The switch order held at the four corners but missed both 3 ns margins by 0.2 to 0.7 ns at the
   crossings (ss, sf and ff at -40 C with AVDD 3.6 V). Cause: the delay chains vary about 2.4
-  times between ff at -40 C and ss_hot. Not fixed yet; listed in ``signoff/pending``.
+  times between ff at -40 C and ss_hot. Fixed below with resistor delays.
 - The present 14-transistor shifter was run at the six crossings by ``make crossings`` on
   commit 36a4d5c. E1 - E0 is 2.57 ns at ff, 3.6 V, -40 C and 2.68 ns at sf with AVDD 3.6 V and
   DVDD 1.08 V at -40 C, against 3 ns, and 3.33 ns at ss there. Every other order and delay
-  figure is met. The cause has not been analysed yet, and the margin is not fixed.
+  figure is met.
+- Cause: every late edge came from a weak transistor charging or discharging the delay node,
+  and those currents vary about 2.4 times between ff at -40 C and ss_hot. Delaying only the late
+  turn-off is not enough, because the first closing edge (E2) comes from a late=0 driver, and at
+  ff, 3.6 V, -40 C the late=0 edges leave 5.7 ns for both margins and the spread of the late
+  openings. Fix: the late=1 charge (rppd of 35 kohm) and every discharge (22 kohm, and 19 kohm for
+  late=0, whose strong PMOS holds the node up until shift is nearly high) run through rppd behind
+  a wide switch, so the late edges are RC delays that follow the resistor's spread. Attempts on
+  the way, run with ``signoff sim`` of ``drivers`` at the four corners and six crossings: the
+  late=1 charge alone through 40 um of rppd (E1 - E0 1.85 to 2.71 ns) and through 68 um (E2 - E1
+  2.07 ns at ff, 3.6 V, -40 C), and one 44 um discharge resistor for all drivers (late=0 closing
+  1.1 to 1.7 ns slower than late=1, setting the slowest driver at 13.94 ns). With the kept sizes,
+  over the ten corners E1 - E0 is 3.60 to 4.92 ns, E2 - E1 is 3.54 to 4.70 ns and the slowest
+  driver is 9.7 to 12.0 ns (13.9 ns before). The late=0 opening moved by 0.03 ns and its
+  closing by +0.7 ns at tt. ``testmodes`` at tt gave the same codes as before, and ``comparator``
+  at the four corners moved by under 0.02 ns and 0.1 mV.
 - In the same run the AC decks of ``loop1``, ``loop2`` and ``cmfb`` fell back to gmin stepping
   at ff, 3.6 V, -40 C and gave no figure. Cause, read from the operating point that gmin stepping
   found (copy of the ``loop1`` deck as ``signoff sim benches/crossings.toml loop1 --corner
@@ -195,7 +220,17 @@ Switches, shifters and comparator
   node sits at 2.58 V there) still fell back to gmin stepping; an operating point first solved
   with cm_preset high and then again with it low found the right state (outputs at 1.524 V, every
   OTA node within 0.12 V of its nodeset but bp), but the first solve itself needed stepping, which
-  the ``*_plain_op`` rows refuse. The loops at that crossing are still not measured.
+  the ``*_plain_op`` rows refuse.
+- Third try, kept. An operating point at ff, 3.6 V, -40 C was found by sweeping one DC source
+  that held all four summing nodes (1.40 to 1.70 V) and taking the point where it carried no
+  current (1.5176 V). With a nodeset on every one of the 197 nodes from that point, Newton
+  converged plainly. Removing them by group showed that the nodes that matter are the bias diodes
+  ``ib1`` and ``ib2``, which had no nodeset and start at 0 V, together with a nodeset on every OTA
+  node. Fix: the three loop decks set ``ib1`` and ``ib2`` to 0.86 V, bp to ``{vdd-1.05}`` and every
+  other OTA node to a fixed guess. ``signoff sim`` of ``loop1``, ``loop2`` and ``cmfb`` then
+  converged by plain Newton at the four corners and all six crossings, with every loop row met
+  and the figures at the four corners unchanged to the fourth digit. At ff, 3.6 V, -40 C the
+  sample phase of ``loop1`` has 62.4 deg at 44.7 MHz and ``cmfb`` 56.5 deg.
 
 Co-simulation
 -------------
@@ -534,6 +569,25 @@ Bench time
   ``reltol=2e-3``, hit a time step too small at 1.81 us, at the first strobe. The cycle deck now
   runs at ``1e-3``; the patched model bench at ss_cold then ran to the end with a DNL of
   166.6 LSB (``signoff sim`` on a patched copy). Not yet run in CI.
+- Charge tolerance tried in the conversion decks, on a 3 us window of the rails deck at ss_cold as
+  ``signoff sim`` writes it (commit d2faa7d, ``ngspice -b``, beside other runs):
+
+  ==================================  ============  ===============  =======================
+  setting                             CPU           iterations       outcome
+  ==================================  ============  ===============  =======================
+  as it is                            181 s         33,310           ran
+  ``chgtol=1e-13``                    104 s         45% fewer        ran
+  ``xtrtol=4``                        119 s         not counted      ran
+  ``xtrtol=2``                        145 s         not counted      ran
+  looser ``abstol`` and ``vntol``     no gain       not counted      ran
+  ``chgtol=1e-12``                    not given     not given        time step too small
+  ``chgtol=1e-13`` and ``xtrtol=4``   not given     not given        time step too small
+  ==================================  ============  ===============  =======================
+
+  The whole negative-rail deck at ss_cold with ``chgtol=1e-13`` gave the same codes (34 and 980)
+  in 578 s against 1,018 s. In ``benches/convert.inc`` it stopped the rails deck at tt with
+  "timestep too small" at 4.81 us (node vrefp_ext), so it is not kept. This is the fourth
+  attempt on the run time, and CI stays near 77 minutes.
 
 
 Stage 1 layout
@@ -618,6 +672,15 @@ Stage 1 layout
   each margin is folded into -180 to 180 deg; the bench then gives 69.5 deg at tt and 61.2 deg at
   ff_hot for the worst phase (``signoff sim signoff/adc.toml cmfb --corner tt,ff_hot``), against
   78.6 and 70.9 deg on the schematic.
+- With the PMOS halves of the CMFB refresh switches and their inverter drawn, the ``reset`` bench's
+  common-mode error rose from 21.6 to 64.8 mV at tt and to 74.4 mV at ff_hot, against 50 mV
+  (``signoff sim``). The same deck with the two PMOS halves taken out of the extracted netlist
+  still gave 64.8 mV, and with the couplings of cm2_b to ct, md, jp, jn, kp and cc_lo taken out it
+  gave 20.8 mV. Cause: tracks in a channel are taken in name order, so cm2_b, which swings rail to
+  rail at every CMFB clock edge, ran beside ct, the tail of the CMFB amplifier (21.5 fF). Fix:
+  cm2_b and cc_lo take the tracks just above the summing nodes and C2's plates, beside the
+  supplies. cm2_b then couples 1.2 fF to ct and 3.4 fF to md, and ``reset`` gave 25.7 mV at tt,
+  24.2 mV at ff_hot and 17.0 mV at ss_hot.
 
 Planted faults
 --------------

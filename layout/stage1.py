@@ -40,6 +40,7 @@ OTA_PAIRS = {
     "xsbp1": ("nmos", 1, 0.45, 1, "rbp", "cm1", "vcm", "avss"),
     "xsap2": ("nmos", 1, 0.45, 1, "rap", "cm2", "o1p", "avss"),
     "xsbp2": ("nmos", 1, 0.45, 1, "rbp", "cm2", "vctrl", "avss"),
+    "xsap3": ("pmos", 1, 0.45, 1, "rap", "cm2_b", "o1p", "avdd"),
     "xmc1":  ("pmos", 16, 0.5, 1, "md", "vctrl", "ct", "ct"),
     "xkp":   ("pmos", 8, 0.5, 1, "kp", "vcp", "o1p", "o1p"),
     "xskp":  ("nmos", 4, 0.45, 1, "kp", "cm_preset", "s1p", "avss"),
@@ -68,6 +69,8 @@ OTA_SINGLES = {  # on the axis
     "xmd":   ("nmos", 3, 1.5, 1, "mds", "md", "avss", "avss"),
     "xilo":  ("nmos", 1, 0.45, 1, "cc_lo", "s1u", "avss", "avss"),
     "xihi":  ("pmos", 2, 0.45, 1, "cc_lo", "s1u", "avdd", "avdd"),
+    "xilr":  ("nmos", 1, 0.45, 1, "cm2_b", "cm2", "avss", "avss"),
+    "xihr":  ("pmos", 2, 0.45, 1, "cm2_b", "cm2", "avdd", "avdd"),
 }
 
 OTA_CAPS = {  # P-half name, side in um, top plate, bottom plate
@@ -107,7 +110,10 @@ FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_
            "c0rn", "c0rn_b", "c1fb", "c1fb_b", "c1cm", "c1cm_b", "c1o2", "c1o2_b", "c2fb", "c2fb_b",
            "c2cm", "c2cm_b"]
 # the summing nodes and C2's top plates take the lowest tracks, for the shortest stubs
-LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1}
+# The OTA's own inverter outputs swing rail to rail every clock. By name they fell beside ct and
+# md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common mode by 65 mV at
+# each CMFB clock edge, so they take the next tracks, beside the supplies.
+LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1, "cc_lo": 2, "cm2_b": 2}
 LABELS = {"vctrl": "xota_vctrl", "d1p": "xota_d1p", "d1n": "xota_d1n"}
 
 # LAYERS
@@ -340,7 +346,7 @@ for members in bias_rows:
 # OTA PAIRS
 # one dummy finger outside each group
 PAIR_ROWS = [["xm7a", "xm7b"], ["xm5", "xskp", "xsbp"], ["xsrp", "xspp", "xsap1", "xsbp1", "xsap2", "xsbp2"],
-             ["xshp"], ["xm9"], ["xm11"], ["xmc1", "xkp", "xkbp"], ["xm3"]]
+             ["xshp"], ["xm9"], ["xm11"], ["xmc1", "xkp", "xkbp", "xsap3"], ["xm3"]]
 for members in PAIR_ROWS:
     row = new_row(members[0])
     x = GAP / 2
