@@ -83,12 +83,19 @@ ecm1 cm1hold 0 vol='(v(o1p)+v(o1n))/2'
 rcm1 cm1hold xs1.xota_vctrl 1g
 ecm2 cm2hold 0 vol='(v(o2p)+v(o2n))/2'
 rcm2 cm2hold xs2.xota.vctrl 1g
-.nodeset v(xs1.xota_bp)=1.9 v(xs1.xota_tail)=2.3 v(xs1.xota_d1p)=1.8 v(xs1.xota_d1n)=1.8 v(xs1.xota_s1p)=0.95 v(xs1.xota_s1n)=0.95
+* Guesses for every OTA node and the bias diodes, with bp following AVDD. With guesses for only
+* some nodes, Newton at ff, 3.6 V, -40 C fell into the latched state with the outputs at AVDD.
+.nodeset v(ib1)=0.86 v(ib2)=0.86
+.nodeset v(xs1.xota_bp)={vdd-1.05} v(xs1.xota_tail)=2.3 v(xs1.xota_d1p)=1.8 v(xs1.xota_d1n)=1.8 v(xs1.xota_s1p)=0.95 v(xs1.xota_s1n)=0.95
 + v(xs1.xota_e1p)=0.45 v(xs1.xota_e1n)=0.45 v(o1p)=1.5 v(o1n)=1.5 v(xs1.xota_vctrl)=1.5 v(xs1.xota_md)=1.0 v(xs1.xota_ct)=2.3
 + v(xs1.xota_vcp)=0.9 v(xs1.xota_vcn)=1.35 v(xs1.xota_nld)=1.0 v(xs1.xota_ns)=2.4 v(xs1.xota_zp)=0.95 v(xs1.xota_zn)=0.95
-.nodeset v(xs2.xota.bp)=1.9 v(xs2.xota.tail)=2.3 v(xs2.xota.d1p)=1.8 v(xs2.xota.d1n)=1.8 v(xs2.xota.s1p)=0.95 v(xs2.xota.s1n)=0.95
++ v(xs1.xota_hp)=1.52 v(xs1.xota_hn)=1.52 v(xs1.xota_jp)=1.52 v(xs1.xota_jn)=1.52 v(xs1.xota_kp)=1.52 v(xs1.xota_kn)=1.52
++ v(xs1.xota_rap)=1.52 v(xs1.xota_ran)=1.52 v(xs1.xota_rbp)=1.52 v(xs1.xota_rbn)=1.52 v(xs1.xota_mds)=0.47 v(xs1.xota_nlr)=0.45
+.nodeset v(xs2.xota.bp)={vdd-1.05} v(xs2.xota.tail)=2.3 v(xs2.xota.d1p)=1.8 v(xs2.xota.d1n)=1.8 v(xs2.xota.s1p)=0.95 v(xs2.xota.s1n)=0.95
 + v(xs2.xota.e1p)=0.45 v(xs2.xota.e1n)=0.45 v(o2p)=1.5 v(o2n)=1.5 v(xs2.xota.vctrl)=1.5 v(xs2.xota.md)=1.0 v(xs2.xota.ct)=2.3
 + v(xs2.xota.vcp)=0.9 v(xs2.xota.vcn)=1.35 v(xs2.xota.nld)=1.0 v(xs2.xota.ns)=2.4 v(xs2.xota.zp)=0.95 v(xs2.xota.zn)=0.95
++ v(xs2.xota.hp)=1.52 v(xs2.xota.hn)=1.52 v(xs2.xota.jp)=1.52 v(xs2.xota.jn)=1.52 v(xs2.xota.kp)=1.52 v(xs2.xota.kn)=1.52
++ v(xs2.xota.rap)=1.52 v(xs2.xota.ran)=1.52 v(xs2.xota.rbp)=1.52 v(xs2.xota.rbn)=1.52 v(xs2.xota.mds)=0.47 v(xs2.xota.nlr)=0.45
 .nodeset v(xs1.xp)=1.5 v(xs1.xn)=1.5 v(xs2.x2p)=1.5 v(xs2.x2n)=1.5
 
 * SWITCH KT/C CHECK

@@ -231,6 +231,11 @@ Switches, shifters and comparator
   converged by plain Newton at the four corners and all six crossings, with every loop row met
   and the figures at the four corners unchanged to the fourth digit. At ff, 3.6 V, -40 C the
   sample phase of ``loop1`` has 62.4 deg at 44.7 MHz and ``cmfb`` 56.5 deg.
+- The model's noise deck carried the same partial guesses, and ``make crossings-convert`` stopped
+  there at ff, 3.6 V, -40 C ("the noise deck's operating point fell back to stepping"). Fix: the
+  same guesses as the loop decks. A copy of the deck as that run wrote it then converged by plain
+  Newton at ff, 3.6 V, -40 C, and at ss with bcs passives it gave the same noise figures to five
+  digits.
 
 Co-simulation
 -------------

@@ -241,10 +241,13 @@ The status column says what the latest runs show, and names what is still missin
      - Each OTA has a second clamp beside its start-up clamp, 32u/0.5u, closed in the first half
        of every clock outside reset in which its stage's unity switches are closed (``s1_clamp``,
        ``s2_clamp`` from the sequencer). It holds a latched output at 1.66 V, within the pair's
-       range, at ss_cold, and opens at mid-clock, before the unity phase's charge is stored.
+       range, at ss_cold, and opens at mid-clock, before the unity phase's charge is stored. The
+       output-side refresh switches of the CMFB have PMOS halves, so that a saturated output
+       leaves no false common mode on the refresh capacitors.
      - ``convert``: inputs with each pin at a rail and 4% beyond full scale, both signs, each
        followed by an in-range input (rows ``overrange_clamp`` and ``overrange_next``, every
-       corner); ``logic`` checks the clamp controls; the corner crossings are not run yet
+       corner); ``logic`` checks the clamp controls; ``make crossings-convert`` runs the same
+       decks at the six crossings
      - CI run of d2faa7d: no stage latched at any corner, every conversion after an overrange
        input within 0.83 LSB, and every clamp code exact but the negative rail at ss_cold (34 for
        0), where stage 1 was still high when the clamp opened in three store clocks; open in

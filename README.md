@@ -83,7 +83,8 @@ An input beyond full scale, up to either pin at a rail, gives the clamp code, 10
 next conversion is unaffected; no reset is needed. Its residue grows every cycle until the stage
 outputs saturate, and each OTA then has a clamp that acts in the first half of every unity clock
 and brings a saturated stage back into the input pair's range (`s1_clamp`, `s2_clamp` from the
-sequencer). The `convert` bench converts inputs with each pin at a rail and 4% beyond full scale,
+sequencer). The output-side refresh switches of each CMFB are full transmission gates, so a
+saturated output stores no false common mode on the refresh capacitors. The `convert` bench converts inputs with each pin at a rail and 4% beyond full scale,
 of both signs, each followed by an in-range input, at every corner.
 
 ## Results
