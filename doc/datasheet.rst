@@ -78,8 +78,10 @@ rises with the first clock, and ``done`` pulses for one clock when the code is r
 An input beyond full scale, up to either pin at a rail, gives the clamp code, 1023 or 0, and the
 next conversion is unaffected, with no reset. Each OTA has a clamp that acts in the first half of
 every clock in which its stage is in unity feedback and brings a saturated stage back into the
-input pair's range. One case still misses: with vip at 0 V and vin at 3.0 V at ss_cold the code
-was 34 (CI run of d2faa7d), and it is open in ``signoff/pending``.
+input pair's range, and the output-side refresh switches of each CMFB pass the whole output swing,
+so a saturated output stores no false common mode. Inputs with each pin at a rail and 4% beyond
+full scale gave their clamp codes at the four corners (CI run of 9519231) and at the six
+crossings of the operating ranges.
 
 Test modes
 ----------
@@ -139,9 +141,10 @@ Results
 -------
 
 Every row of the specification, with its worst figure over the corners tt, ss_cold, ss_hot and
-ff_hot, from one ``.ci/run`` on a clean clone of commit d2faa7d (``signoff run`` on
+ff_hot, from one ``.ci/run`` on a clean clone of commit 9519231 (``signoff run`` on
 ``signoff/adc.toml`` and ``signoff/stage1.toml``), which ended SIGNOFF FAIL for ``adc`` on the
-overrange row and the comparator fault, both now listed in ``signoff/pending``. Transistor figures simulate stage 1 from its
+offset row and on two rows of ``signoff/pending`` that had closed; the offset miss is now listed
+there and the two rows are removed. Transistor figures simulate stage 1 from its
 extracted layout and every other block from its schematic. Model figures come from the Python
 model with parameters measured on those transistors at the same corner. Noise figures are
 estimates from ``.noise``, because ngspice has no periodic noise analysis. Rows marked open stand
@@ -160,20 +163,20 @@ of a run ten times finer.
      - status
    * - codes of four DC inputs against the ideal transfer (LSB)
      - ≤ 1.5
-     - 0.83
-     - tt
+     - 1.17
+     - ff_hot
      - transistors
      - met
    * - overrange inputs (each pin at a rail, 4% beyond full scale) against their clamp codes
      - 0 codes
-     - 34
-     - ss_cold
+     - 0
+     - every corner
      - transistors
-     - open (0 at tt, ss_hot and ff_hot; the negative rail at ss_cold)
+     - met
    * - in-range input converted right after an overrange input (LSB)
      - ≤ 1.5
-     - 0.83
-     - tt
+     - 1.17
+     - ff_hot
      - transistors
      - met
    * - test modes against their ideal codes (LSB)
@@ -184,43 +187,43 @@ of a run ten times finer.
      - met
    * - one-cycle residue gain error (ppm)
      - ≤ 300
-     - 1,567
+     - 1,519
      - ss_cold
      - transistors
-     - open (tt 510, ss_hot 775, ff_hot 376)
+     - open (tt 509, ss_hot 1,218, ff_hot 405)
    * - shorted-input offset before trim, worst of five seeds (LSB)
      - ≤ 1
-     - 0.53
+     - 1.05
      - ff_hot
      - transistors
-     - met
+     - open (tt 0.55, ss_cold 0.27, ss_hot 0.67)
    * - power, both supplies (mW)
      - ≤ 20
-     - 9.64
+     - 10.27
      - tt only
      - transistors, and the flow's estimate for the sequencer (0.050 mW)
      - met
    * - stage 1 loop unity-gain frequency, worst phase (MHz)
      - ≥ 25
-     - 25.5
+     - 25.4
      - ss_hot
      - extracted layout
      - met
    * - stage 1 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 65.2
+     - 65.1
      - ff_hot
      - extracted layout
      - met
    * - stage 2 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 70.5
+     - 70.4
      - ff_hot
      - schematic
      - met
    * - common-mode loop phase margin, worst phase (deg)
      - ≥ 45
-     - 57.0
+     - 57.3
      - ff_hot
      - extracted layout
      - met
@@ -247,10 +250,10 @@ of a run ten times finer.
      - 0.56
      - ss_cold
      - model
-     - open (tt 0.32, ss_hot 0.29, ff_hot 0.03)
+     - open (tt 0.30, ss_hot 0.30, ff_hot 0.04)
    * - DNL over the full ramp (LSB)
      - ≤ 0.5
-     - 0.45
+     - 0.43
      - ss_cold
      - model
      - met
@@ -269,7 +272,7 @@ of a run ten times finer.
    * - model against transistor codes, four DC inputs (LSB)
      - ≤ 1
      - 1
-     - ss_cold, ss_hot
+     - ss_cold, ss_hot, ff_hot
      - model and transistors
      - met
    * - sequencer bench failures and unknown outputs
@@ -300,7 +303,7 @@ Plots
 -----
 
 The INL, spectrum and loop plots are written by ``scripts/plots.py`` from the run folder of the
-CI run of d2faa7d, the offset histogram by the same script from the 50-seed record on the
+CI run of 9519231, the offset histogram by the same script from the 50-seed record on the
 circuit of commit 5f0f128, and the layout picture by ``make picture``.
 
 .. figure:: linearity.png

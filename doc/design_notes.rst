@@ -375,6 +375,12 @@ Residue gain
   cycle's gain at ss_hot carries a settling or drift term that the two conversions do not share.
   Whether it is the first conversion starting 0.45 us after reset or a slow tail of the
   extracted stage's loop at ss_hot is not found; nothing was changed.
+- In the CI run of 9519231 the one-cycle gain error at ss_hot rose to 1,218 ppm from 775 ppm in
+  the CI run of d2faa7d, while tt, ss_cold and ff_hot moved by under 50 ppm. The residue deck at
+  ss_hot on the same circuit with the switch drivers of 9a1898e put back gave 786 ppm (``signoff
+  sim``, one run), so the rise comes with the resistor delays of the drivers. At ss_hot those
+  moved E1 - E0 from 5.87 to 4.56 ns and the slowest driver from 13.9 to 12.0 ns. How the new
+  edges raise the frozen charge is not broken down yet.
 
 Error model
 -----------
@@ -721,3 +727,13 @@ Offset under mismatch
   reach. Two ss_cold seeds (20 and 21) timed out in that run after it had been set to the lowest
   priority beside a CI run, and were rerun from their own decks with ``ngspice -b`` (0.169 and 0.008 LSB). The
   cause within the seed is not analysed, and the record on the extracted stage 1 is not run.
+- In the CI run of 9519231 the offset row missed at ff_hot: the second of five seeds read
+  1.054 LSB (0.53 LSB worst in the CI run of d2faa7d). Each seed's draw follows the list of
+  devices, and that commit had added the PMOS refresh halves with their inverter and changed every
+  driver's delay devices, so the seeds are new draws. Nine seeds at ff_hot (``signoff sim
+  signoff/adc.toml offset --corner ff_hot --samples 16``, stopped after nine) gave a mean of
+  -1.57 mV and a standard deviation of 0.99 mV (0.42 LSB) on that circuit, against -1.00 mV and
+  0.61 mV (0.26 LSB) on the circuit of 9a1898e. Four seeds with the drivers of 9a1898e put back
+  gave -2.36 to +0.26 mV, so the drivers alone do not explain it. The budget is a sigma of
+  0.2 LSB. Which devices set the spread is not found yet, and the row is listed in
+  ``signoff/pending``.

@@ -43,7 +43,7 @@ The status column says what the latest runs show, and names what is still missin
        driver variants.
      - ``drivers`` (rows ``switch_order_plate``, ``switch_order_close``, ``driver_delay``),
        ``residue``, ``convert``
-     - met at the four corners; at the crossings (``doc/crossings.rst``) E1 - E0 is 2.56 ns at ff, 3.6 V, -40 C and 2.68 ns at sf, 3.6 V / 1.08 V, -40 C against 3 ns, open in ``signoff/pending``; the conversion codes at every crossing are within 1.17 LSB of ideal
+     - met at the four corners (CI run of 9519231) and at the six crossings (``doc/crossings.rst``), where the late edges now come from rppd resistors: E1 - E0 at least 3.60 ns and E2 - E1 at least 3.54 ns, and the conversion codes at every crossing within 1.17 LSB of ideal
    * - R4
      - Test modes 10 and 11 sampled a reference against VCM, so the common-mode buffer offset
        moved both codes.
@@ -176,7 +176,8 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - open: the CI run of d2faa7d took 76.6 minutes and 525 CPU minutes, with eight conversions
+     - open: the CI run of 9519231 took 75.2 minutes and 509 CPU minutes, and that of d2faa7d
+       76.6 minutes and 525 CPU minutes, with eight conversions
        a corner in ``convert`` and its conversion decks at 27.6 to 31.3 CPU minutes each (README,
        run time); the CI run of 68bccf8 took 51.9 minutes and 346 CPU minutes, the longest run 28.5
        minutes (``convert`` at ss_cold), after the model's parameter decks (twelve runs at four
@@ -248,7 +249,7 @@ The status column says what the latest runs show, and names what is still missin
        followed by an in-range input (rows ``overrange_clamp`` and ``overrange_next``, every
        corner); ``logic`` checks the clamp controls; ``make crossings-convert`` runs the same
        decks at the six crossings
-     - CI run of d2faa7d: no stage latched at any corner, every conversion after an overrange
-       input within 0.83 LSB, and every clamp code exact but the negative rail at ss_cold (34 for
-       0), where stage 1 was still high when the clamp opened in three store clocks; open in
-       ``signoff/pending``
+     - CI run of 9519231: every clamp code exact at the four corners and every conversion after
+       an overrange input within 1.17 LSB; the same decks at the six crossings (``make
+       crossings-convert`` on bda7dbd) gave the clamp codes too. The negative rail at ss_cold,
+       which read 34 for 0 in the CI run of d2faa7d, was closed by the full refresh switches

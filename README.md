@@ -96,38 +96,41 @@ fingers of each transistor joined by `scripts/merge_fingers.py`, the netlist tha
 and the benches of the reference buffer, the common-mode buffer, the bias, the drivers and the
 comparator hold no stage 1. The model rows come from the Python model with parameters measured on
 those transistors at the same corner, and their noise is an estimate from `.noise`. The figures
-are from one `.ci/run` on a clean clone of commit d2faa7d, with an empty HOME (`signoff run` on
-both configurations). The verdicts were SIGNOFF OPEN for `adc` and for `stage1`: everything that
-failed stands in `signoff/pending`. Figures that miss their limit are in bold.
+are from one `.ci/run` on a clean clone of commit 9519231, with an empty HOME (`signoff run` on
+both configurations). It ended SIGNOFF OPEN for `stage1` and SIGNOFF FAIL for `adc`. `adc` failed
+on the offset row, where one of the five seeds read 1.054 LSB at ff_hot, and on two rows of
+`signoff/pending` under which nothing failed any more (the overrange clamp code and the comparator
+fault). Those two rows are removed and the offset miss is listed there now. The run was not
+repeated after that change of the list. Figures that miss their limit are in bold.
 
 | row | source | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| DC codes, worst of four inputs (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 0.37 |
-| overrange inputs against their clamp codes, worst of four (codes) | transistors | 0 | 0 | **34** | 0 | 0 |
-| in-range input after an overrange input, worst of four (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 0.37 |
+| DC codes, worst of four inputs (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 1.17 |
+| overrange inputs against their clamp codes, worst of four (codes) | transistors | 0 | 0 | 0 | 0 | 0 |
+| in-range input after an overrange input, worst of four (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 1.17 |
 | test modes, worst of three (LSB) | transistors | ≤ 1.5 | 0.50 |  |  |  |
-| one-cycle residue gain error (ppm) | transistors | ≤ 300 | **510** | **1567** | **775** | **376** |
-| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | **504**, **507** | **1550**, **1556** | **760**, **775** | **374**, **383** |
-| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.23 | 0.23 | 0.28 | 0.53 |
-| power, both supplies (mW) | transistors and flow | ≤ 20 | 9.64 |  |  |  |
-| INL, full ramp (LSB) | model | ≤ 0.5 | 0.32 | **0.56** | 0.29 | 0.03 |
-| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.23 | 0.45 | 0.23 | 0.01 |
+| one-cycle residue gain error (ppm) | transistors | ≤ 300 | **509** | **1519** | **1218** | **405** |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | **503**, **505** | **1506**, **1509** | **1273**, **1235** | **407**, **415** |
+| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.55 | 0.27 | 0.67 | **1.05** |
+| power, both supplies (mW) | transistors and flow | ≤ 20 | 10.27 |  |  |  |
+| INL, full ramp (LSB) | model | ≤ 0.5 | 0.30 | **0.56** | 0.30 | 0.04 |
+| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.21 | 0.43 | 0.24 | 0.04 |
 | ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.39 | 9.34 | **9.23** | 9.34 |
 | shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.32 | 0.28 | **0.38** | **0.37** |
-| model against transistor codes, four inputs (LSB) | model and transistors | ≤ 1 | 0 | 1 | 1 | 0 |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.6 / 30.5 / 35.7 / 40.3 | 33.5 / 31.5 / 36.3 / 39.4 | 25.6 / 25.5 / 28.1 / 30.9 | 33.3 / 28.7 / 33.8 / 38.7 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 68.3 / 73.1 / 77.3 / 79.0 | 70.6 / 76.6 / 78.0 / 80.5 | 75.0 / 79.8 / 77.9 / 85.0 | 65.2 / 70.2 / 74.8 / 75.9 |
-| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 90.4 / 72.9 | 91.4 / 74.1 | 97.4 / 75.0 | 87.9 / 70.5 |
-| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 66.0 | 79.5 | 78.0 | 57.0 |
+| model against transistor codes, four inputs (LSB) | model and transistors | ≤ 1 | 0 | 1 | 1 | 1 |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.6 / 30.5 / 35.6 / 40.3 | 33.5 / 31.5 / 36.2 / 39.4 | 25.6 / 25.4 / 28.1 / 30.9 | 33.2 / 28.7 / 33.7 / 38.7 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 68.3 / 73.0 / 77.2 / 78.9 | 70.6 / 76.5 / 77.9 / 80.5 | 74.9 / 79.7 / 77.8 / 85.0 | 65.1 / 70.2 / 74.7 / 75.8 |
+| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 90.4 / 72.9 | 91.3 / 74.1 | 97.3 / 75.0 | 87.9 / 70.4 |
+| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 66.2 | 79.3 | 78.3 | 57.3 |
 | reference buffer PM, worse of two (deg) | schematic | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
 | common-mode buffer PM (deg) | schematic | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
 | bias start-up after a 10 us ramp (us) | schematic | ≤ 10 | 0 | 0 | 0 | 0 |
-| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 21.6 | 15.5 | 13.6 | 21.1 |
-| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.42 | 0.17 | 0.07 | 0.84 |
-| switch order E1 - E0 / E2 - E1 (ns) | schematic | ≥ 3 | 3.54 / 3.89 | 3.79 / 3.24 | 5.87 / 4.44 | 3.83 / 4.56 |
-| slowest driver (ns) | schematic | ≤ 15 | 10.1 | 10.3 | 13.9 | 10.8 |
-| comparator decision at 1 mV overdrive (ns) | schematic | ≤ 20 | 0.79 | 0.73 | 1.28 | 0.97 |
-| comparator kickback (mV) | schematic | ≤ 5 | 2.91 | 2.72 | 2.03 | 2.92 |
+| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 25.7 | 19.6 | 17.0 | 24.2 |
+| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.25 | 0.14 | 0.0002 | 0.42 |
+| switch order E1 - E0 / E2 - E1 (ns) | schematic | ≥ 3 | 4.00 / 4.04 | 4.13 / 3.58 | 4.56 / 3.92 | 3.97 / 4.22 |
+| slowest driver (ns) | schematic | ≤ 15 | 10.5 | 10.8 | 12.0 | 10.5 |
+| comparator decision at 1 mV overdrive (ns) | schematic | ≤ 20 | 0.79 | 0.73 | 1.29 | 0.96 |
+| comparator kickback (mV) | schematic | ≤ 5 | 2.83 | 2.65 | 2.01 | 2.87 |
 | sequencer bench failures / unknown outputs | RTL | 0 | 0 / 0 |  |  |  |
 | routing violations, setup / hold slack (ns) | routed sequencer | 0, ≥ 0 | 0, 16.44 / 0.128 |  |  |  |
 | bench on the routed netlist, failures / unknown outputs | routed sequencer | 0 | 0 / 0 |  |  |  |
@@ -138,35 +141,41 @@ and 493.2. `convert` runs them as two decks of four conversions. In the first, e
 (+AVDD, then -AVDD) comes before -1.1 V and +1.1 V; in the second, +1.25 V and -1.25 V, 4% beyond
 full scale, come before -0.043 V and +0.37 V. The overrange rows and the rows on the long reset,
 the comparator, the switch order and the routed sequencer are the project's own. The test modes
-give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row is the 9.594 mW that
+give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row is the 10.220 mW that
 `convert` measures on both supplies over its eight conversions, where the co-simulated sequencer
 draws nothing, plus the flow's 0.050 mW estimate of the routed sequencer. The slack figures are
 the worse of the flow's slow and fast corners.
 
-Every overrange input gave its clamp code and no conversion after one was disturbed, except the
-negative rail at ss_cold (vip at 0 V, vin at 3.0 V), which read 34 instead of 0; the +1.1 V
-conversion after it read 980 against 980.8, so the stages were not latched. The same deck on the commit before (scratch runs) latched
-both stages at ss_cold and ss_hot ("OTA and stages" in `doc/design_notes.rst`). The
-`overrange_clamp` row at ss_cold stays open in `signoff/pending`.
+Every overrange input gave its clamp code at every corner, and every conversion after one met its
+row (worst 1.17 LSB, at ff_hot). In the CI run of d2faa7d the negative rail at ss_cold (vip at
+0 V, vin at 3.0 V) had read 34 for 0. The output-side refresh switches of the CMFB were NMOS only
+then, and after the saturated cycles they stored a false common mode ("OTA and stages" in
+`doc/design_notes.rst`). The same two decks ran at the six crossings too (`doc/crossings.rst`).
 
-The unity-phase clamp moved the one-cycle gain error: 510, 1,567, 775 and 376 ppm against 605,
-1,603, 1,350 and 289 ppm in the CI run of 68bccf8. It now misses at ff_hot too, where it met
-before. The error is charge frozen at the E0 edges of the summing-node switches, with its error
-budget at tt, ss_cold and ff_hot in `doc/design_notes.rst`; how the clamp changes it is not
-analysed yet. With C2 5% off C1 the gain error moves by at most 16 ppm, which shows the ratio
-independence of the multiply-by-two on transistors. The residue deck runs at `reltol=5e-4`, which
+The one-cycle gain error is 509, 1,519, 1,218 and 405 ppm, against 510, 1,567, 775 and 376 ppm in
+the CI run of d2faa7d and 605, 1,603, 1,350 and 289 ppm in that of 68bccf8, before the unity-phase
+clamps. The rise at ss_hot comes with the resistor delays of the switch drivers: with the
+drivers of 9a1898e put back the residue deck gave 786 ppm there (one `signoff sim` run). How the
+new edges raise it is not broken down yet ("Residue gain" in `doc/design_notes.rst`). The error is charge frozen at the E0
+edges of the summing-node switches, with its error budget at tt, ss_cold and ff_hot in
+`doc/design_notes.rst`. With C2 5% off C1 the gain error moves by at most 55 ppm (13 ppm at
+ss_cold), which shows the ratio independence of the multiply-by-two on transistors. The residue deck runs at `reltol=5e-4`, which
 moved the gain error by at most 26 ppm from a run at `5e-5` ("Bench time" in
-`doc/design_notes.rst`). The worst offset seed fell at every corner (0.23 to 0.53 LSB against
-0.24 to 0.92 LSB), and the CMFB phase margin at ff_hot fell from 61.2 to 57.0 deg, still above
-45 deg.
+`doc/design_notes.rst`).
 
-The short benches also ran once at the six crossings of the specification's ranges
-(`make crossings` on commit 36a4d5c), and the `reset` bench and one conversion of the four DC
-inputs at each crossing on the stage 1 schematic of commit c179c32; the table is in
-`doc/crossings.rst`. The conversions gave codes within 1.17 LSB of ideal at every crossing
-(limit 1.5 LSB). The plate-switch margin misses 3 ns at the two cold crossings with AVDD at 3.6 V,
-and the loop decks give no figure at ff, 3.6 V, -40 C, where their operating point falls into
-the latched state. The crossings were not run again after the unity-phase clamps were added.
+The offset row misses at ff_hot, where the second of the five seeds reads 1.054 LSB. This
+commit's new devices changed every seed's draw, so the five seeds are not those of earlier runs.
+Nine seeds at ff_hot spread with a standard deviation of 0.42 LSB on this circuit against
+0.26 LSB on that of 9a1898e, both over the 0.2 LSB of the plan's budget ("Offset under mismatch"
+in `doc/design_notes.rst`). The miss is listed in `signoff/pending`.
+
+The short benches, the `reset` bench and the `convert` bench (both conversion decks, with the
+overrange inputs) also ran once at the six crossings of the specification's ranges, on the
+circuit of 9519231 (`make crossings`, `make crossings-convert` and `signoff sim
+benches/crossings.toml reset`); the table is in `doc/crossings.rst`. Every row holds at every
+crossing: the plate switches now open at least 3.60 ns after the summing-node switches, since
+their late edges are set by rppd resistors, and the loop decks at ff, 3.6 V, -40 C find their
+operating point by plain Newton iteration.
 
 The model misses INL at ss_cold (0.56 LSB) and ENOB at ss_hot (9.23 bit). Its INL comes from the
 one-cycle gain that the cycle fit measures over the full swing: the same frozen charge as the
@@ -184,24 +193,23 @@ on the stage 1 schematic (commit c179c32) gave a worst of 1.045 LSB at tt (mean 
 0.276 LSB) and 0.770 LSB at ss_cold (mean +0.121, sigma 0.200 LSB). The record is not run on the
 present circuit, nor at ss_cold, ss_hot and ff_hot on the extracted stage 1.
 
-Still open in `signoff/pending`: the residue rows, the overrange clamp code at ss_cold, INL and
-ENOB of the model, CI's wall time, the six model test cases that fail, the misses at the corner
-crossings, the rest of the 50-seed offset record, the C2 coupling row of stage 1, and the OTA
-fault that the extracted stage 1 keeps from being caught.
+Still open in `signoff/pending`: the residue rows, the offset row at ff_hot, INL and ENOB of the
+model, CI's wall time, the six model test cases that fail, the rest of the 50-seed offset record,
+the C2 coupling row of stage 1, and the OTA fault that the extracted stage 1 keeps from being
+caught.
 
 ### Run time
 
-The `.ci/run` of commit d2faa7d on a clean clone, with an empty HOME, took 76.6 minutes of wall
-time and 525 CPU minutes (user time) on the 8-core machine, far over the plan's 45 minutes and
-300 CPU minutes; the miss stands in `signoff/pending`. One scratch run of the conversion deck ran
-beside its fault phase on one core. `signoff run signoff/adc.toml` spent 63.7 minutes on its spec
-phase and 12.5 minutes on its planted faults, and `signoff run signoff/stage1.toml` ran beside it.
-That run ended SIGNOFF FAIL for `adc`: the new `overrange_clamp` row missed at ss_cold and the
-comparator fault went uncaught, both now listed in `signoff/pending` (see above and "Planted
-faults"). Earlier runs took 48.5 minutes and 325 CPU minutes (678af8f) and 51.9 minutes and
-346 CPU minutes (68bccf8).
+The `.ci/run` of commit 9519231 on a clean clone, with an empty HOME, took 75.2 minutes of wall
+time and 509 CPU minutes (user time) on the 8-core machine, far over the plan's 45 minutes and
+300 CPU minutes; the miss stands in `signoff/pending`. The machine was otherwise idle until one
+crossing conversion (two ngspice runs) started beside the last 5 minutes of its fault phase.
+`signoff run signoff/adc.toml` spent 62.0 minutes on its spec phase and 12.9 minutes on its
+planted faults, and `signoff run signoff/stage1.toml` ran beside it. Earlier runs took
+76.6 minutes and 525 CPU minutes (d2faa7d), 48.5 minutes and 325 CPU minutes (678af8f) and
+51.9 minutes and 346 CPU minutes (68bccf8).
 
-The table gives single ngspice runs of that CI run: their start and end within the spec phase
+The table gives single ngspice runs of the CI run of d2faa7d: their start and end within the spec phase
 and their own CPU time, sampled every 10 s from the process list. The machine carried up to 16
 runs at once in the first 45 minutes, so CPU times include about a quarter of contention.
 
@@ -327,13 +335,13 @@ unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of
 | x to the far half's C0 plate | 0.20 fF | 0.20 fF |
 | C2's nets to xp and xn (row at most 0.5 fF) | **1.485 fF** | **1.501 fF** |
 
-`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8 and d2faa7d passed DRC with no error, LVS matched
-(dummies dropped) on the netlist with joined fingers, and the loop rows held on it (figures of d2faa7d):
+`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8, d2faa7d and 9519231 passed DRC with no error, LVS matched
+(dummies dropped) on the netlist with joined fingers, and the loop rows held on it (figures of 9519231):
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.6 / 30.5 / 35.7 / 40.3 | 33.5 / 31.5 / 36.3 / 39.4 | 25.6 / 25.5 / 28.1 / 30.9 | 33.3 / 28.7 / 33.8 / 38.7 |
-| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.3 / 73.1 / 77.3 / 79.0 | 70.6 / 76.6 / 78.0 / 80.5 | 75.0 / 79.8 / 77.9 / 85.0 | 65.2 / 70.2 / 74.8 / 75.9 |
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.6 / 30.5 / 35.6 / 40.3 | 33.5 / 31.5 / 36.2 / 39.4 | 25.6 / 25.4 / 28.1 / 30.9 | 33.2 / 28.7 / 33.7 / 38.7 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.3 / 73.0 / 77.2 / 78.9 | 70.6 / 76.5 / 77.9 / 80.5 | 74.9 / 79.7 / 77.8 / 85.0 | 65.1 / 70.2 / 74.7 / 75.8 |
 
 The C2 coupling row misses: 1.23 fF of each half is the source and drain stripes of the join
 switch's own 12 um transistors, which the kit's PCell contacts over their full width; a switch
@@ -349,15 +357,14 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 slip, a slip that moves the model, a layout slip and a logic slip), and the fifth is a listed miss.
 In the CI run of d2faa7d the comparator fault was not caught: its model bench stopped at ss_cold,
 where the cycle deck hit a time step too small at the first strobe. The cycle deck now runs at
-`reltol=1e-3`, and the patched model bench at ss_cold then gave a DNL of 166.6 LSB (`signoff sim`
-on a patched copy), but no CI run has had it yet, so the fault is listed in `signoff/pending`.
-The table gives the figures of the run of 68bccf8.
+`reltol=1e-3`, and in the CI run of 9519231 four of the five were caught again, the fifth being
+the listed miss. The table gives the figures of the run of 9519231.
 
 | fault | slip | caught by |
 |---|---|---|
 | `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench`: 1,024 failures |
-| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 99 to 167 LSB, with the trip points measured at 0.56 to 0.67 V (also INL 100 to 167 LSB, ENOB 2.6 to 3.6 bit) |
-| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 56.2 deg at ss_hot and 59.9 deg at ff_hot (tt 61.5, ss_cold 60.5) |
+| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 90.7 to 137.4 LSB |
+| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 55.6 deg at ss_hot, and under 60 deg at one more corner (four values from 55.6 to 61.1 deg) |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC: 4 errors of the latch-up rule LU.a |
 | `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | **not caught**: listed in `signoff/pending` |
 
