@@ -38,10 +38,12 @@ $(LOGIC_TB): $(RTL) tests/logic/sequencer_tb.sv
 clean:
 	rm -rf $(BUILD)/rtl
 
-# Stage 1 layout from the kit's PCells
+# Stage 1 layout from the kit's PCells, with every size read from the netlists
 layout: $(BUILD)/gds/stage1.gds
 
-$(BUILD)/gds/stage1.gds: layout/stage1.py
+STAGE1_NETLISTS := cells/stage1.spice cells/ota.spice cells/tgate.spice
+
+$(BUILD)/gds/stage1.gds: layout/stage1.py layout/netlist.py $(STAGE1_NETLISTS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE1_GDS=$@ klayout -zz -r $<
 
 # Magic's extraction of stage 1 with its fingers joined, which the converter benches simulate

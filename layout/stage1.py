@@ -1,86 +1,226 @@
 import os
+import sys
+
 import pya
 
-# SIZES
-SWITCH_L = 0.45
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from netlist import NetlistError, expand, microns, read, value  # noqa: E402
+
+NETLISTS = ["cells/stage1.spice", "cells/ota.spice", "cells/tgate.spice"]
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+
+# DRAWING CHOICES
+# Switch fingers are the layout's own choice and the tgate's ng is not followed, because
+# LVS joins parallel fingers.
 FINGER_MAX = 12  # switch fingers, so that a switch fits beside a capacitor row
+ONE_FINGER = {"xsup", "xsxp"}  # PMOS halves kept as one finger, with a tie strip above and below
 
-# tgate per P-half switch: outer net, inner net, control, inverted control, wn, wp.
-# The inner net faces the arrays; the N half swaps nets by MIRROR.
+# SWITCH PAIRS
+# P half to N half. The tgate's a is the inner net and faces the arrays.
 SWITCHES = {
-    "su":   ("o1p", "xp", "s1u", "s1u_b", 36, 36),
-    "sx":   ("o1n", "xp", "avss", "avdd", 36, 36),  # always off, a copy of su to the other output
-    "sj":   ("c2tp", "xp", "join", "join_b", 12, 12),
-    "s0in": ("vip", "c0p", "c0in", "c0in_b", 6, 10),
-    "s0cm": ("vcm", "c0p", "c0cm", "c0cm_b", 6, 10),
-    "s0tp": ("tap9", "c0p", "c0tp", "c0tp_b", 6, 10),
-    "s0tn": ("tap3", "c0p", "c0tn", "c0tn_b", 6, 10),
-    "s0rp": ("vrefp", "c0p", "c0rp", "c0rp_b", 6, 10),
-    "s0rn": ("vrefn", "c0p", "c0rn", "c0rn_b", 6, 10),
-    "s1fb": ("o1p", "c1p", "c1fb", "c1fb_b", 12, 20),
-    "s1cm": ("vcm", "c1p", "c1cm", "c1cm_b", 6, 6),
-    "s1o2": ("o2p", "c1p", "c1o2", "c1o2_b", 12, 36),
-    "s2fb": ("o1p", "c2p", "c2fb", "c2fb_b", 12, 20),
-    "s2cm": ("vcm", "c2p", "c2cm", "c2cm_b", 6, 6),
+    "xsup": "xsun",
+    "xsxp": "xsxn",  # always off, a copy of the unity switch to the other output
+    "xsjp": "xsjn",
+    "xs0inp": "xs0inn",
+    "xs0cmp": "xs0cmn",
+    "xs0tpp": "xs0tpn",
+    "xs0tnp": "xs0tnn",
+    "xs0rpp": "xs0rpn",
+    "xs0rnp": "xs0rnn",
+    "xs1fbp": "xs1fbn",
+    "xs1cmp": "xs1cmn",
+    "xs1o2p": "xs1o2n",
+    "xs2fbp": "xs2fbn",
+    "xs2cmp": "xs2cmn",
 }
 
-# P-half name, kind, w, l, ng, drain, gate, source, bulk; the N half is the mirror
+# OTA PAIRS
+# P half to N half, mirrored about the axis
 OTA_PAIRS = {
-    "xm1":   ("pmos", 48, 0.5, 4, "d1p", "xn", "tail", "tail"),
-    "xm3":   ("pmos", 24, 0.5, 2, "s1p", "vcp", "d1p", "d1p"),
-    "xm5":   ("nmos", 10, 0.5, 2, "s1p", "vcn", "e1p", "avss"),
-    "xm7a":  ("nmos", 15, 1.5, 2, "e1p", "nld", "avss", "avss"),
-    "xm7b":  ("nmos", 10.5, 1.5, 1, "e1p", "md", "avss", "avss"),
-    "xm9":   ("nmos", 48, 0.7, 4, "o1p", "s1p", "avss", "avss"),
-    "xm11":  ("pmos", 160, 1.0, 16, "o1p", "bp", "avdd", "avdd"),
-    "xshp":  ("nmos", 16, 0.45, 2, "hp", "s1u", "o1p", "avss"),
-    "xsrp":  ("nmos", 1, 0.45, 1, "hp", "cc_lo", "vcm", "avss"),
-    "xspp":  ("nmos", 1, 0.45, 1, "vctrl", "cm_preset", "o1p", "avss"),
-    "xsap1": ("nmos", 1, 0.45, 1, "rap", "cm1", "vcm", "avss"),
-    "xsbp1": ("nmos", 1, 0.45, 1, "rbp", "cm1", "vcm", "avss"),
-    "xsap2": ("nmos", 1, 0.45, 1, "rap", "cm2", "o1p", "avss"),
-    "xsbp2": ("nmos", 1, 0.45, 1, "rbp", "cm2", "vctrl", "avss"),
-    "xsap3": ("pmos", 1, 0.45, 1, "rap", "cm2_b", "o1p", "avdd"),
-    "xmc1":  ("pmos", 16, 0.5, 1, "md", "vctrl", "ct", "ct"),
-    "xkp":   ("pmos", 8, 0.5, 1, "kp", "vcp", "o1p", "o1p"),
-    "xskp":  ("nmos", 4, 0.45, 1, "kp", "cm_preset", "s1p", "avss"),
-    "xkbp":  ("pmos", 32, 0.5, 4, "jp", "vcp", "o1p", "o1p"),
-    "xsbp":  ("nmos", 4, 0.45, 1, "jp", "clamp", "s1p", "avss"),
-}
-# the CMFB pair is mirrored in place but not in its nets
-N_NETS = {"xmc1": ("avss", "vcm", "ct", "ct")}
-
-OTA_SINGLES = {  # on the axis
-    "xmb0":  ("nmos", 2, 1.0, 1, "ibias", "ibias", "avss", "avss"),
-    "xmb1":  ("nmos", 2, 1.0, 1, "bp", "ibias", "avss", "avss"),
-    "xmbp":  ("pmos", 4, 1.0, 1, "bp", "bp", "avdd", "avdd"),
-    "xmb2":  ("pmos", 4, 1.0, 1, "ns", "bp", "avdd", "avdd"),
-    "xmsf":  ("pmos", 3, 0.5, 1, "avss", "vcm", "ns", "ns"),
-    "xmsd":  ("pmos", 1, 1.5, 1, "vcp", "vcp", "ns", "ns"),
-    "xmb5":  ("nmos", 1, 1.0, 1, "vcp", "ibias", "avss", "avss"),
-    "xmb3":  ("pmos", 4, 1.0, 1, "vcn", "bp", "avdd", "avdd"),
-    "xmbcn": ("nmos", 1, 3.0, 1, "vcn", "vcn", "avss", "avss"),
-    "xmb4":  ("pmos", 4, 1.0, 1, "nld", "bp", "avdd", "avdd"),
-    "xmrc":  ("nmos", 1.25, 0.5, 1, "nld", "vcn", "nlr", "avss"),
-    "xmr":   ("nmos", 3, 1.5, 1, "nlr", "nld", "avss", "avss"),
-    "xmt":   ("pmos", 64, 1.0, 8, "tail", "bp", "avdd", "avdd"),
-    "xmct":  ("pmos", 8, 1.0, 1, "ct", "bp", "avdd", "avdd"),
-    "xmdc":  ("nmos", 1.25, 0.5, 1, "md", "vcn", "mds", "avss"),
-    "xmd":   ("nmos", 3, 1.5, 1, "mds", "md", "avss", "avss"),
-    "xilo":  ("nmos", 1, 0.45, 1, "cc_lo", "s1u", "avss", "avss"),
-    "xihi":  ("pmos", 2, 0.45, 1, "cc_lo", "s1u", "avdd", "avdd"),
-    "xilr":  ("nmos", 1, 0.45, 1, "cm2_b", "cm2", "avss", "avss"),
-    "xihr":  ("pmos", 2, 0.45, 1, "cm2_b", "cm2", "avdd", "avdd"),
+    "xm1": "xm2",
+    "xm3": "xm4",
+    "xm5": "xm6",
+    "xm7a": "xm8a",
+    "xm7b": "xm8b",
+    "xm9": "xm10",
+    "xm11": "xm12",
+    "xshp": "xshn",
+    "xsrp": "xsrn",
+    "xspp": "xspn",
+    "xsap1": "xsan1",
+    "xsbp1": "xsbn1",
+    "xsap2": "xsan2",
+    "xsbp2": "xsbn2",
+    "xsap3": "xsan3",
+    "xmc1": "xmc2",  # the CMFB pair is mirrored in place but not in its nets
+    "xkp": "xkn",
+    "xskp": "xskn",
+    "xkbp": "xkbn",
+    "xsbp": "xsbn",
 }
 
-OTA_CAPS = {  # P-half name, side in um, top plate, bottom plate
-    "xchp": (31.6, "zp", "hp"),
-    "xcsp": (8.0, "o1p", "vctrl"),
-    "xccp": (22.4, "zp", "o1p"),
-    "xcrp": (8.0, "rap", "rbp"),
-}
-RZ = (1.0, 130.0, "s1p", "zp")  # rsil w, l and its ends
+# on the axis, in this order
+OTA_SINGLES = ["xmb0", "xmb1", "xmbp", "xmb2", "xmsf", "xmsd", "xmb5", "xmb3", "xmbcn", "xmb4", "xmrc",
+               "xmr", "xmt", "xmct", "xmdc", "xmd", "xilo", "xihi", "xilr", "xihr"]
 
+OTA_CAPS = {"xchp": "xchn", "xcsp": "xcsn", "xccp": "xccn", "xcrp": "xcrn"}
+RZ = ("xrzp", "xrzn")  # rsil nulling resistors
+
+# SIZES FROM THE NETLISTS
+subckts = read(NETLISTS)
+for name in ("stage1", "ota", "tgate"):
+    if name not in subckts:
+        raise NetlistError(f"no .subckt {name} in {', '.join(NETLISTS)}")
+stage = subckts["stage1"]
+ota_instances = [device for device in stage.devices.values() if device.model == "ota"]
+if len(ota_instances) != 1:
+    raise NetlistError(f"{stage.where}: stage1 must hold exactly one ota, not {len(ota_instances)}")
+OTA_NAME = ota_instances[0].name
+ota = expand(subckts["ota"], ota_instances[0])
+
+# The layout names the OTA's inner nets as ota.spice does, so none may equal a net of the stage.
+stage_nets = set(stage.ports) | {net for device in stage.devices.values() for net in device.nets}
+inner_nets = {net for device in subckts["ota"].devices.values() for net in device.nets} - set(subckts["ota"].ports)
+if inner_nets & stage_nets:
+    raise NetlistError(f"inner nets of the ota also named in stage1: {', '.join(sorted(inner_nets & stage_nets))}")
+
+placed = set()  # paths of the netlist devices that have a place
+
+
+def find(devices, name, models, path):
+    if name not in devices:
+        raise NetlistError(f"layout/stage1.py places {path}, which is not in {', '.join(NETLISTS)}")
+    device = devices[name]
+    if device.model not in models:
+        raise NetlistError(f"{device.where}: {path} is a {device.model}, which layout/stage1.py does not draw there")
+    return device
+
+
+def mark(path):
+    if path in placed:
+        raise NetlistError(f"layout/stage1.py places {path} twice")
+    placed.add(path)
+
+
+def take(devices, name, models, path):
+    device = find(devices, name, models, path)
+    mark(path)
+    return device
+
+
+def sizes(device, keys, path):
+    extra = set(device.params) - set(keys)
+    missing = set(keys) - set(device.params)
+    if extra or missing:
+        raise NetlistError(f"{device.where}: {path} must give exactly {', '.join(keys)}")
+    return [device.params[key] for key in keys]
+
+
+def mos_size(device, path):
+    w, l, ng = sizes(device, ("w", "l", "ng"), path)
+    count = value(ng, device.where)
+    if count != count.to_integral_value() or count < 1:
+        raise NetlistError(f"{device.where}: {path} has ng={ng}")
+    return MODELS[device.model], microns(w, device.where), microns(l, device.where), int(count)
+
+
+def side_of(device, path):
+    w, l = sizes(device, ("w", "l"), path)
+    if value(w) != value(l):
+        raise NetlistError(f"{device.where}: {path} is drawn as a square, but has w={w} l={l}")
+    return microns(w, device.where)
+
+
+def halves(size_of, p_name, n_name):
+    p_size, n_size = size_of(p_name), size_of(n_name)
+    if p_size[:-1] != n_size[:-1]:
+        raise NetlistError(f"{p_name} and {n_name} are drawn as one mirrored pair, but their sizes differ")
+    return p_size[:-1] + (p_size[-1], n_size[-1])
+
+
+def ota_mos(name):
+    path = f"{OTA_NAME}.{name}"
+    device = take(ota, name, MODELS, path)
+    return mos_size(device, path) + (device.nets,)
+
+
+def ota_pair(p_name):
+    """kind, w, l, ng, P-half nets and N-half nets (drain, gate, source, bulk)"""
+    return halves(ota_mos, p_name, OTA_PAIRS[p_name])
+
+
+def ota_cap(p_name):
+    def one(name):
+        path = f"{OTA_NAME}.{name}"
+        device = take(ota, name, {"cap_cmim"}, path)
+        return side_of(device, path), device.nets
+    return halves(one, p_name, OTA_CAPS[p_name])
+
+
+def ota_resistor(p_name, n_name):
+    def one(name):
+        path = f"{OTA_NAME}.{name}"
+        device = take(ota, name, {"rsil"}, path)
+        w, l = sizes(device, ("w", "l"), path)
+        return microns(w, device.where), microns(l, device.where), device.nets
+    return halves(one, p_name, n_name)
+
+
+def switch_half(name, kind):
+    """The tgate's transistor of one kind, with the instance's nets and sizes."""
+    instance = find(stage.devices, name, {"tgate"}, name)
+    devices = expand(subckts["tgate"], instance)
+    found = [device for device in devices.values() if MODELS.get(device.model) == kind]
+    if len(found) != 1 or len(devices) != 2:
+        raise NetlistError(f"{subckts['tgate'].where}: the layout draws a tgate as one NMOS and one PMOS")
+    path = f"{name}.{found[0].name}"
+    mark(path)
+    return mos_size(found[0], path)[:3] + (found[0].nets,)
+
+
+def switch_pair(p_name, kind):
+    kind, w, l, p_nets, n_nets = halves(lambda name: switch_half(name, kind), p_name, SWITCHES[p_name])
+    ng = 1 if p_name in ONE_FINGER and kind == "pmos" else -(-w // FINGER_MAX)
+    return kind, w, l, int(ng), p_nets, n_nets
+
+
+# C0, C1 and C2 units, by top and bottom plate, in the netlist's order
+unit_pool = {}
+unit_sides = set()
+for device in stage.devices.values():
+    if device.model == "cap_cmim":
+        unit_pool.setdefault(tuple(device.nets), []).append(device.name)
+        unit_sides.add(side_of(device, device.name))
+if len(unit_sides) != 1:
+    raise NetlistError(f"the arrays draw one unit size, and stage1's capacitors have {len(unit_sides)}")
+UNIT = unit_sides.pop()  # cap_cmim unit side
+
+
+def take_unit(nets):
+    names = unit_pool.get(nets)
+    if not names:
+        raise NetlistError(f"the arrays place more units across {' and '.join(nets)} than stage1 holds")
+    name = names.pop(0)
+    take(stage.devices, name, {"cap_cmim"}, name)
+
+
+def check_every_device_placed():
+    expected = {f"{OTA_NAME}.{name}" for name in ota}
+    for device in stage.devices.values():
+        if device.model == "tgate":
+            expected |= {f"{device.name}.{name}" for name in subckts["tgate"].devices}
+        elif device.model != "ota":
+            expected.add(device.name)
+    missing = expected - placed
+    if missing:
+        raise NetlistError(f"layout/stage1.py has no place for {', '.join(sorted(missing))}")
+
+
+def um(number):
+    return f"{number:.3f}".rstrip("0").rstrip(".")
+
+
+# WIRING
 # nets of the P half and their N-half partners
 MIRROR = {}
 PAIRED = [("xp", "xn"), ("o1p", "o1n"), ("o2p", "o2n"), ("vip", "vin"), ("c0p", "c0n"),
@@ -91,7 +231,6 @@ for p_net, n_net in PAIRED:
     MIRROR[p_net], MIRROR[n_net] = n_net, p_net
 P_NETS = {p_net for p_net, _ in PAIRED}
 
-UNIT = 12.85  # cap_cmim unit side, 0.25 pF
 PITCH = 17.0
 GAP = 4.0  # between devices
 TAP_GAP = 0.8  # device to its tie strip
@@ -191,10 +330,10 @@ def mos(kind, w, l, ng, jog=False):
     key = (kind, w, l, ng, jog)
     if key in tapped:
         return tapped[key]
-    device = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
+    device = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=f"{um(w)}u", l=f"{um(l)}u", ng=ng)
     finger = w / ng
     dbox = device.dbbox()
-    cell = ly.create_cell(f"{kind}_{w}_{l}_{ng}{'_jog' if jog else ''}".replace(".", "p"))
+    cell = ly.create_cell(f"{kind}_{um(w)}_{um(l)}_{ng}{'_jog' if jog else ''}".replace(".", "p"))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     terms = []
     stripes = [b for b in shapes_of(device, M1) if b.height() > 0.5]
@@ -248,8 +387,8 @@ def mim(side):
     top plate (TopMetal1, down to Metal5 beside the bottom plate) on the right."""
     if side in units:
         return units[side]
-    cell = ly.create_cell(f"mim_{side}".replace(".", "p"))
-    cell.insert(pya.DCellInstArray(pcell("cmim", w=f"{side}u", l=f"{side}u").cell_index(), pya.DTrans()))
+    cell = ly.create_cell(f"mim_{um(side)}".replace(".", "p"))
+    cell.insert(pya.DCellInstArray(pcell("cmim", w=f"{um(side)}u", l=f"{um(side)}u").cell_index(), pya.DTrans()))
     box(cell, M5, 0.5, side, 1.5, side + 2.6)
     box(cell, TM1, side - 2.14, side - 1.0, side - 0.5, side + 3.0)
     terms = [("bottom", 1.0, side + 2.2, M5), ("top", side - 1.32, side + 2.2, TM1)]
@@ -280,11 +419,10 @@ class Row:
         self.items.append((cell, x, mirror, terms))
         return cell.dbbox().width()
 
-    def pair(self, cell, x, terms, p_net, n_net=None):
+    def pair(self, cell, x, terms, p_net, n_net):
         """P half at -x, N half at +x, both touching the axis from outside x."""
         width = cell.dbbox().width()
         self.add(cell, -x - width, [(t[0], t[1], t[2], p_net(t[0])) + t[3:] for t in terms])
-        n_net = n_net or (lambda role: MIRROR.get(p_net(role), p_net(role)))
         self.add(cell, x, [(t[0], t[1], t[2], n_net(t[0])) + t[3:] for t in terms], mirror=True)
         return width
 
@@ -297,10 +435,9 @@ def new_row(name):
     return rows[-1]
 
 
-def mos_pair(row, x, kind, w, l, ng, nets, n_nets=None, jog=False):
+def mos_pair(row, x, kind, w, l, ng, nets, n_nets, jog=False):
     cell, terms = mos(kind, w, l, ng, jog)
-    n_net = mos_nets(*n_nets) if n_nets else None
-    return row.pair(cell, x, terms, mos_nets(*nets), n_net)
+    return row.pair(cell, x, terms, mos_nets(*nets), mos_nets(*n_nets))
 
 
 def dummy(kind):
@@ -310,37 +447,43 @@ def dummy(kind):
 
 # OTA RESISTORS
 row = new_row("rz")
-resistor = pcell("rsil", w=f"{RZ[0]}u", l=f"{RZ[1]}u")
+rz_w, rz_l, rz_p, rz_n = ota_resistor(*RZ)
+resistor = pcell("rsil", w=f"{um(rz_w)}u", l=f"{um(rz_l)}u")
 rz_cell = ly.create_cell("rz")
 rz_cell.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(pya.DTrans.R90, 0, 0)))
 rz_terms = [(index, pad.center().x, pad.center().y) for index, pad in enumerate(shapes_of(rz_cell, M1))]
-row.pair(rz_cell, GAP, rz_terms, lambda end: RZ[2] if end == 0 else RZ[3])
+row.pair(rz_cell, GAP, rz_terms, lambda end: rz_p[end], lambda end: rz_n[end])
 
 # OTA CAPACITORS
+def plates(nets):
+    return lambda role: nets[0] if role == "top" else nets[1]
+
+
 for names in (("xchp", "xcsp"), ("xccp", "xcrp")):
     row = new_row(names[0])
     x = GAP
     for name in names:
-        side, top_net, bottom_net = OTA_CAPS[name]
+        side, p_nets, n_nets = ota_cap(name)
         cell, terms = mim(side)
-        x += row.pair(cell, x, terms, lambda role, t=top_net, b=bottom_net: t if role == "top" else b) + GAP
+        x += row.pair(cell, x, terms, plates(p_nets), plates(n_nets)) + GAP
 
 # OTA BIAS AND CMFB ON THE AXIS
 # in rows of at most 110 um, each row centred
+singles = {name: ota_mos(name) for name in OTA_SINGLES}
 bias_rows, members = [], []
-for name, (kind, w, l, ng, *nets) in OTA_SINGLES.items():
-    cell, terms = mos(kind, w, l, ng)
-    if members and sum(mos(*OTA_SINGLES[m][:4])[0].dbbox().width() + GAP for m in members) + cell.dbbox().width() > 110:
+for name in OTA_SINGLES:
+    cell, terms = mos(*singles[name][:4])
+    if members and sum(mos(*singles[m][:4])[0].dbbox().width() + GAP for m in members) + cell.dbbox().width() > 110:
         bias_rows.append(members)
         members = []
     members.append(name)
 bias_rows.append(members)
 for members in bias_rows:
     row = new_row(members[0])
-    cells = [mos(*OTA_SINGLES[m][:4]) for m in members]
+    cells = [mos(*singles[m][:4]) for m in members]
     x = -(sum(c.dbbox().width() for c, _ in cells) + GAP * (len(cells) - 1)) / 2
     for name, (cell, terms) in zip(members, cells):
-        net = mos_nets(*OTA_SINGLES[name][4:])
+        net = mos_nets(*singles[name][4])
         x += row.add(cell, x, [t + (net(t[0]),) for t in terms]) + GAP
 
 # OTA PAIRS
@@ -351,16 +494,14 @@ for members in PAIR_ROWS:
     row = new_row(members[0])
     x = GAP / 2
     for name in members:
-        kind, w, l, ng, *nets = OTA_PAIRS[name]
-        x += mos_pair(row, x, kind, w, l, ng, nets, N_NETS.get(name)) + GAP
-    kind, w, l, ng, *nets = OTA_PAIRS[members[-1]]
-    mos_pair(row, x, kind, w / ng, l, 1, dummy(kind))
+        kind, w, l, ng, p_nets, n_nets = ota_pair(name)
+        x += mos_pair(row, x, kind, w, l, ng, p_nets, n_nets) + GAP
+    mos_pair(row, x, kind, w / ng, l, 1, dummy(kind), dummy(kind))
 
 # input pair as single fingers: A B B A on each side from the axis, so both
 # devices have their centroid on the axis; dummies outside
 row = new_row("xm1")
-kind, w, l, ng, *nets = OTA_PAIRS["xm1"]
-n_nets = [MIRROR.get(n, n) for n in nets]
+kind, w, l, ng, nets, n_nets = ota_pair("xm1")
 x = GAP / 2
 for order in ("a", "b", "b", "a", "dummy"):
     p_nets = {"a": nets, "b": n_nets, "dummy": dummy(kind)}[order]
@@ -373,36 +514,28 @@ for order in ("a", "b", "b", "a", "dummy"):
 switch_x = 3.5 * PITCH + 1.5 + NEAR_WIDTH + 2.0
 
 
-def switch_device(name, kind):
-    outer, inner, en, enb, wn, wp = SWITCHES[name]
-    w, gate, rail = (wn, en, "avss") if kind == "nmos" else (wp, enb, "avdd")
-    # The unity switch's PMOS keeps one 36u finger, with a tie strip above and below.
-    ng = 1 if name in ("su", "sx") and kind == "pmos" else -(-w // FINGER_MAX)
-    return kind, w, SWITCH_L, int(ng), (inner, gate, outer, rail)
-
-
 def switch_row(row, entries):
     x = switch_x
     for name, kind in entries:
-        kind, w, l, ng, nets = switch_device(name, kind)
-        x += mos_pair(row, x, kind, w, l, ng, nets, jog=True) + GAP
+        kind, w, l, ng, p_nets, n_nets = switch_pair(name, kind)
+        x += mos_pair(row, x, kind, w, l, ng, p_nets, n_nets, jog=True) + GAP
 
 
 # The cross switch sits inside the unity switch, so that the xp and xn tracks end at the unity
 # switch's inner stripe and never reach its gate line.
-switch_row(new_row("su"), [("sx", "pmos"), ("su", "pmos")])
+switch_row(new_row("su"), [("xsxp", "pmos"), ("xsup", "pmos")])
 
 # C0 AND C1 ARRAY
 # Seven columns by six rows: the outer ring is dummies, the inner twenty units are C0 and C1
 # of both halves. Each of C0p, C0n, C1p and C1n has its centroid at the array's centre, and
 # off the axis every unit faces its partner of the other half.
 ARRAY_SWITCHES = [
-    [("sx", "nmos"), ("su", "nmos"), ("s0in", "nmos"), ("s0in", "pmos")],
-    [("s0cm", "nmos"), ("s0cm", "pmos"), ("s0tp", "nmos"), ("s0tp", "pmos")],
-    [("s0tn", "nmos"), ("s0tn", "pmos"), ("s0rp", "nmos"), ("s0rp", "pmos")],
-    [("s0rn", "nmos"), ("s0rn", "pmos"), ("s1cm", "nmos"), ("s1cm", "pmos")],
-    [("sj", "nmos"), ("s1fb", "nmos"), ("s1fb", "pmos")],
-    [("sj", "pmos"), ("s1o2", "nmos"), ("s1o2", "pmos")],
+    [("xsxp", "nmos"), ("xsup", "nmos"), ("xs0inp", "nmos"), ("xs0inp", "pmos")],
+    [("xs0cmp", "nmos"), ("xs0cmp", "pmos"), ("xs0tpp", "nmos"), ("xs0tpp", "pmos")],
+    [("xs0tnp", "nmos"), ("xs0tnp", "pmos"), ("xs0rpp", "nmos"), ("xs0rpp", "pmos")],
+    [("xs0rnp", "nmos"), ("xs0rnp", "pmos"), ("xs1cmp", "nmos"), ("xs1cmp", "pmos")],
+    [("xsjp", "nmos"), ("xs1fbp", "nmos"), ("xs1fbp", "pmos")],
+    [("xsjp", "pmos"), ("xs1o2p", "nmos"), ("xs1o2p", "pmos")],
 ]
 
 
@@ -420,6 +553,8 @@ def cap_row(row, offsets, nets_of):
     cell, terms = mim(UNIT)
     for offset in offsets:
         top_net, bottom_net = nets_of(offset)
+        if (top_net, bottom_net) != ("avss", "avss"):
+            take_unit((top_net, bottom_net))
         nets = [t[:3] + (top_net if t[0] == "top" else bottom_net,) + t[3:] for t in terms]
         x = offset * PITCH - UNIT / 2
         if offset > 0:
@@ -442,7 +577,7 @@ row.add(shield, -3.5 * PITCH, [("b", 0.5, 2.0, "avss", M4)])
 
 # C2 GROUP
 # six columns by four rows; the middle rows hold C2 of both halves, the rest are dummies
-C2_SWITCHES = [[], [("s2fb", "nmos"), ("s2fb", "pmos")], [("s2cm", "nmos"), ("s2cm", "pmos")], []]
+C2_SWITCHES = [[], [("xs2fbp", "nmos"), ("xs2fbp", "pmos")], [("xs2cmp", "nmos"), ("xs2cmp", "pmos")], []]
 for index, entries in enumerate(C2_SWITCHES):
     row = new_row(f"c2_{index}")
     inner = 0 < index < len(C2_SWITCHES) - 1
@@ -453,6 +588,8 @@ for index, entries in enumerate(C2_SWITCHES):
         return ("c2tp", "c2p") if offset < 0 else ("c2tn", "c2n")
     cap_row(row, [-2.5, -1.5, -0.5, 0.5, 1.5, 2.5], c2_nets)
     switch_row(row, entries)
+
+check_every_device_placed()
 
 # crossing of the nets that have a trunk on each side
 crossing = new_row("crossing")
@@ -611,12 +748,10 @@ for (net, side), ys in track_ys.items():
         square(top, VIA3, x, ty, 0.095)
 
 # LABELS
-ports = ("vip vin vcm vrefp vrefn tap3 tap9 o2p o2n o1p o1n s1u s1u_b join join_b "
-         "c0in c0in_b c0cm c0cm_b c0tp c0tp_b c0tn c0tn_b c0rp c0rp_b c0rn c0rn_b "
-         "c1fb c1fb_b c1cm c1cm_b c1o2 c1o2_b c2fb c2fb_b c2cm c2cm_b "
-         "cm1 cm2 cm_preset clamp ibias avdd avss").split()
 probes = "xp xn c2tp c2tn c2p c2n vctrl d1p d1n".split()
-for net in ports + probes:
+for net in stage.ports + probes:
+    if net not in label_at:
+        raise NetlistError(f"{net} has no track in the layout")
     x, ty = label_at[net]
     top.shapes(M3_PIN).insert(pya.DBox(x - 0.1, ty - 0.1, x + 0.1, ty + 0.1))
     top.shapes(M3_TEXT).insert(pya.DText(LABELS.get(net, net), x, ty))
