@@ -716,6 +716,21 @@ Planted faults
   point below 0.8 V. The input pair at 0.5 um wide moves them to 0.56 to 0.67 V at the four
   corners, beyond the 0.4 V that the decisions can correct, and is the fault
   ``comparator_input_pair``.
+- A size slip in the OTA could still not reach the layout, because ``layout/stage1.py`` kept a
+  copy of every size. Fix: the script now takes each device's size and nets from
+  ``cells/stage1.spice``, ``cells/ota.spice`` and ``cells/tgate.spice`` (read by
+  ``layout/netlist.py``), and its tables hold only placement and drawing choices. A device that it
+  places but cannot find, a netlist device with no place, or P and N halves of different sizes
+  stop it with an error. The GDS rule depends on the three netlists. On the present sizes the new
+  GDS has no XOR difference against the layout of bc0dd9c on any layer, and Magic's extraction is
+  the same file (``make`` on 77bed38). The new fault ``ota_nulling_resistor`` puts both nulling resistors at
+  13 um for 130 um and redraws and re-extracts stage 1 in its build. LVS matches, and
+  ``loop1_pm_sample`` falls from 65.1 to 74.9 deg over the four corners to 45.4 to 51.3 deg
+  against 60 (``signoff run signoff/stage1.toml`` on 77bed38, and the same command with
+  ``--only faults`` on a copy of b31ba57 with the entry added to that file). The same build would
+  let ``ota_miller_bypass`` be caught too: its patched wiring is drawn, LVS matches, and
+  ``loop2_pm_hold`` reads 56.6 deg at tt against 72.9 deg without it (``signoff sim
+  signoff/adc.toml loop2 --corner tt`` on patched and clean copies). Its entry is unchanged.
 
 Offset under mismatch
 ---------------------

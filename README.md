@@ -308,7 +308,9 @@ Stage 1 is drawn by `layout/stage1.py` from the kit's PCells (nmosHV, pmosHV, cm
 ptap1). The P and N halves mirror about the axis with the OTA on it, C0 and C1 of both halves
 share one array with a dummy ring, and C2 sits in a group of its own beyond a grounded Metal4
 shield. In the array each of C0p, C0n, C1p and C1n has its centroid at the centre, and off the
-axis every unit faces its partner of the other half.
+axis every unit faces its partner of the other half. Every size and net comes from the cells'
+netlists (`cells/stage1.spice`, `cells/ota.spice`, `cells/tgate.spice`), so a resize reaches the
+layout through `make`, and the script stops on a device that it cannot place.
 
 The wiring follows one fixed scheme. Devices stand in rows, every terminal takes a Metal2 stub up
 to its net's Metal3 track in the channel above the row, and a net used in more than one row gets
@@ -366,6 +368,7 @@ the listed miss. The table gives the figures of the run of 9519231.
 | `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 90.7 to 137.4 LSB |
 | `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 55.6 deg at ss_hot, and under 60 deg at one more corner (four values from 55.6 to 61.1 deg) |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC: 4 errors of the latch-up rule LU.a |
+| `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` at 45.4 to 51.3 deg over the four corners (not yet in CI; `signoff run signoff/stage1.toml --only faults` on a copy with the entry added there) |
 | `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | **not caught**: listed in `signoff/pending` |
 
 `ota_miller_bypass` was caught (`loop2_pm_hold` at 55.2 to 57.9 deg) while the converter benches
@@ -417,7 +420,8 @@ records run outside CI:
   sequences with which the logic bench checks the sequencer's correction bit for bit.
 - `flow/` holds the sequencer's flow script and its settings.
 - `doc/datasheet.rst` is the datasheet, with its plots in `doc/` (`scripts/plots.py`).
-- `layout/stage1.py` draws stage 1; `signoff/stage1.toml` holds its DRC, LVS, extraction and loop rows.
+- `layout/stage1.py` draws stage 1 with the sizes that `layout/netlist.py` reads from `cells/`;
+  `signoff/stage1.toml` holds its DRC, LVS, extraction and loop rows.
 - `tests/faults/` holds the planted faults, each a patch that signoff applies to a copy.
 - `signoff/adc.toml` lists the cells and benches and includes the specification's limits;
   `benches/crossings.toml` adds the crossing corners for `make crossings`.
