@@ -126,7 +126,7 @@ def mos_size(device, path):
 
 def side_of(device, path):
     w, l = sizes(device, ("w", "l"), path)
-    if value(w) != value(l):
+    if value(w, device.where) != value(l, device.where):
         raise NetlistError(f"{device.where}: {path} is drawn as a square, but has w={w} l={l}")
     return microns(w, device.where)
 
