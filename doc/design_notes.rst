@@ -730,7 +730,11 @@ Planted faults
   ``--only faults`` on a copy of b31ba57 with the entry added to that file). The same build would
   let ``ota_miller_bypass`` be caught too: its patched wiring is drawn, LVS matches, and
   ``loop2_pm_hold`` reads 56.6 deg at tt against 72.9 deg without it (``signoff sim
-  signoff/adc.toml loop2 --corner tt`` on patched and clean copies). Its entry is unchanged.
+  signoff/adc.toml loop2 --corner tt`` on patched and clean copies). Its entry now carries the
+  same build. On a copy with the patch applied and stage 1 redrawn and re-extracted (``make -s
+  layout extracted``), ``loop2_pm_hold`` read 56.6, 57.8, 55.2 and 54.8 deg at tt, ss_cold,
+  ss_hot and ff_hot against 60 (``signoff sim signoff/adc.toml loop2`` at the four corners), so
+  its row in ``signoff/pending`` was removed.
 
 Offset under mismatch
 ---------------------

@@ -369,14 +369,14 @@ the listed miss. The table gives the figures of the run of 9519231.
 | `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 55.6 deg at ss_hot, and under 60 deg at one more corner (four values from 55.6 to 61.1 deg) |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC: 4 errors of the latch-up rule LU.a |
 | `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` at 45.4 to 51.3 deg over the four corners (not yet in CI; `signoff run signoff/stage1.toml --only faults` on a copy with the entry added there) |
-| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors | **not caught**: listed in `signoff/pending` |
+| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors, redrawn and re-extracted in its build | `loop2_pm_hold` at 54.8 to 57.8 deg over the four corners (not yet in CI; `signoff sim signoff/adc.toml loop2` on a patched and rebuilt copy) |
 
 `ota_miller_bypass` was caught (`loop2_pm_hold` at 55.2 to 57.9 deg) while the converter benches
-simulated the stage 1 schematic. Since they simulate its extracted netlist, a patch to
-`cells/ota.spice` changes stage 1's schematic too; signoff then finds that the extracted netlist
-no longer matches it and gives no value for any bench that holds stage 1, so the fault cannot move
-its row (CI run of 8163b8e). It stays in as a listed miss, and `stage2_feedback_switch` carries the
-loop fault in stage 2's own file.
+simulated the stage 1 schematic. Once they simulated its extracted netlist, a patch to
+`cells/ota.spice` changed stage 1's schematic too, signoff found that the extracted netlist no
+longer matched it, and no bench holding stage 1 gave a value (CI run of 8163b8e). Since the layout
+script reads its sizes and nets from the netlists, the two OTA faults redraw and re-extract stage 1
+in their build, so the extracted netlist follows the patch.
 
 ## Running it
 
