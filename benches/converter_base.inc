@@ -9,6 +9,9 @@
 * to 24 s and moved the residue figure by under 1 ppm at tt and ss_cold.
 .option rshunt=1e12
 
+* KLU in place of Sparse 1.3 took a fifth less CPU time for the same time points and figures.
+.option klu
+
 * SUPPLIES
 * Every bench source rises from 0 V in the first 0.4 us, so the operating point is the
 * trivial one at zero and the converter powers up in reset, as on the chip.

@@ -368,7 +368,7 @@ the listed miss. The table gives the figures of the run of 9519231.
 | `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 90.7 to 137.4 LSB |
 | `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 55.6 deg at ss_hot, and under 60 deg at one more corner (four values from 55.6 to 61.1 deg) |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC: 4 errors of the latch-up rule LU.a |
-| `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` at 45.4 to 51.3 deg over the four corners (not yet in CI; `signoff run signoff/stage1.toml --only faults` on a copy with the entry added there) |
+| `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` in `signoff/stage1.toml` at 45.4 to 51.3 deg over the four corners (`signoff run signoff/stage1.toml` on 17f34ad with the entry moved there; not yet in CI) |
 | `ota_miller_bypass` | the Miller capacitors skip the nulling resistors, redrawn and re-extracted in its build | `loop2_pm_hold` at 54.8 to 57.8 deg over the four corners (not yet in CI; `signoff sim signoff/adc.toml loop2` on a patched and rebuilt copy) |
 
 `ota_miller_bypass` was caught (`loop2_pm_hold` at 55.2 to 57.9 deg) while the converter benches
