@@ -5,14 +5,14 @@ iib avdd ibias 10u
 vtop top 0 2.1 ac 1
 vbot bot 0 0.9 ac 1
 xladder top bot tap3 tap5 tap6 tap7 tap9 0 refladder
-xdut tap6 vcm ibias avdd 0 cmbuf
+xdut tap6 vcm ibias avdd avdd 0 cmbuf
 
 * OPERATING POINT
 * The PSP devices need a start near the answer for plain Newton to converge.
 * Gmin and source stepping are off. ngspice still tries a transient operating
 * point when Newton fails, and that shows up as an output far from its input.
 .option gminsteps=0 srcsteps=0 itl1=1000
-.nodeset v(ibias)=0.88 v(xdut.vbp)={vdd-1.03} v(xdut.vcn)=1.24 v(xdut.vcp)={vdd-1.5}
+.nodeset v(ibias)=0.88 v(xdut.db)=0.88 v(xdut.vbp)={vdd-1.03} v(xdut.vcn)=1.24 v(xdut.vcp)={vdd-1.5}
 .nodeset v(vcm)=1.5 v(xdut.tail)=0.66 v(xdut.d1)=0.9 v(xdut.m1)=0.33 v(xdut.m2)=0.33
 .nodeset v(xdut.f1)={vdd-0.41} v(xdut.f2)={vdd-0.41}
 .nodeset v(tap3)=1.2 v(tap5)=1.4 v(tap6)=1.5 v(tap7)=1.6 v(tap9)=1.8

@@ -7,7 +7,7 @@
 xbias ib_ota1 ib_ota2 ib_ref ib_cm avdd avss bias
 xrefbuf vrefp_ext vrefn_ext vrefp vrefn ib_ref avdd avss refbuf
 xladder vrefp vrefn tap3 tap5 tap6 tap7 tap9 avss refladder
-xcmbuf tap6 vcm ib_cm avdd avss cmbuf
+xcmbuf tap6 vcm ib_cm cm_preset_enb avdd avss cmbuf
 
 * CONTROL BUFFERS AND DRIVERS
 * The kit's buffers stand for the sequencer's output cells, so every driver sees a real gate.
