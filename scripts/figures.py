@@ -267,6 +267,14 @@ def gain_error_ppm(positive, negative):
     return float(np.max(np.abs(gains / 2 - 1)) * 1e6), gains
 
 
+def first_cycle_step_ppm(gains):
+    """First cycle's gain against the mean of the later cycles, in ppm of the ideal gain of 2."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.size < 2:
+        raise FigureError(f"{gains.size} cycle gains, at least 2 expected")
+    return float(abs(gains[0] - gains[1:].mean()) / 2 * 1e6)
+
+
 def residue_figures(waves):
     conversions = residues_by_conversion(waves, 5)
     if len(conversions) != 2:
@@ -279,6 +287,7 @@ def residue_figures(waves):
     figures = {f"gain_cycle{index + 1}": float(gain) for index, gain in enumerate(gains)}
     figures["residue_first_mv"] = float(positive[0] - negative[0]) * 1e3
     figures["gain_error_ppm"] = error
+    figures["first_cycle_step_ppm"] = first_cycle_step_ppm(gains)
     return figures
 
 

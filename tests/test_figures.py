@@ -185,6 +185,27 @@ def test_gain_error_picks_the_worst_cycle_in_either_order():
         assert error == pytest.approx(500, rel=1e-2)
 
 
+def test_first_cycle_step_of_known_size_in_either_order():
+    for step in (100e-6, -100e-6):
+        gains = [2 * (1 + step), 2 * (1 + 300e-6), 2 * (1 + 300e-6), 2 * (1 + 300e-6)]
+        positive = [0.004]
+        for gain in gains:
+            positive.append(positive[-1] * gain)
+        negative = [-value for value in positive]
+        for order in ((positive, negative), (negative, positive)):
+            result = figures.residue_figures(residue_waves(order))
+            assert result["first_cycle_step_ppm"] == pytest.approx(abs(step - 300e-6) * 1e6, rel=1e-3)
+
+
+def test_first_cycle_step_ignores_a_steady_gain_error():
+    assert figures.first_cycle_step_ppm([2.001, 2.001, 2.001]) == pytest.approx(0, abs=1e-6)
+
+
+def test_first_cycle_step_needs_later_cycles():
+    with pytest.raises(figures.FigureError):
+        figures.first_cycle_step_ppm([2.001])
+
+
 def test_residue_needs_two_conversions():
     with pytest.raises(figures.FigureError):
         figures.residue_figures(residue_waves([[0.008 * 2 ** cycle for cycle in range(5)]]))
