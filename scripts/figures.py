@@ -23,6 +23,7 @@ CODE_DELAY = 100e-9           # read the code half a clock after done rises
 RESIDUE_LEAD = 2e-9           # read a residue just before its add phase ends
 DOUBLING_LIMIT = 0.18         # residues above this may have met a comparator threshold
 MIN_CONVERSION = 1e-6         # a conversion takes 6.6 us; done never follows its start sooner
+FIRST_CYCLE_CLOCKS = 5        # sample, add, refuge, store and add: the clocks up to the first cycle's residue
 
 # ngspice notes that an operating point needed more than plain Newton iteration
 STEPPING_NOTES = ("gmin stepping", "source stepping", "Transient op started")
@@ -275,6 +276,29 @@ def first_cycle_step_ppm(gains):
     return float(abs(gains[0] - gains[1:].mean()) / 2 * 1e6)
 
 
+def first_conversion_cm_mv(waves):
+    """Worst difference of stage 1's output common mode between the first two conversions.
+
+    Each clock from the start of a conversion to the end of its first cycle is averaged, and the
+    first conversion's clocks are compared with the second's.
+    """
+    time = vector(waves, "time")
+    common = (vector(waves, "v(xadc.o1p)") + vector(waves, "v(xadc.o1n)")) / 2
+    starts = conversion_starts(waves)
+    add_ends = falling_edges(time, logic_level(waves, "v(c1_fb)"))
+    if starts.size < 2:
+        raise FigureError(f"{starts.size} conversions, at least 2 expected")
+    means = []
+    for start in starts[:2]:
+        ends = add_ends[add_ends > start][:2]
+        if ends.size < 2:
+            raise FigureError("a conversion ends before its first cycle")
+        period = (ends[1] - ends[0]) / 3
+        means.append([mean_over(time, common, start + clock * period, start + (clock + 1) * period)
+                      for clock in range(FIRST_CYCLE_CLOCKS)])
+    return float(np.max(np.abs(np.subtract(means[0], means[1]))) * 1e3)
+
+
 def residue_figures(waves):
     conversions = residues_by_conversion(waves, 5)
     if len(conversions) != 2:
@@ -288,6 +312,7 @@ def residue_figures(waves):
     figures["residue_first_mv"] = float(positive[0] - negative[0]) * 1e3
     figures["gain_error_ppm"] = error
     figures["first_cycle_step_ppm"] = first_cycle_step_ppm(gains)
+    figures["first_conversion_cm_mv"] = first_conversion_cm_mv(waves)
     return figures
 
 

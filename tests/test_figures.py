@@ -206,6 +206,32 @@ def test_first_cycle_step_needs_later_cycles():
         figures.first_cycle_step_ppm([2.001])
 
 
+def shift_common_mode(waves, begin, end, volts):
+    inside = (waves["time"] >= begin) & (waves["time"] < end)
+    waves["v(xadc.o1p)"][inside] += volts
+    waves["v(xadc.o1n)"][inside] += volts
+
+
+def test_first_conversion_cm_picks_the_worst_clock_in_either_order():
+    residues = [0.008 * 2 ** cycle for cycle in range(5)]
+    for first, second in ((0.5e-3, 2e-3), (2e-3, 0.5e-3)):
+        for conversion in (0, 1):
+            waves = residue_waves([residues, [-value for value in residues]])
+            origin = 4e-6 * conversion + 0.5e-6
+            shift_common_mode(waves, origin + CLOCK, origin + 2 * CLOCK, first)
+            shift_common_mode(waves, origin + 3 * CLOCK, origin + 4 * CLOCK, second)
+            assert figures.first_conversion_cm_mv(waves) == pytest.approx(2.0, rel=2e-2)
+
+
+def test_first_conversion_cm_ignores_later_cycles():
+    residues = [0.008 * 2 ** cycle for cycle in range(5)]
+    waves = residue_waves([residues, [-value for value in residues]])
+    shift_common_mode(waves, 0.5e-6 + 6 * CLOCK, 0.5e-6 + 9 * CLOCK, 0.01)
+    assert figures.first_conversion_cm_mv(waves) == pytest.approx(0, abs=1e-6)
+    result = figures.residue_figures(waves)
+    assert result["first_conversion_cm_mv"] == pytest.approx(0, abs=1e-6)
+
+
 def test_residue_needs_two_conversions():
     with pytest.raises(figures.FigureError):
         figures.residue_figures(residue_waves([[0.008 * 2 ** cycle for cycle in range(5)]]))
