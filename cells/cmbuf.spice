@@ -1,11 +1,9 @@
 .subckt cmbuf in vcm ibias preset_b avdd avss
 
 * BIAS
-* While cm_preset is asserted only xmb0 takes the reference current, so every current in the buffer
-* is about five times its normal value and VCM with its 20 pF follows the ladder within the reset.
-* At the normal 28 uA of ss_hot it slews at 1.1 V/us and settles 1.7 us after the supplies.
-* xmb0b is 3.8u rather than 4u because the 1u device carries more current per width, and 3.8u keeps
-* the buffer's current at or above that of the former 5u diode at every corner.
+* In reset (preset_b low) only xmb0 takes the reference current, so every current in the buffer is
+* about five times its normal value and VCM settles within the reset after power-up. xmb0b is 3.8u
+* because a 1u device carries more current per width than the former single 5u diode.
 xmb0 ibias ibias avss avss sg13_hv_nmos w=1u l=2u ng=1        ; reference diode in preset, long for mirror accuracy
 xmb0b db ibias avss avss sg13_hv_nmos w=3.8u l=2u ng=1        ; joins xmb0 outside preset, 10 uA in all
 xsw0 db preset_b ibias avss sg13_hv_nmos w=2u l=0.45u ng=1    ; closed outside preset
