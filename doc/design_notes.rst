@@ -382,6 +382,102 @@ Residue gain
   moved E1 - E0 from 5.87 to 4.56 ns and the slowest driver from 13.9 to 12.0 ns. How the new
   edges raise the frozen charge is not broken down yet.
 
+Power-up
+--------
+
+- On the extracted stage 1 the first cycle of the residue deck's first conversion at ss_hot had a
+  gain of 2.0024 against 1.9983 to 1.9989 for the later cycles (CI run of 9519231). We ran copies
+  of the residue deck at ss_hot as ``signoff sim signoff/adc.toml residue --corner ss_hot --at
+  c2_scale=1`` writes it for commit bc0dd9c, with reset release, start and inputs moved by whole
+  clocks and with the bias lines, VREFP, VREFN, VCM, both CMFB control nodes and both stages'
+  outputs saved, one ``ngspice -b`` run each. CPU is user time on a shared machine.
+
+  ======================  ====================================  ==========  ==========  =======
+  first conversion's      cycle gains                           gain        first       CPU
+  start after supplies                                          error       cycle step
+  ======================  ====================================  ==========  ==========  =======
+  0.75 us (as in CI)      2.00244, 1.99828, 1.99884, 1.99893    1218 ppm    1877 ppm    504 s
+  2.95 us                 1.99896, 1.99899, 1.99895, 1.99895    526 ppm     2.6 ppm     604 s
+  9.95 us                 1.99896, 1.99898, 1.99895, 1.99895    527 ppm     1.6 ppm     935 s
+  ======================  ====================================  ==========  ==========  =======
+
+  The first cycle step is the first cycle's gain against the mean of the later cycles, in ppm of
+  the gain of 2. The 2.95 and 9.95 us runs agree within 2 ppm in every cycle, so a slow tail of
+  the extracted loop is ruled out, and the first conversion simply starts before the blocks have
+  settled.
+- Cause: VCM settles last. In the 9.95 us run, with reset held, the clock means of the bias core
+  and the OTA bias lines stay within 1 mV of their final value from 0.3 us after the supplies
+  reach full value, the reference and common-mode bias lines, VREFP and VREFN from 0.5 us, and
+  VCM only from 1.7 us (0.1 mV from 2.1 us). Both stages' CMFB control nodes and output common
+  modes follow VCM. The common-mode buffer slews its 20 pF with its folded current, 28 uA at
+  ss_hot or 1.1 V/us, and starts only once the ladder tap rises with the reference buffers. In the 0.75 us run VCM was 0.79 V when cm_preset fell and 1.26 V at the end
+  of the first sample. At the other corners VCM was still slewing when cm_preset fell, at 1.39 V
+  (tt), 1.46 V (ss_cold) and 1.38 V (ff_hot), from copies of the same deck stopped at 2.6 us.
+- Fix: the buffer runs at about five times its current while cm_preset is asserted. Its
+  reference diode is split into 1u and 3.8u parts, and a switch driven by cm_preset_enb takes the
+  larger part out in reset, so every mirror in the buffer scales together. Copies of the deck at
+  ss_hot stopped at 2.6 us compared the variants with the 2.95 us run at the same clock:
+
+  ==================================================  ===========  ===========  ===========
+  variant                                             VCM when     VCM after    VCM at end
+                                                      preset falls the release  of sample
+  ==================================================  ===========  ===========  ===========
+  none                                                -718 mV      -598 mV      -256 mV
+  buffer at five times, 1u and 4u diode               +0.75 mV     +1.7 mV      +0.10 mV
+  buffer at five times, 1u and 3.8u diode (kept)      +0.75 mV     +1.7 mV      +0.05 mV
+  buffer at three times                               -20 mV       -3.1 mV      -0.32 mV
+  four more bias units into the buffer's diode        +0.65 mV     +3.8 mV      -0.04 mV
+  ==================================================  ===========  ===========  ===========
+
+  The bias-side variant turned its extra units off through a drain switch, whose gate charge
+  kicked the shared PMOS gate line, so the OTA bias line dipped 7.5 mV just before the first
+  sample. Four more units into the reference buffers as well settled VCM by 0.4 us after the
+  supplies, but VREFP fell 50 mV when they were switched off. Both were dropped.
+- The 1u part carries more current per width than the former single 5u diode, so 1u and 4u lowered
+  the buffer's current by 1.5% at tt and 3.2% at ss_cold. With 3.8u the ``cmbuf`` bench gives at
+  least the former current at every corner (``signoff sim signoff/adc.toml cmbuf --corner C``):
+
+  ==========  ===============  ===============  ==============  ==============
+  corner      current before   current after    UGB before      UGB after
+  ==========  ===============  ===============  ==============  ==============
+  tt          123.9 uA         126.6 uA         2.39 MHz        2.42 MHz
+  ss_cold     122.7 uA         123.1 uA         2.38 MHz        2.38 MHz
+  ss_hot      122.4 uA         126.9 uA         1.75 MHz        1.79 MHz
+  ff_hot      124.9 uA         129.4 uA         2.25 MHz        2.31 MHz
+  ==========  ===============  ===============  ==============  ==============
+
+  The phase margin stays at 89.0 to 89.2 deg and the VCM error at 0.08 to 0.11 mV. In reset the
+  buffer draws about five times its 0.12 mA. The power row is read over conversions and the loop
+  decks use a bench VCM, so neither moves.
+- The row ``first_conversion`` holds the residue deck's first conversion, whose second conversion
+  runs on settled blocks. Its figure is the worst difference of stage 1's output common mode
+  between the two conversions, clock by clock from the sample clock to the end of the first
+  cycle. The first cycle step is printed too but gates nothing, because at ss_cold the one-cycle
+  gain falls from cycle to cycle in a settled conversion as well (141 ppm in a copy of the deck
+  with the first conversion at 2.95 us and the 1u and 4u diode). Figures before the fix are from
+  the raw files of the CI run of 9519231, after it from ``signoff sim signoff/adc.toml residue
+  --corner C --at c2_scale=1`` on commit f703b1d (ff_hot on dbdf858, the same circuit):
+
+  ==========  =================  =================  =================
+  corner      gain error         first cycle step   first_conversion
+  ==========  =================  =================  =================
+  tt          509 to 510 ppm     54 to 0.4 ppm      5.9 to 0.34 mV
+  ss_cold     1519 to 1519 ppm   289 to 131 ppm     3.1 to 0.29 mV
+  ss_hot      1218 to 528 ppm    1877 to 5.8 ppm    352 to 0.26 mV
+  ff_hot      405 to 317 ppm     84 to 6.1 ppm      7.1 to 0.37 mV
+  ==========  =================  =================  =================
+
+  Against the runs after the fix (at ss_cold, against the settled copy) the first cycle step
+  moved by about 47 ppm per mV of this difference at ss_cold and by 5 to 11 ppm per mV at the
+  other corners, so the 1 mV limit keeps the power-up
+  share within the 50 ppm of the budget for settling and the reference. The row needs no
+  simulation of its own.
+- With this fix a conversion started 0.75 us after AVDD and DVDD reach full value, with rst_n
+  released 0.45 us after them, meets the row at every corner, and its code is valid at done,
+  7.5 us after the supplies reach full value. The boost ends when cm_preset falls, two clocks
+  after rst_n rises, and VCM at ss_hot is within 1 mV only from 0.6 us after the supplies, so
+  rst_n must not be released earlier.
+
 Error model
 -----------
 
