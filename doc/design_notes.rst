@@ -472,6 +472,11 @@ Power-up
   other corners, so the 1 mV limit keeps the power-up
   share within the 50 ppm of the budget for settling and the reference. The row needs no
   simulation of its own.
+- The offset deck's only conversion is also the first after power-up. Without mismatch
+  (``signoff sim signoff/adc.toml offset --corner C --samples 0`` on commit f703b1d, and a copy
+  of the same deck with the former buffer) the offset moved from +0.195 to -0.061 LSB at ss_hot,
+  from -0.116 to -0.120 LSB at tt and from -0.393 to -0.397 LSB at ff_hot. The two new devices
+  change the order of the mismatch draws, so the five seeds of CI are new draws.
 - With this fix a conversion started 0.75 us after AVDD and DVDD reach full value, with rst_n
   released 0.45 us after them, meets the row at every corner, and its code is valid at done,
   7.5 us after the supplies reach full value. The boost ends when cm_preset falls, two clocks
