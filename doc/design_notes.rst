@@ -700,6 +700,32 @@ Bench time
   in 578 s against 1,018 s. In ``benches/convert.inc`` it stopped the rails deck at tt with
   "timestep too small" at 4.81 us (node vrefp_ext), so it is not kept. This is the fourth
   attempt on the run time, and CI stays near 77 minutes.
+- Fifth attempt on the run time: the solver and the truncation tolerance. With ``rusage all`` and
+  a stop at each conversion boundary, the edges deck at tt spent 79% of its time loading the
+  devices and 8% factoring, and every conversion cost about the same (25,500, 23,900, 24,700
+  and 24,900 time points for the four conversions, 2,900 for the power-up). 28% of the time
+  points were rejected. Copies of the decks as signoff wrote them in the CI run of 9519231, run
+  with ``ngspice -b`` beside 6 to 20 other runs (CPU is user time):
+
+  =====================================  ===========  ===========  ===========================
+  run                                    Sparse 1.3   KLU          figure, Sparse and KLU
+  =====================================  ===========  ===========  ===========================
+  edges deck, tt                         1,837 s      1,441 s      the same codes and power
+  edges deck, ss_cold                    1,857 s      1,486 s      the same codes and power
+  residue, tt                            562 s        441 s        508.881 and 508.853 ppm
+  offset, ff_hot, seed 2                 236 s        183 s        -1.054 and -1.054 LSB
+  =====================================  ===========  ===========  ===========================
+
+  Both solvers took the same time points and iterations to within 0.1%. So every deck that
+  includes ``benches/converter_base.inc`` runs on KLU. ``itl4`` at 6, 20 and 40 changed
+  nothing in a one-conversion copy at tt (105,859 iterations each), so no point is rejected for
+  want of Newton iterations and the rejections come from the truncation error, which ngspice
+  holds at ``trtol=1`` for the XSPICE devices. ``set xtrtol=4`` cut that copy from 415 to 299 s,
+  the residue deck at tt to 328 s (500.9 ppm) and the offset seed to 127 s (-1.045 LSB), but
+  the whole convert bench at tt (``signoff sim`` on a copy of d2df667 with the setting in every
+  conversion deck) stopped with "timestep too small" in both conversion decks at 10.21 us and
+  in the cycle deck at 7.21 us (node vrefp_ext), so it is not kept. ``xtrtol=2`` saved only 8
+  to 10% in the same copies and was not run on the whole benches.
 
 
 Stage 1 layout
@@ -857,3 +883,19 @@ Offset under mismatch
   gave -2.36 to +0.26 mV, so the drivers alone do not explain it. The budget is a sigma of
   0.2 LSB. Which devices set the spread is not found yet, and the row is listed in
   ``signoff/pending``.
+- Most of the mean of those seeds is systematic. The offset deck of the CI run of 9519231 with
+  the kit's plain model sections in place of the mismatch sections (``ngspice -b`` on copies,
+  seed 1 of each corner, KLU) gives an input-referred offset of -0.564 mV at tt, -0.160 mV at
+  ss_cold, +0.164 mV at ss_hot and -1.215 mV at ff_hot (-0.24, -0.07, +0.07 and -0.52 LSB
+  before the quantizer's 1/8 LSB), against the 0.1 LSB budget for the drawn stage's
+  systematic offset. The same deck with the mismatch sections but every device's ``mm_ok`` at 0
+  gives -1.2146 mV at ff_hot, the plain figure. With the cmbuf preset current of the power-up
+  fix the figures move by under 0.02 LSB at tt and ff_hot (see Power-up).
+- Mismatch turned on by block group (``mm_ok=0`` on every device outside the group, ff_hot,
+  seed 2, which gives -2.763 mV with every device drawn) gave -1.356 mV with stage 1's OTA
+  alone, -0.074 mV with stage 1's switches alone, -1.225 mV with its capacitors alone, -0.939 mV
+  with stage 2 alone and -1.217 and -1.219 mV with the comparators or the remaining blocks
+  alone, and -1.910 mV with all of stage 1. Taken from the -1.215 mV without mismatch, the
+  parts add up to +0.05 mV, not to the whole, so the draws of the remaining devices change with
+  the group and each group run is a draw of its own. A sigma per group needs several seeds per
+  group, which were not run.
