@@ -75,6 +75,14 @@ procedure and every row of the specification with its worst figure, source and r
 | 10 | +Vref/2 from taps 9/12 and 3/12 | ideal 767.5 |
 | 11 | -Vref/2 from taps 3/12 and 9/12 | ideal 255.5 |
 
+After power-up, rst_n may be released 0.45 us after AVDD and DVDD reach full value and start
+raised at 0.75 us, and the first code is valid at done, 7.5 us after the supplies reach full value
+(ss_hot, the slowest corner, with the benches' 0.4 us supply ramp and the 5 MHz clock). While
+cm_preset is high, two clocks beyond the release of rst_n, the common-mode buffer runs at about
+five times its current, so VCM is within 1 mV 0.6 us after the supplies reach full value. rst_n
+must not be released earlier. The `first_conversion` row holds the first conversion's common mode
+against the second's at every corner.
+
 D is the sum of the eleven decisions d(k)·2^(11-k). In the normal mapping every code edge sits
 1/8 LSB below its ideal place, so the offset figure carries +1/8 LSB. With the input shorted the
 code carries D itself about 512, so a tester can read offset and noise well below one LSB.
