@@ -243,16 +243,19 @@ NEAR_WIDTH = 40 * COLUMN  # bundle between the arrays and the switches
 # xp couples more to o1p than to o1n outside the bundle, so the o1n trunk is placed three
 # columns nearer xp than o1p (s1p is only a spacer) to even out the two.
 NEAR = ["xp", "c0p", "c1p", "o1n", "c2p", "s1p", "o1p"]  # the outputs have a trunk on each side
+DRAINS = ("d1p", "d1n")  # the input pair's drains, which cross the axis in the pair's channel
 FAR_ONE = ["c2tp"]
 FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_b", "join", "join_b",
            "c0in", "c0in_b", "c0cm", "c0cm_b", "c0tp", "c0tp_b", "c0tn", "c0tn_b", "c0rp", "c0rp_b",
            "c0rn", "c0rn_b", "c1fb", "c1fb_b", "c1cm", "c1cm_b", "c1o2", "c1o2_b", "c2fb", "c2fb_b",
            "c2cm", "c2cm_b"]
 # the summing nodes and C2's top plates take the lowest tracks, for the shortest stubs
-# The OTA's own inverter outputs swing rail to rail every clock. By name they fell beside ct and
-# md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common mode by 65 mV at
-# each CMFB clock edge, so they take the next tracks, beside the supplies.
-LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1, "cc_lo": 2, "cm2_b": 2}
+# The CMFB clocks and the OTA's own inverter outputs swing rail to rail every clock. By name they
+# fell beside ct and md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common
+# mode by 65 mV at each CMFB clock edge, so they take the next tracks, beside the supplies. For
+# the same reason their trunks are the outermost of the near bundle, away from md's.
+LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1, "cc_lo": 2, "cm2_b": 2, "cm1": 2, "cm2": 2}
+CLOCKS = ["cm_preset", "cm2", "cm2_b", "cc_lo"]
 LABELS = {"vctrl": "xota_vctrl", "d1p": "xota_d1p", "d1n": "xota_d1n"}
 
 # LAYERS
@@ -618,14 +621,14 @@ for row in rows:
         own = net if net in P_NETS or net not in MIRROR else MIRROR[net]
         if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE:
             near.append(own)
+near = [net for net in near if net not in CLOCKS] + [net for net in near if net in CLOCKS]
 assert len(near) <= NEAR_WIDTH / COLUMN, len(near)
 far_edge = min(x for row in rows for _, x, _, _ in row.items) - 2.0
 trunk_x = {}  # (net, side) -> x, side -1 left, +1 right
 for index, net in enumerate(near):
     x = 3.5 * PITCH + 1.5 + index * COLUMN
     trunk_x[(net, -1)] = -x
-    if net in MIRROR:
-        trunk_x[(MIRROR[net], 1)] = x
+    trunk_x[(MIRROR.get(net, net), 1)] = x
 for index, net in enumerate(FAR_ONE + FAR_TWO):
     x = -far_edge + index * COLUMN
     trunk_x[(net, -1)] = -x
@@ -644,6 +647,19 @@ def clash(spans, others):
     return any(not (a > d + 0.8 or c > b + 0.8) for a, b, _ in spans for c, d, *_ in others)
 
 
+# A net that both halves share is drawn as if each of its points had a partner across the axis,
+# so that its track runs over both halves alike. A near net joins its two trunks in every row,
+# since only the crossing row joins those of a far net.
+def mirrored_spans(net, xs, trunks):
+    inner, outer = min(abs(x) for x in xs), max(abs(x) for x in xs)
+    if not trunks:
+        return [(-outer, outer, None)]
+    reach = max(outer, trunks[1])
+    if inner <= 0.4 or net not in FAR_TWO:
+        return [(-reach, reach, 0)]
+    return [(-reach, -min(inner, trunks[1]), -1), (min(inner, trunks[1]), reach, 1)]
+
+
 turns = 0
 for row in rows:
     row.pieces = {}
@@ -652,6 +668,8 @@ for row in rows:
         trunks = trunks_of(net)
         if row is crossing:
             spans = [(trunks[-1], trunks[1], 0)]
+        elif net not in MIRROR:
+            spans = mirrored_spans(net, xs, trunks)
         elif len(trunks) == 2:
             spans = []
             for side in (-1, 1):
@@ -685,21 +703,29 @@ for row in rows:
     # node or capacitor plate runs beside them. Nothing else shares these tracks. In the crossing
     # row the outputs do the same, since every control line crosses there beside them, and the
     # edge of s1u on one output alone is sampled onto the summing node as the unity switch opens.
+    # Where the input pair's drains cross each other they take the next two tracks, with a shield
+    # above, so that each has the other on one side and ground on the other.
     row.shields = []
-    guarded = ("o1p", "o1n") if row is crossing else ("xp", "xn")
-    if any(net in row.pieces for net in guarded):
+    groups = [("o1p", "o1n")] if row is crossing else [("xp", "xn")]
+    if row is not crossing and all(net in row.pieces for net in DRAINS) and clash(*(row.pieces[net] for net in DRAINS)):
+        groups.append(DRAINS)
+    for guarded in groups:
+        if not any(net in row.pieces for net in guarded):
+            continue
         summing = sorted((lane for lane in lanes if lane[0] in guarded), key=order)
         lanes = [lane for lane in lanes if lane[0] not in guarded]
-        row.shields.append(0)
-        used.append([])
+        if not row.shields:
+            row.shields.append(0)
+            used.append([])
+        shield = len(used) - 1
         for net, side, spans in summing:
-            if len(used) == 1 or clash(spans, used[-1]):
+            if len(used) - 1 == shield or clash(spans, used[-1]):
                 used.append([])
             used[-1].extend((a, b) for a, b, _ in spans)
             row.track[(net, side)] = len(used) - 1
         row.shields.append(len(used))
         used.append([])
-        used = [[(-1e6, 1e6)] for _ in used]
+    used = [[(-1e6, 1e6)] for _ in used]
 
     for net, side, spans in sorted(lanes, key=order):
         index = next((index for index, taken in enumerate(used) if not clash(spans, taken)), len(used))
