@@ -14,6 +14,12 @@ MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 # LVS joins parallel fingers.
 FINGER_MAX = 12  # switch fingers, so that a switch fits beside a capacitor row
 ONE_FINGER = {"xsup", "xsxp"}  # PMOS halves kept as one finger, with a tie strip above and below
+# The open join switch lies across C2 from c2tp to the summing node, and its facing Metal1
+# stripes alone coupled 1.23 fF. Its stripes take Metal1 and contacts on their top micron only,
+# so that they face each other there alone at any width. The diffusion carries the rest, which
+# adds series resistance that a capacitance-only extraction does not show.
+SHORT_CONTACT = {"xsjp"}
+CONTACTED = 1.0  # contacted length of each stripe of a short-contact switch
 
 # SWITCH PAIRS
 # P half to N half. The tgate's a is the inner net and faces the arrays.
@@ -266,6 +272,7 @@ top = ly.create_cell("stage1")
 GATPOLY = ly.layer(5, 0)
 CONT = ly.layer(6, 0)
 M1 = ly.layer(8, 0)
+M1_PIN = ly.layer(8, 2)
 VIA1 = ly.layer(19, 0)
 M2 = ly.layer(10, 0)
 VIA2 = ly.layer(29, 0)
@@ -327,19 +334,36 @@ def stack(x, y, upper):
 tapped = {}
 
 
-def mos(kind, w, l, ng, jog=False):
+def mos(kind, w, l, ng, jog=False, short=False):
     """The device with its gates strapped below, a tie strip under it, and its terminals:
-    ("sd", i) for the i-th diffusion stripe, "g" and "b", each a point that takes a Via1."""
-    key = (kind, w, l, ng, jog)
+    ("sd", i) for the i-th diffusion stripe, "g" and "b", each a point that takes a Via1.
+    A short device has Metal1 and contacts on the top of its stripes only."""
+    key = (kind, w, l, ng, jog, short)
     if key in tapped:
         return tapped[key]
     device = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=f"{um(w)}u", l=f"{um(l)}u", ng=ng)
     finger = w / ng
     dbox = device.dbbox()
-    cell = ly.create_cell(f"{kind}_{um(w)}_{um(l)}_{ng}{'_jog' if jog else ''}".replace(".", "p"))
+    suffix = ("_jog" if jog else "") + ("_short" if short else "")
+    cell = ly.create_cell(f"{kind}_{um(w)}_{um(l)}_{ng}{suffix}".replace(".", "p"))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     terms = []
     stripes = [b for b in shapes_of(device, M1) if b.height() > 0.5]
+    if short and finger > CONTACTED:
+        # Whole contacts only, with Metal1 ending 0.06 um below the lowest one kept.
+        kept = [c for c in shapes_of(device, CONT) if c.bottom >= finger - CONTACTED]
+        end = min(c.bottom for c in kept) - 0.06
+        cut = pya.Region()
+        for stripe in stripes:
+            cut.insert(pya.DBox(stripe.left - 0.1, stripe.bottom - 0.1, stripe.right + 0.1, end).to_itype(ly.dbu))
+        cell.flatten(False)
+        for layer in (M1, M1_PIN):
+            trimmed = pya.Region(cell.shapes(layer)) - cut
+            cell.shapes(layer).clear()
+            cell.shapes(layer).insert(trimmed)
+        contacts = pya.Region(cell.shapes(CONT)).outside(cut)
+        cell.shapes(CONT).clear()
+        cell.shapes(CONT).insert(contacts)
     for index, stripe in enumerate(stripes):
         terms.append((("sd", index), stripe.center().x, finger - 0.35))
     # A switch's inner stripe takes its via 0.9 um further in, away from the outer net's stub.
@@ -438,8 +462,8 @@ def new_row(name):
     return rows[-1]
 
 
-def mos_pair(row, x, kind, w, l, ng, nets, n_nets, jog=False):
-    cell, terms = mos(kind, w, l, ng, jog)
+def mos_pair(row, x, kind, w, l, ng, nets, n_nets, jog=False, short=False):
+    cell, terms = mos(kind, w, l, ng, jog, short)
     return row.pair(cell, x, terms, mos_nets(*nets), mos_nets(*n_nets))
 
 
@@ -521,7 +545,7 @@ def switch_row(row, entries):
     x = switch_x
     for name, kind in entries:
         kind, w, l, ng, p_nets, n_nets = switch_pair(name, kind)
-        x += mos_pair(row, x, kind, w, l, ng, p_nets, n_nets, jog=True) + GAP
+        x += mos_pair(row, x, kind, w, l, ng, p_nets, n_nets, jog=True, short=name in SHORT_CONTACT) + GAP
 
 
 # The cross switch sits inside the unity switch, so that the xp and xn tracks end at the unity
