@@ -256,12 +256,19 @@ FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_
            "c0rn", "c0rn_b", "c1fb", "c1fb_b", "c1cm", "c1cm_b", "c1o2", "c1o2_b", "c2fb", "c2fb_b",
            "c2cm", "c2cm_b"]
 # the summing nodes and C2's top plates take the lowest tracks, for the shortest stubs
-# The CMFB clocks and the OTA's own inverter outputs swing rail to rail every clock. By name they
-# fell beside ct and md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common
-# mode by 65 mV at each CMFB clock edge, so they take the next tracks, beside the supplies. For
-# the same reason their trunks are the outermost of the near bundle, away from md's.
-LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1, "cc_lo": 2, "cm2_b": 2, "cm1": 2, "cm2": 2}
-CLOCKS = ["cm_preset", "cm2", "cm2_b", "cc_lo"]
+LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1}
+# The OTA's clocks and its own inverter outputs swing rail to rail. By name they fell beside ct
+# and md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common mode by 65 mV
+# at each CMFB clock edge. In the OTA's rows they take the lowest tracks, in this order, with a
+# grounded shield above them.
+SWINGING = ["cm_preset", "clamp", "cm1", "cm2", "cm2_b", "s1u", "cc_lo"]
+# A near net that both halves share has one trunk, on the P side, so these trunks are placed
+# outside the mirrored ones, where no mirrored trunk has one beside it on one side only. A bias
+# net comes first, next to the mirrored trunks, and the clocks come last.
+SHARED = ["bp", "vctrl", "vcn", "vcp", "nld", "nlr", "tail", "ct"]
+# md, the CMFB amplifier's output, sets the common-mode loop's second pole. Its trunk runs on the
+# axis, so that its tracks stay as short as its devices allow.
+AXIS = ["md"]
 LABELS = {"vctrl": "xota_vctrl", "d1p": "xota_d1p", "d1n": "xota_d1n"}
 
 # LAYERS
@@ -643,16 +650,25 @@ near = [net for net in NEAR if net in trunked]
 for row in rows:
     for net in row.reach:
         own = net if net in P_NETS or net not in MIRROR else MIRROR[net]
-        if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE:
+        if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE + AXIS:
             near.append(own)
-near = [net for net in near if net not in CLOCKS] + [net for net in near if net in CLOCKS]
+
+def shared_order(net):
+    listed = SHARED + SWINGING
+    return net in SWINGING, listed.index(net) if net in listed else len(SHARED)
+
+
+near = [net for net in near if net in MIRROR] + sorted((net for net in near if net not in MIRROR), key=shared_order)
 assert len(near) <= NEAR_WIDTH / COLUMN, len(near)
 far_edge = min(x for row in rows for _, x, _, _ in row.items) - 2.0
 trunk_x = {}  # (net, side) -> x, side -1 left, +1 right
 for index, net in enumerate(near):
     x = 3.5 * PITCH + 1.5 + index * COLUMN
     trunk_x[(net, -1)] = -x
-    trunk_x[(MIRROR.get(net, net), 1)] = x
+    if net in MIRROR:
+        trunk_x[(MIRROR[net], 1)] = x
+for net in AXIS:
+    trunk_x[(net, -1)] = 0.0
 for index, net in enumerate(FAR_ONE + FAR_TWO):
     x = -far_edge + index * COLUMN
     trunk_x[(net, -1)] = -x
@@ -672,16 +688,14 @@ def clash(spans, others):
 
 
 # A net that both halves share is drawn as if each of its points had a partner across the axis,
-# so that its track runs over both halves alike. A near net joins its two trunks in every row,
-# since only the crossing row joins those of a far net.
+# so that its track runs over both halves alike. A near one spans from its trunk to the mirror
+# of its trunk.
 def mirrored_spans(net, xs, trunks):
-    inner, outer = min(abs(x) for x in xs), max(abs(x) for x in xs)
-    if not trunks:
-        return [(-outer, outer, None)]
-    reach = max(outer, trunks[1])
-    if inner <= 0.4 or net not in FAR_TWO:
-        return [(-reach, reach, 0)]
-    return [(-reach, -min(inner, trunks[1]), -1), (min(inner, trunks[1]), reach, 1)]
+    inner = min(abs(x) for x in xs)
+    reach = max(abs(x) for x in xs + list(trunks.values()))
+    if len(trunks) == 2 and inner > 0.4:
+        return [(-reach, -min(inner, trunks[1]), -1), (min(inner, trunks[1]), reach, 1)]
+    return [(-reach, reach, 0 if len(trunks) == 2 else next(iter(trunks), None))]
 
 
 turns = 0
@@ -750,6 +764,19 @@ for row in rows:
         row.shields.append(len(used))
         used.append([])
     used = [[(-1e6, 1e6)] for _ in used]
+
+    swinging = [lane for lane in lanes if lane[0] in SWINGING]
+    if swinging and not row.shields:
+        lanes = [lane for lane in lanes if lane[0] not in SWINGING]
+        for net, side, spans in sorted(swinging, key=lambda lane: (SWINGING.index(lane[0]), order(lane))):
+            index = next((index for index, taken in enumerate(used) if not clash(spans, taken)), len(used))
+            if index == len(used):
+                used.append([])
+            used[index].extend((a, b) for a, b, _ in spans)
+            row.track[(net, side)] = index
+        row.shields.append(len(used))
+        used.append([])
+        used = [[(-1e6, 1e6)] for _ in used]
 
     for net, side, spans in sorted(lanes, key=order):
         index = next((index for index, taken in enumerate(used) if not clash(spans, taken)), len(used))
