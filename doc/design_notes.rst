@@ -692,6 +692,55 @@ Stage 1 layout
   cm2_b and cc_lo take the tracks just above the summing nodes and C2's plates, beside the
   supplies. cm2_b then couples 1.2 fF to ct and 3.4 fF to md, and ``reset`` gave 25.7 mV at tt,
   24.2 mV at ff_hot and 17.0 mV at ss_hot.
+- The ``reset`` bench's first-residue error on the extracted stage 1 was 0.248 mV at tt,
+  0.139 mV at ss_cold, 0.0002 mV at ss_hot and 0.418 mV at ff_hot (CI run of 9519231), against
+  0.156 mV, the 0.1 LSB at the input that the budget gives the drawn stage's systematic offset.
+  We ran copies of the ``reset`` deck at tt on the extracted netlist of 17f34ad with its
+  capacitors summed per pair of nets. With every pair set to the mean of itself and its mirror
+  pair the error was 0.010 mV. Done for one group at a time, this moved the residue by +0.29 mV
+  for the pairs joining an OTA node to a CMFB net or clock (vctrl, md, mds, ct, the refresh
+  plates, cm1, cm2, cm2_b, cc_lo, cm_preset), +0.11 mV for the C0 and C1 array and the
+  references, -0.10 mV for pairs with o1p or o1n and -0.02 mV for pairs with xp or xn. Cause: a
+  near net shared by both halves had its trunk on the P side among the mirrored trunks, and its
+  tracks ran from there over the P half alone (vctrl 14.2 fF to hp and 0.66 fF to hn, bp 13.0 fF
+  to rap and none to ran, md 8.8 fF to kp and none to kn). A far net took a track only on the side
+  of its points, and the input pair's drains, which cross in the pair's channel, had the tail
+  beside d1p alone (22.3 fF against 7.5 fF). Fix: a shared net's track in each row is drawn as if
+  each point had a partner across the axis, the shared trunks stand outside the mirrored ones,
+  and the drains run side by side between grounded shields. Outside the C0 and C1 array and the
+  references no coupling now differs from its mirror by 0.3 fF or more.
+- Two side effects were fixed on the way. A second trunk on the N side for each shared net (2e1730d) met the
+  offset but nearly doubled md's capacitance (99 to 184 fF), and the ``cmfb`` margin fell to
+  45.6 deg at ff_hot, against 57.3 deg in the CI run of 9519231. Taking md's capacitors out of
+  that netlist gave 72.8 deg (copy of the ``cmfb`` deck at ff_hot), so md's trunk now runs on the
+  axis and md carries 38.8 fF. On an uncommitted step md then shared a track with cm2_b, and the
+  ``reset`` common-mode error rose from 25.7 to 29.0 mV at tt, or 19.0 mV with that 3.0 fF taken
+  out. The OTA's clocks and inverter outputs (cm_preset, clamp, cm1, cm2, cm2_b, s1u, cc_lo) now
+  take the lowest tracks of the OTA's rows under a grounded shield, with their trunks outermost.
+  On 201bafa (``signoff sim signoff/adc.toml`` at each corner, and ``signoff run
+  signoff/stage1.toml`` for the loop rows, which moved by under 0.4 MHz and 0.2 deg):
+
+  ================================  ======  =======  ======  ======
+  on 201bafa                        tt      ss_cold  ss_hot  ff_hot
+  ================================  ======  =======  ======  ======
+  ``reset`` first-residue (mV)      0.020   0.037    0.057   0.065
+  ``reset`` common mode (mV)        20.1    14.0     12.1    20.7
+  ``cmfb`` worst margin (deg)       74.8    85.9     85.7    67.1
+  ================================  ======  =======  ======  ======
+
+- ``c2_coupling`` was 1.485 fF (P half) and 1.501 fF (N half) against 0.5 fF. A lone 12 um
+  sg13_hv_nmos PCell extracted by Magic has 0.614 fF between its Metal1 stripes, which face each
+  other 0.67 um apart over the whole finger, so 1.23 fF of each half is the join switch's own
+  stripes. Fix: each stripe of the join switch keeps Metal1 and contacts (three) on its top micron
+  only, at any width, which left 0.051 fF in the lone PCell. ``c2_coupling`` is now 0.357 fF and
+  0.373 fF, with DRC clean and LVS matched (``signoff run signoff/stage1.toml`` on 201bafa). The
+  salicided diffusion carries the current along the rest of each stripe. At an assumed 7 ohm per
+  square (the kit's process specification gives that for salicided gate poly and nothing for
+  salicided Activ) this adds about 75 ohm at each terminal of each transistor, against 530 ohm
+  for the switch at ss_hot, which the capacitance-only extraction does not show. A copy of the
+  ``loop1`` deck at ss_hot with 75 ohm there moved refuge from 28.21 MHz and 77.6 deg to 28.07 MHz
+  and 76.8 deg and sample from 25.60 to 25.58 MHz, and 150 ohm gave 27.94 MHz, 76.1 deg and
+  25.57 MHz. The share of this resistance falls with the square of the width.
 
 Planted faults
 --------------

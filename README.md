@@ -318,8 +318,13 @@ a Metal4 trunk in a bundle beside the rows. The bundle between the arrays and th
 xp, xn and the plate nets, with xp and xn innermost. The switches face the arrays with their plate
 net and leave their gate strap on the outer side, so the control lines run outward to the far
 bundle and cross neither xp nor xn. Nets with a trunk on both sides are joined in a channel above
-C2. Every PMOS sits in its own n-well, tied to its own bulk net, and dummies are shorted to their
-rail.
+C2. A net that both halves share (the supplies, the controls, the OTA's bias, CMFB and clock nets)
+is drawn as if each of its points had a partner across the axis, so its tracks run over both
+halves alike. The shared OTA nets have one trunk each, outside the mirrored trunks, except md,
+whose trunk runs on the axis to keep the CMFB amplifier's output light. In the OTA's rows its
+clocks and inverter outputs take the lowest tracks under a grounded shield, and the input pair's
+drains run side by side between shields where they cross. Every PMOS sits in its own n-well,
+tied to its own bulk net, and dummies are shorted to their rail.
 
 The always-off switches xsxp and xsxn are copies of the unity switches from xp to o1n and from xn
 to o1p. They cancel the unity switches' own drain-source coupling, which otherwise lies across the
@@ -327,15 +332,20 @@ feedback capacitor and cost 0.5% of gain in the extracted netlist. Every xp and 
 between two grounded shield tracks, so no OTA node or far plate runs beside a summing node, and in
 the channel above C2, where every control line crosses from one side to the other, o1p and o1n
 run between shields as well: there s1u had lain beside o1p alone, and its edge, sampled as the
-unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of commit 8d77320:
+unity switch opened, gave a 2.2 mV offset at out1. The join switch's source and drain stripes
+carry Metal1 and contacts on their top micron only, because along the full width they faced each
+other across C2's path to the summing node (1.23 fF of each half). From the extracted netlist of
+commit 201bafa:
 
 | coupling | P half | N half |
 |---|---|---|
-| s1u to o1p (P half), to o1n (N half) | 10.85 fF | 10.89 fF |
-| x to own output, x to other output | 5.419 / 5.423 fF | 5.412 / 5.423 fF |
+| s1u to o1p (P half), to o1n (N half) | 2.09 fF | 2.09 fF |
+| x to own output, x to other output | 5.426 / 5.423 fF | 5.419 / 5.423 fF |
 | x to d1 of either input device, at most | 1.13 fF | 1.13 fF |
 | x to the far half's C0 plate | 0.20 fF | 0.20 fF |
-| C2's nets to xp and xn (row at most 0.5 fF) | **1.485 fF** | **1.501 fF** |
+| vctrl to hp (P half), to hn (N half) | 1.02 fF | 0.81 fF |
+| tail to d1p (P half), to d1n (N half) | 7.20 fF | 6.78 fF |
+| C2's nets to xp and xn (row at most 0.5 fF) | 0.357 fF | 0.373 fF |
 
 `signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8, d2faa7d and 9519231 passed DRC with no error, LVS matched
 (dummies dropped) on the netlist with joined fingers, and the loop rows held on it (figures of 9519231):
@@ -345,10 +355,10 @@ unity switch opened, gave a 2.2 mV offset at out1. From the extracted netlist of
 | UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.6 / 30.5 / 35.6 / 40.3 | 33.5 / 31.5 / 36.2 / 39.4 | 25.6 / 25.4 / 28.1 / 30.9 | 33.2 / 28.7 / 33.7 / 38.7 |
 | PM, sample / add / refuge / store (deg) | ≥ 60 | 68.3 / 73.0 / 77.2 / 78.9 | 70.6 / 76.5 / 77.9 / 80.5 | 74.9 / 79.7 / 77.8 / 85.0 | 65.1 / 70.2 / 74.7 / 75.8 |
 
-The C2 coupling row misses: 1.23 fF of each half is the source and drain stripes of the join
-switch's own 12 um transistors, which the kit's PCell contacts over their full width; a switch
-contacted on part of each stripe is not drawn. The picture below is written by
-`make picture` (`layout/picture.py`).
+On 201bafa `signoff run signoff/stage1.toml` passed DRC and LVS and met every loop row and the
+C2 coupling row, within 0.4 MHz and 0.2 deg of the figures above, and failed only on the row of
+`signoff/pending` for the C2 coupling, under which nothing fails any more. The picture below is
+written by `make picture` (`layout/picture.py`).
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
