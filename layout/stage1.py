@@ -260,7 +260,7 @@ LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1}
 # The OTA's clocks and its own inverter outputs swing rail to rail. By name they fell beside ct
 # and md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common mode by 65 mV
 # at each CMFB clock edge. In the OTA's rows they take the lowest tracks, in this order, with a
-# grounded shield above them.
+# grounded shield above them, and their trunks are the outermost of the near bundle.
 SWINGING = ["cm_preset", "clamp", "cm1", "cm2", "cm2_b", "s1u", "cc_lo"]
 # A near net that both halves share has one trunk, on the P side, so these trunks are placed
 # outside the mirrored ones, where no mirrored trunk has one beside it on one side only. A bias
@@ -653,6 +653,7 @@ for row in rows:
         if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE + AXIS:
             near.append(own)
 
+
 def shared_order(net):
     listed = SHARED + SWINGING
     return net in SWINGING, listed.index(net) if net in listed else len(SHARED)
@@ -690,7 +691,7 @@ def clash(spans, others):
 # A net that both halves share is drawn as if each of its points had a partner across the axis,
 # so that its track runs over both halves alike. A near one spans from its trunk to the mirror
 # of its trunk.
-def mirrored_spans(net, xs, trunks):
+def mirrored_spans(xs, trunks):
     inner = min(abs(x) for x in xs)
     reach = max(abs(x) for x in xs + list(trunks.values()))
     if len(trunks) == 2 and inner > 0.4:
@@ -707,7 +708,7 @@ for row in rows:
         if row is crossing:
             spans = [(trunks[-1], trunks[1], 0)]
         elif net not in MIRROR:
-            spans = mirrored_spans(net, xs, trunks)
+            spans = mirrored_spans(xs, trunks)
         elif len(trunks) == 2:
             spans = []
             for side in (-1, 1):
