@@ -741,6 +741,12 @@ Stage 1 layout
   ``loop1`` deck at ss_hot with 75 ohm there moved refuge from 28.21 MHz and 77.6 deg to 28.07 MHz
   and 76.8 deg and sample from 25.60 to 25.58 MHz, and 150 ohm gave 27.94 MHz, 76.1 deg and
   25.57 MHz. The share of this resistance falls with the square of the width.
+- Neither change helps the residue row. The ``residue`` deck at tt gave 536 ppm on 201bafa,
+  against 509 ppm in the CI run of 9519231. The same deck with the join switch contacted over
+  its full width gave 524 ppm, and with the layout of 17f34ad plus the short contacts alone
+  524 ppm (``signoff sim signoff/adc.toml residue --corner tt`` on d6969ed, then copies of its
+  deck with stage 1's extracted subcircuit swapped), so each adds about 13 to 15 ppm at tt. Why
+  is not broken down yet.
 
 Planted faults
 --------------
