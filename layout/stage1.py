@@ -14,6 +14,12 @@ MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 # LVS joins parallel fingers.
 FINGER_MAX = 12  # switch fingers, so that a switch fits beside a capacitor row
 ONE_FINGER = {"xsup", "xsxp"}  # PMOS halves kept as one finger, with a tie strip above and below
+# The open join switch lies across C2 from c2tp to the summing node, and its facing Metal1
+# stripes alone coupled 1.23 fF. Its stripes take Metal1 and contacts on their top micron only,
+# so that they face each other there alone at any width. The diffusion carries the rest, which
+# adds series resistance that a capacitance-only extraction does not show.
+SHORT_CONTACT = {"xsjp"}
+CONTACTED = 1.0  # contacted length of each stripe of a short-contact switch
 
 # SWITCH PAIRS
 # P half to N half. The tgate's a is the inner net and faces the arrays.
@@ -243,16 +249,26 @@ NEAR_WIDTH = 40 * COLUMN  # bundle between the arrays and the switches
 # xp couples more to o1p than to o1n outside the bundle, so the o1n trunk is placed three
 # columns nearer xp than o1p (s1p is only a spacer) to even out the two.
 NEAR = ["xp", "c0p", "c1p", "o1n", "c2p", "s1p", "o1p"]  # the outputs have a trunk on each side
+DRAINS = ("d1p", "d1n")  # the input pair's drains, which cross the axis in the pair's channel
 FAR_ONE = ["c2tp"]
 FAR_TWO = ["avss", "avdd", "vcm", "tap3", "tap9", "vrefp", "vrefn", "s1u", "s1u_b", "join", "join_b",
            "c0in", "c0in_b", "c0cm", "c0cm_b", "c0tp", "c0tp_b", "c0tn", "c0tn_b", "c0rp", "c0rp_b",
            "c0rn", "c0rn_b", "c1fb", "c1fb_b", "c1cm", "c1cm_b", "c1o2", "c1o2_b", "c2fb", "c2fb_b",
            "c2cm", "c2cm_b"]
 # the summing nodes and C2's top plates take the lowest tracks, for the shortest stubs
-# The OTA's own inverter outputs swing rail to rail every clock. By name they fell beside ct and
-# md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common mode by 65 mV at
-# each CMFB clock edge, so they take the next tracks, beside the supplies.
-LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1, "cc_lo": 2, "cm2_b": 2}
+LOW = {"xp": 0, "xn": 0, "c2tp": 1, "c2tn": 1}
+# The OTA's clocks and its own inverter outputs swing rail to rail. By name they fell beside ct
+# and md, the CMFB amplifier's nodes, and 21 fF from cm2_b to ct kicked the common mode by 65 mV
+# at each CMFB clock edge. In the OTA's rows they take the lowest tracks, in this order, with a
+# grounded shield above them, and their trunks are the outermost of the near bundle.
+SWINGING = ["cm_preset", "clamp", "cm1", "cm2", "cm2_b", "s1u", "cc_lo"]
+# A near net that both halves share has one trunk, on the P side, so these trunks are placed
+# outside the mirrored ones, where no mirrored trunk has one beside it on one side only. A bias
+# net comes first, next to the mirrored trunks, and the clocks come last.
+SHARED = ["bp", "vctrl", "vcn", "vcp", "nld", "nlr", "tail", "ct"]
+# md, the CMFB amplifier's output, sets the common-mode loop's second pole. Its trunk runs on the
+# axis, so that its tracks stay as short as its devices allow.
+AXIS = ["md"]
 LABELS = {"vctrl": "xota_vctrl", "d1p": "xota_d1p", "d1n": "xota_d1n"}
 
 # LAYERS
@@ -263,6 +279,7 @@ top = ly.create_cell("stage1")
 GATPOLY = ly.layer(5, 0)
 CONT = ly.layer(6, 0)
 M1 = ly.layer(8, 0)
+M1_PIN = ly.layer(8, 2)
 VIA1 = ly.layer(19, 0)
 M2 = ly.layer(10, 0)
 VIA2 = ly.layer(29, 0)
@@ -324,19 +341,36 @@ def stack(x, y, upper):
 tapped = {}
 
 
-def mos(kind, w, l, ng, jog=False):
+def mos(kind, w, l, ng, jog=False, short=False):
     """The device with its gates strapped below, a tie strip under it, and its terminals:
-    ("sd", i) for the i-th diffusion stripe, "g" and "b", each a point that takes a Via1."""
-    key = (kind, w, l, ng, jog)
+    ("sd", i) for the i-th diffusion stripe, "g" and "b", each a point that takes a Via1.
+    A short device has Metal1 and contacts on the top of its stripes only."""
+    key = (kind, w, l, ng, jog, short)
     if key in tapped:
         return tapped[key]
     device = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=f"{um(w)}u", l=f"{um(l)}u", ng=ng)
     finger = w / ng
     dbox = device.dbbox()
-    cell = ly.create_cell(f"{kind}_{um(w)}_{um(l)}_{ng}{'_jog' if jog else ''}".replace(".", "p"))
+    suffix = ("_jog" if jog else "") + ("_short" if short else "")
+    cell = ly.create_cell(f"{kind}_{um(w)}_{um(l)}_{ng}{suffix}".replace(".", "p"))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     terms = []
     stripes = [b for b in shapes_of(device, M1) if b.height() > 0.5]
+    if short and finger > CONTACTED:
+        # Whole contacts only, with Metal1 ending 0.06 um below the lowest one kept.
+        kept = [c for c in shapes_of(device, CONT) if c.bottom >= finger - CONTACTED]
+        end = min(c.bottom for c in kept) - 0.06
+        cut = pya.Region()
+        for stripe in stripes:
+            cut.insert(pya.DBox(stripe.left - 0.1, stripe.bottom - 0.1, stripe.right + 0.1, end).to_itype(ly.dbu))
+        cell.flatten(False)
+        for layer in (M1, M1_PIN):
+            trimmed = pya.Region(cell.shapes(layer)) - cut
+            cell.shapes(layer).clear()
+            cell.shapes(layer).insert(trimmed)
+        contacts = pya.Region(cell.shapes(CONT)).outside(cut)
+        cell.shapes(CONT).clear()
+        cell.shapes(CONT).insert(contacts)
     for index, stripe in enumerate(stripes):
         terms.append((("sd", index), stripe.center().x, finger - 0.35))
     # A switch's inner stripe takes its via 0.9 um further in, away from the outer net's stub.
@@ -435,8 +469,8 @@ def new_row(name):
     return rows[-1]
 
 
-def mos_pair(row, x, kind, w, l, ng, nets, n_nets, jog=False):
-    cell, terms = mos(kind, w, l, ng, jog)
+def mos_pair(row, x, kind, w, l, ng, nets, n_nets, jog=False, short=False):
+    cell, terms = mos(kind, w, l, ng, jog, short)
     return row.pair(cell, x, terms, mos_nets(*nets), mos_nets(*n_nets))
 
 
@@ -518,7 +552,7 @@ def switch_row(row, entries):
     x = switch_x
     for name, kind in entries:
         kind, w, l, ng, p_nets, n_nets = switch_pair(name, kind)
-        x += mos_pair(row, x, kind, w, l, ng, p_nets, n_nets, jog=True) + GAP
+        x += mos_pair(row, x, kind, w, l, ng, p_nets, n_nets, jog=True, short=name in SHORT_CONTACT) + GAP
 
 
 # The cross switch sits inside the unity switch, so that the xp and xn tracks end at the unity
@@ -616,8 +650,16 @@ near = [net for net in NEAR if net in trunked]
 for row in rows:
     for net in row.reach:
         own = net if net in P_NETS or net not in MIRROR else MIRROR[net]
-        if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE:
+        if net in trunked and own not in near and net not in FAR_TWO + FAR_ONE + AXIS:
             near.append(own)
+
+
+def shared_order(net):
+    listed = SHARED + SWINGING
+    return net in SWINGING, listed.index(net) if net in listed else len(SHARED)
+
+
+near = [net for net in near if net in MIRROR] + sorted((net for net in near if net not in MIRROR), key=shared_order)
 assert len(near) <= NEAR_WIDTH / COLUMN, len(near)
 far_edge = min(x for row in rows for _, x, _, _ in row.items) - 2.0
 trunk_x = {}  # (net, side) -> x, side -1 left, +1 right
@@ -626,6 +668,8 @@ for index, net in enumerate(near):
     trunk_x[(net, -1)] = -x
     if net in MIRROR:
         trunk_x[(MIRROR[net], 1)] = x
+for net in AXIS:
+    trunk_x[(net, -1)] = 0.0
 for index, net in enumerate(FAR_ONE + FAR_TWO):
     x = -far_edge + index * COLUMN
     trunk_x[(net, -1)] = -x
@@ -644,6 +688,17 @@ def clash(spans, others):
     return any(not (a > d + 0.8 or c > b + 0.8) for a, b, _ in spans for c, d, *_ in others)
 
 
+# A net that both halves share is drawn as if each of its points had a partner across the axis,
+# so that its track runs over both halves alike. A near one spans from its trunk to the mirror
+# of its trunk.
+def mirrored_spans(xs, trunks):
+    inner = min(abs(x) for x in xs)
+    reach = max(abs(x) for x in xs + list(trunks.values()))
+    if len(trunks) == 2 and inner > 0.4:
+        return [(-reach, -min(inner, trunks[1]), -1), (min(inner, trunks[1]), reach, 1)]
+    return [(-reach, reach, 0 if len(trunks) == 2 else next(iter(trunks), None))]
+
+
 turns = 0
 for row in rows:
     row.pieces = {}
@@ -652,6 +707,8 @@ for row in rows:
         trunks = trunks_of(net)
         if row is crossing:
             spans = [(trunks[-1], trunks[1], 0)]
+        elif net not in MIRROR:
+            spans = mirrored_spans(xs, trunks)
         elif len(trunks) == 2:
             spans = []
             for side in (-1, 1):
@@ -685,18 +742,39 @@ for row in rows:
     # node or capacitor plate runs beside them. Nothing else shares these tracks. In the crossing
     # row the outputs do the same, since every control line crosses there beside them, and the
     # edge of s1u on one output alone is sampled onto the summing node as the unity switch opens.
+    # Where the input pair's drains cross each other they take the next two tracks, with a shield
+    # above, so that each has the other on one side and ground on the other.
     row.shields = []
-    guarded = ("o1p", "o1n") if row is crossing else ("xp", "xn")
-    if any(net in row.pieces for net in guarded):
+    groups = [("o1p", "o1n")] if row is crossing else [("xp", "xn")]
+    if row is not crossing and all(net in row.pieces for net in DRAINS) and clash(*(row.pieces[net] for net in DRAINS)):
+        groups.append(DRAINS)
+    for guarded in groups:
+        if not any(net in row.pieces for net in guarded):
+            continue
         summing = sorted((lane for lane in lanes if lane[0] in guarded), key=order)
         lanes = [lane for lane in lanes if lane[0] not in guarded]
-        row.shields.append(0)
-        used.append([])
+        if not row.shields:
+            row.shields.append(0)
+            used.append([])
+        shield = len(used) - 1
         for net, side, spans in summing:
-            if len(used) == 1 or clash(spans, used[-1]):
+            if len(used) - 1 == shield or clash(spans, used[-1]):
                 used.append([])
             used[-1].extend((a, b) for a, b, _ in spans)
             row.track[(net, side)] = len(used) - 1
+        row.shields.append(len(used))
+        used.append([])
+    used = [[(-1e6, 1e6)] for _ in used]
+
+    swinging = [lane for lane in lanes if lane[0] in SWINGING]
+    if swinging and not row.shields:
+        lanes = [lane for lane in lanes if lane[0] not in SWINGING]
+        for net, side, spans in sorted(swinging, key=lambda lane: (SWINGING.index(lane[0]), order(lane))):
+            index = next((index for index, taken in enumerate(used) if not clash(spans, taken)), len(used))
+            if index == len(used):
+                used.append([])
+            used[index].extend((a, b) for a, b, _ in spans)
+            row.track[(net, side)] = index
         row.shields.append(len(used))
         used.append([])
         used = [[(-1e6, 1e6)] for _ in used]
