@@ -382,6 +382,234 @@ Residue gain
   moved E1 - E0 from 5.87 to 4.56 ns and the slowest driver from 13.9 to 12.0 ns. How the new
   edges raise the frozen charge is not broken down yet.
 
+Summing-node switch widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We swept the width of each summing-node switch to find the smallest widths that keep every loop
+row and to see what each does to ``residue_gain_error``. Stage 1's unity switch moved together
+with its always-off cross copy. Each switch ran at 1, 1/2, 1/3 and 1/6 of its width with the other
+switches at full width, and the combinations that the loop rows allow ran after.
+
+- Every residue figure below comes from a copy of the residue deck as ``signoff sim
+  signoff/adc.toml residue --corner C --at c2_scale=1`` writes it on commit bc0dd9c, with both
+  summing nodes of each stage, C0's, C1's, C2's and C3's plates, out2 and the switch gates added
+  to ``.save`` and ``write``, run with ``ngspice -b`` on one thread and the deck's own seed. Every
+  loop figure comes from a copy of the deck as ``signoff sim signoff/adc.toml loop1 loop2 cmfb
+  --corner C`` writes it on the same commit, run the same way. The one-cycle gains are those of
+  ``scripts/figures.py residue`` on the copy's raw file. The full-width copies gave the CI figures
+  again (509 ppm at tt, 1,519 at ss_cold, 1,218 at ss_hot, 405 at ff_hot, and ``loop1``, ``loop2``
+  and ``cmfb`` to the last digit).
+- A stage 1 switch was scaled in the copy's ``cells.spice`` by multiplying w, ad and as of its
+  joined transistors by the factor and cutting pd and ps by twice the removed diffusion width. The
+  devices are X97, X146, X31 and X231 (unity), X45, X16, X25 and X160 (cross, always at the unity
+  switch's width) and X53, X163, X189 and X208 (join). The wiring capacitance that Magic extracted
+  around the 36u and 12u devices stays in every copy, so a narrow stage 1 switch still carries the
+  wiring of the wide one. A stage 2 switch was scaled by wn and wp of ``xsup`` and ``xsun`` in the
+  copy's ``run.sp``, where stage 2 is a schematic.
+
+Settling
+^^^^^^^^
+
+- To test settling, the copies at ss_cold and ss_hot ran with a clock of 400 ns (199 ns high)
+  instead of 200 ns, so every phase, and with it the phase before each E0 edge, is twice as long.
+  Every control time after the first clock edge at 0.5 us was moved to 0.5 us + 2(t - 0.5 us):
+  reset released at 1.204 us, start from 1.804 to 2.3 us, the input reversed at 4.5 us, reset
+  again from 7.904 to 8.4 us, start from 9.004 to 9.5 us, and the transient run to 15.1 us with a
+  print step of 10 ns. The first conversion then samples from 2.1 us instead of 1.3 us, which also
+  gives power-up 0.8 us more. A third copy at ss_hot separates the two: the same 400 ns clock
+  starts at 0.3 us, reset is released at 0.652 us so that it ends on the 1.1 us edge as in the CI
+  deck, and the first conversion samples from 1.5 us (start from 1.152 to 1.7 us, input reversed
+  at 3.9 us, reset from 7.304 to 7.8 us, start from 8.404 to 8.9 us, transient to 14.5 us with a 5
+  ns print step).
+
+- Settling is not the term of the steady error. At ss_cold the doubled phases move the worst cycle
+  by 17 ppm. At ss_hot the CI figure is the first cycle alone, +1,218 ppm against -536 to -860 ppm
+  for the others, and it is gone with doubled phases, also in the copy whose first conversion
+  samples only 0.2 us later than the CI deck's. So the first cycle at ss_hot does not settle
+  within 200 ns phases so soon after reset (R22), while the -500 ppm of the later cycles holds
+  with twice the time. The same effect is smaller at ss_cold, where the first cycles of the CI
+  deck read up to 340 ppm less than the later ones and the doubled phases flatten them.
+
+  =======  ============  ============  ============================  =========
+  corner   clock period  first sample  G/2 - 1, cycles 1 to 4 (ppm)  CI figure
+  =======  ============  ============  ============================  =========
+  ss_cold  200 ns        1.3 us        -1177, -1383, -1495, -1519    1519
+  ss_cold  400 ns        2.1 us        -1528, -1506, -1500, -1536    1536
+  ss_hot   200 ns        1.3 us        +1218, -860, -580, -536       1218
+  ss_hot   400 ns        2.1 us        -466, -487, -504, -508        508
+  ss_hot   400 ns        1.5 us        -121, -371, -479, -504        504
+  =======  ============  ============  ============================  =========
+
+Loop rows
+^^^^^^^^^
+
+- Each width set below was run through ``loop1``, ``loop2`` and ``cmfb`` at tt, ss_cold, ss_hot
+  and ff_hot (copies of the decks, widths as described above). The table gives the worst of the
+  four corners for every row, in MHz or degrees, and marks a missed row with an asterisk. The
+  columns are stage 1's crossover and margin in sample, add, refuge and store (``loop1``), stage
+  2's margins in sample and hold (``loop2``) and the worst common-mode margin (``cmfb``). Every
+  UGB minimum lies at ss_hot. Every operating point came from plain Newton iteration, so the three
+  ``*_plain_op`` rows hold throughout.
+
+  ==================================  =======  ======  =======  ======  =======  ======  =======  ======  ========  =========  =======
+  width set                           UGB smp  PM smp  UGB add  PM add  UGB ref  PM ref  UGB sto  PM sto  2 PM smp  2 PM hold  CMFB PM
+  ==================================  =======  ======  =======  ======  =======  ======  =======  ======  ========  =========  =======
+  limit                               25       60      25       60      25       60      25       60      60        60         45
+  all at full width                   25.58    65.11   25.41    70.17   28.09    74.71   30.88    75.81   87.92     70.44      57.33
+  stage 2 unity 18u/18u               25.52    65.12   25.32    70.19   28.09    74.71   30.88    75.81   87.25     70.66      57.74
+  stage 2 unity 12u/12u               25.46    65.13   25.22    70.22   28.09    74.71   30.88    75.80   86.10     70.73      58.16
+  stage 2 unity 6u/6u                 25.27    65.19   24.97*   70.31   28.09    74.71   30.88    75.80   82.06     70.81      59.47
+  stage 1 unity and cross 18u/18u     24.46*   63.19   25.50    70.25   28.33    75.00   29.62    74.28   87.91     71.04      57.61
+  stage 1 unity and cross 12u/12u     23.44*   61.18   25.52    70.28   28.40    75.09   28.47    72.47   87.91     71.57      57.70
+  stage 1 unity and cross 6u/6u       20.89*   55.72*  25.53    70.31   28.47    75.19   25.54    67.24   87.91     72.70      57.79
+  join 6u/6u                          25.56    65.72   26.38    71.49   27.24    72.34   30.88    75.84   87.87     70.44      57.49
+  join 4u/4u                          25.58    66.24   27.38    72.73   26.32    69.11   30.89    75.85   87.83     70.44      57.63
+  join 2u/2u                          25.87    67.66   30.31    75.92   23.72*   59.88*  30.89    75.85   87.71     70.44      58.02
+  stage 2 12u, join 4u                25.46    66.26   27.13    72.77   26.32    69.11   30.89    75.84   85.99     70.74      58.46
+  stage 2 6u, join 4u                 25.26    66.31   26.79    72.86   26.32    69.11   30.89    75.84   81.93     70.82      59.76
+  stage 2 6u, join 4u, stage 1 31.5u  25.11    66.08   26.78    72.87   26.41    69.39   30.72    75.67   81.92     70.91      59.84
+  stage 2 6u, join 4u, stage 1 27u    24.91*   65.74   26.76    72.87   26.50    69.67   30.47    75.41   81.92     71.03      59.91
+  stage 2 6u, join 3u                 25.32    66.79   27.73    74.00   25.47    65.87   30.89    75.84   81.89     70.82      59.90
+  ==================================  =======  ======  =======  ======  =======  ======  =======  ======  ========  =========  =======
+
+- The stage 1 unity switch cannot shrink by a grid step. At half width the sample crossover falls
+  to 24.46 MHz at ss_hot, as R26 expected from the switch's pole with the 4.3 pF it drives. With
+  stage 2 at 6u and the join at 4u its floor lies between 27u (24.91 MHz) and 31.5u (25.11 MHz,
+  0.4% margin).
+- The stage 2 unity switch alone can go down to 12u. At 6u the stage 1 add crossover at ss_hot
+  falls to 24.97 MHz, because in add stage 1 drives C3 through this switch. A narrower join switch
+  raises the add crossover (27.38 MHz at 4u), since C2 then loads the summing node less in add, so
+  stage 2 at 6u passes together with the join at 4u.
+- The join switch can go down to 4u, or 3u with 1.9% margin (refuge crossover 25.47 MHz at
+  ss_hot). At 2u it misses both refuge rows, because in refuge it lies in series with C2's
+  feedback switch (R27).
+
+Residue
+^^^^^^^
+
+- Each figure is from one copy of the residue deck with the width set of its row and all other
+  switches at full width. CI figure is ``residue_gain_error`` as ``scripts/figures.py residue``
+  computes it, the largest absolute value of G/2 - 1 over the four cycles. The signed columns are
+  means over the four cycles, in ppm: stage 2 copy is out2 at the end of store over out1 at the
+  end of add, less 1, and stage 1 is G/(2 x copy) - 1, so that to first order the two add up to
+  G/2 - 1.
+- The last three columns give the charge frozen at an E0 edge as a fraction of the charge the
+  island holds, for stage 2's summing node at the s2u edge that ends C3's sample, for C2's top
+  plate (c2tp, c2tn) at the join edge that starts store, and for stage 1's summing node at the s1u
+  edge that ends store. Each is the change of C(v_x - v_plate) + Cx·v_x on the differential
+  voltages, from 0.2 ns before the E0 gate leaves 97% of AVDD to 0.1 ns before the plate gate
+  crosses AVDD/2 (E1). Cx/C is fitted in the window from the end of E0 (gate at 5% of AVDD) to
+  that E1 point, and the proportional part is the slope of a straight-line fit of the change
+  against the held charge over the edges of both conversions (10 s2u edges, 8 join edges, 8 s1u
+  edges). Fitted Cx/C was 0.10 to 0.13 for x2, 0.05 to 0.06 for the C2 island and 0.50 to 0.61 for
+  x1.
+- The x1 figure cannot be trusted. On the full-width copy at ss_cold it reads -619, +614, +1,747
+  and +1,334 ppm with E1 taken where the plate gate falls to 97%, 85%, 70% and 50% of AVDD, while
+  the x2 and C2 figures move by under 30 ppm. Stage 1's column is the one to use for that stage.
+
+  ss_cold (ss, 3.0 V, -40 C):
+
+  ==================================  =========  ============  =======  =========  ==========  =========
+  width set                           CI figure  stage 2 copy  stage 1  x2 at s2u  C2 at join  x1 at s1u
+  ==================================  =========  ============  =======  =========  ==========  =========
+  all at full width                   1519       -1301         -92      -1644      -659        +1334
+  stage 2 unity 18u/18u               1051       -373          -553     -694       -659        +1476
+  stage 2 unity 12u/12u               904        -86           -691     -391       -659        +1524
+  stage 2 unity 6u/6u                 779        +165          -819     -129       -659        +1579
+  stage 1 unity and cross 18u/18u     1322       -1434         +233     -1633      -652        +1080
+  stage 1 unity and cross 12u/12u     1264       -1497         +354     -1629      -649        +1025
+  stage 1 unity and cross 6u/6u       1211       -1509         +418     -1625      -646        +980
+  join 6u/6u                          1325       -1307         +104     -1636      -264        +1328
+  join 4u/4u                          1272       -1304         +155     -1632      -156        +1330
+  join 2u/2u                          1225       -1299         +195     -1627      -63         +1333
+  stage 2 6u, join 4u (proposed)      537        +148          -563     -128       -156        +1584
+  stage 2 6u, join 4u, stage 1 31.5u  490        +159          -526     -128       -156        +1530
+  stage 2 12u, join 4u                661        -81           -456     -389       -156        +1532
+  ==================================  =========  ============  =======  =========  ==========  =========
+
+  ff_hot (ff, 3.6 V, 125 C):
+
+  ==================================  =========  ============  =======  =========  ==========  =========
+  width set                           CI figure  stage 2 copy  stage 1  x2 at s2u  C2 at join  x1 at s1u
+  ==================================  =========  ============  =======  =========  ==========  =========
+  all at full width                   405        +730          -388     +886       -216        +1836
+  stage 2 unity 18u/18u               220        +351          -199     +500       -216        +1876
+  stage 2 unity 12u/12u               153        +218          -132     +362       -215        +1891
+  stage 2 unity 6u/6u                 83         +82           -66      +225       -216        +1906
+  stage 1 unity and cross 18u/18u     336        +738          -469     +892       -205        +1141
+  stage 1 unity and cross 12u/12u     311        +741          -496     +894       -201        +947
+  stage 1 unity and cross 6u/6u       273        +744          -529     +894       -197        +775
+  join 6u/6u                          469        +738          -335     +895       -101        +1834
+  join 4u/4u                          492        +742          -317     +899       -62         +1834
+  join 2u/2u                          512        +746          -302     +905       -23         +1835
+  stage 2 6u, join 4u (proposed)      162        +82           +11      +227       -62         +1907
+  stage 2 6u, join 4u, stage 1 31.5u  143        +82           -8       +227       -61         +1717
+  stage 2 12u, join 4u                231        +219          -56      +367       -62         +1891
+  ==================================  =========  ============  =======  =========  ==========  =========
+
+  tt (3.3 V, 27 C):
+
+  ==================================  =========  ============  =======  =========  ==========  =========
+  width set                           CI figure  stage 2 copy  stage 1  x2 at s2u  C2 at join  x1 at s1u
+  ==================================  =========  ============  =======  =========  ==========  =========
+  all at full width                   509        -375          -108     -386       -335        +1611
+  stage 2 unity 18u/18u               404        -174          -204     -175       -335        +1690
+  stage 2 unity 6u/6u                 320        -10           -282     -2         -335        +1748
+  join 4u/4u                          382        -363          +8       -369       -86         +1611
+  stage 2 6u, join 4u (proposed)      197        -20           -152     -0         -86         +1749
+  stage 2 6u, join 4u, stage 1 31.5u  194        +23           -190     +0         -85         +1612
+  ==================================  =========  ============  =======  =========  ==========  =========
+
+- Stage 2's term follows its width and crosses zero between 12u and 6u at ss_cold (-1,301, -373,
+  -86 and +165 ppm at 36u, 18u, 12u and 6u), while at ff_hot it falls from +730 to +82 ppm. The C2
+  island's term at ss_cold falls from -659 to -264 and -156 ppm at 6u and 4u.
+- Stage 1's own part rises as its unity switch narrows at ss_cold (from -92 to +233, +354 and +418
+  ppm at 18u, 12u and 6u) and falls at ff_hot (from -388 to -469, -496 and -529 ppm). The x1
+  figure moves the opposite way (+1,334 to +980 ppm at ss_cold), a further reason to distrust that
+  column.
+- The terms do not add. Narrowing stage 2 alone moved stage 1's part at ss_cold from -92 to -819
+  ppm, and at ff_hot the join switch's negative term had partly cancelled stage 2's positive one,
+  so a narrow join alone makes ff_hot worse (405 to 492 ppm at 4u). Each width must therefore be
+  judged on the whole residue deck, not by its own term.
+
+Proposed widths
+^^^^^^^^^^^^^^^
+
+- We propose stage 2's unity switch at 6u/6u and the join switch at 4u/4u, with stage 1's unity
+  switch and its cross copies kept at 36u/36u. Every loop row then holds at every corner (table
+  above). The tightest rows are the sample crossover at ss_hot (25.26 MHz) and the refuge
+  crossover at ss_hot (26.32 MHz). The floor of each switch lies a little lower, at about 31.5u
+  for stage 1 and 3u for the join, but with under 2% margin on a crossover row. Stage 1 at 31.5u
+  was run on the residue deck as well (rows at 31.5u), where it gains 47 ppm at ss_cold and 19 ppm
+  at ff_hot against a sample crossover only 0.11 MHz above its row. Stage 2 at 12u instead of 6u,
+  although its own term at ss_cold is closer to zero, gave 661 ppm at ss_cold and 231 ppm at
+  ff_hot with the join at 4u, so the narrower switch is also the better one.
+
+  =======  =============  =========  ========================  ============  =======
+  corner   stage 1 unity  CI figure  G/2 - 1 in cycles 1 to 4  stage 2 copy  stage 1
+  =======  =============  =========  ========================  ============  =======
+  tt       36u            197        -129, -167, -195, -197    -20           -152
+  tt       31.5u          194        -125, -163, -188, -194    +23           -190
+  ss_cold  36u            537        -200, -402, -518, -537    +148          -563
+  ss_cold  31.5u          490        -153, -356, -470, -490    +159          -526
+  ss_hot   36u            1605       +1605, -557, -289, -244   +192          -62
+  ff_hot   36u            162        +162, +93, +62, +58       +82           +11
+  ff_hot   31.5u          143        +143, +74, +41, +38       +82           -8
+  =======  =============  =========  ========================  ============  =======
+
+- The combination still misses the 300 ppm row at ss_cold and at ss_hot. At ss_cold most of what
+  is left is stage 1 (-563 ppm), which width cannot reach, so the next remedies in the
+  architecture's order (two-step opening of the stage 1 unity switch, then far paths whose
+  resistance does not follow the signal) remain. At ss_hot the figure is the first cycle alone
+  (+1,605 ppm against +1,218 ppm at full width), the term that the doubled phases removed in the
+  settling copies, while cycles 2 to 4 read -557, -289 and -244 ppm.
+- Not run on the residue deck: stage 2 unity 12u/12u at tt; stage 1 unity and cross 18u/18u at tt;
+  stage 1 unity and cross 12u/12u at tt; stage 1 unity and cross 6u/6u at tt; join 6u/6u at tt;
+  join 2u/2u at tt; stage 2 12u, join 4u at tt; any single-switch width and stage 1 at 31.5u at
+  ss_hot; the join at 3u. Nor were the C2 ratio runs (``residue_c2_ratio``), ``offset``,
+  ``reset``, ``drivers`` and the conversion decks run for any of these widths. The committed
+  cells, the layout and ``signoff/adc.toml`` are unchanged.
+
 Error model
 -----------
 
