@@ -8,7 +8,7 @@ xota xn xp o1p o1n vcm s1u cm1 cm2 cm_preset clamp ibias avdd avss ota
 
 * P HALF
 xsup xp o1p s1u s1u_b avdd avss tgate wn=36u wp=36u l=0.45u                          ; 179 ohm at VCM at ss_hot, equal N and P charge
-xsjp xp c2tp join join_b avdd avss tgate wn=12u wp=12u l=0.45u                       ; about 530 ohm at VCM at ss_hot
+xsjp xp c2tp join join_b avdd avss tgate wn=4u wp=4u l=0.45u                         ; refuge loop floor is about 3u, less frozen charge on C2
 xsxp xp o1n avss avdd avdd avss tgate wn=36u wp=36u l=0.45u                          ; always off, cancels xsup's drain-source coupling
 
 xc0p1 xp c0p cap_cmim w=12.85u l=12.85u                                              ; C0, 4 units of 0.25 pF
@@ -44,7 +44,7 @@ xs2cmp c2p vcm c2cm c2cm_b avdd avss tgate wn=6u wp=6u l=0.45u                  
 
 * N HALF
 xsun xn o1n s1u s1u_b avdd avss tgate wn=36u wp=36u l=0.45u                          ; 179 ohm at VCM at ss_hot, equal N and P charge
-xsjn xn c2tn join join_b avdd avss tgate wn=12u wp=12u l=0.45u                       ; about 530 ohm at VCM at ss_hot
+xsjn xn c2tn join join_b avdd avss tgate wn=4u wp=4u l=0.45u                         ; refuge loop floor is about 3u, less frozen charge on C2
 xsxn xn o1p avss avdd avdd avss tgate wn=36u wp=36u l=0.45u                          ; always off, cancels xsun's drain-source coupling
 
 xc0n1 xn c0n cap_cmim w=12.85u l=12.85u                                              ; C0, 4 units of 0.25 pF

@@ -4,7 +4,7 @@
 xota x2n x2p o2p o2n vcm s2u cm1 cm2 cm_preset clamp ibias avdd avss ota
 
 * P HALF
-xsup x2p o2p s2u s2u_b avdd avss tgate wn=36u wp=36u l=0.45u                         ; 179 ohm at VCM at ss_hot, equal N and P charge
+xsup x2p o2p s2u s2u_b avdd avss tgate wn=6u wp=6u l=0.45u                           ; smallest that keeps the loop rows, frozen charge a sixth of 36u
 xc3p1 x2p c3p cap_cmim w=12.85u l=12.85u                                             ; C3, 6 units
 xc3p2 x2p c3p cap_cmim w=12.85u l=12.85u                                             ; C3 unit
 xc3p3 x2p c3p cap_cmim w=12.85u l=12.85u                                             ; C3 unit
@@ -18,7 +18,7 @@ xwc3p c3p avss cparasitic c=30f                                                 
 xwo2p o2p avss cparasitic c=60f                                                      ; output routing to the feedback switches
 
 * N HALF
-xsun x2n o2n s2u s2u_b avdd avss tgate wn=36u wp=36u l=0.45u                         ; 179 ohm at VCM at ss_hot, equal N and P charge
+xsun x2n o2n s2u s2u_b avdd avss tgate wn=6u wp=6u l=0.45u                           ; smallest that keeps the loop rows, frozen charge a sixth of 36u
 xc3n1 x2n c3n cap_cmim w=12.85u l=12.85u                                             ; C3, 6 units
 xc3n2 x2n c3n cap_cmim w=12.85u l=12.85u                                             ; C3 unit
 xc3n3 x2n c3n cap_cmim w=12.85u l=12.85u                                             ; C3 unit
