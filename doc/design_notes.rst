@@ -607,8 +607,19 @@ Proposed widths
   stage 1 unity and cross 12u/12u at tt; stage 1 unity and cross 6u/6u at tt; join 6u/6u at tt;
   join 2u/2u at tt; stage 2 12u, join 4u at tt; any single-switch width and stage 1 at 31.5u at
   ss_hot; the join at 3u. Nor were the C2 ratio runs (``residue_c2_ratio``), ``offset``,
-  ``reset``, ``drivers`` and the conversion decks run for any of these widths. The committed
-  cells, the layout and ``signoff/adc.toml`` are unchanged.
+  ``reset``, ``drivers`` and the conversion decks run for any of these widths.
+- The design takes that combination: stage 2's unity switches at 6u/6u and the join switches at
+  4u/4u, with stage 1's unity switches and their cross copies at 36u/36u, and stage 1 redrawn
+  and re-extracted from the netlists with the power-up fix and the symmetric wiring in place. On
+  93a2da5 (``signoff sim``, one run a corner) ``residue_gain_error`` reads 198, 551, 205 and
+  47 ppm at tt, ss_cold, ss_hot and ff_hot (C2/C1 of 1), so only ss_cold misses, and every
+  ``loop1``, ``loop2``, ``cmfb`` and ``drivers`` row holds at the four corners, the tightest
+  being stage 1's sample crossover at 25.30 MHz and its refuge crossover at 26.44 MHz, both at
+  ss_hot. With the join switch at 4u its short-contact drawing couples 0.80 and 0.82 fF from
+  C2's top plates to the summing nodes, against 0.36 and 0.37 fF at 12u (``signoff run
+  signoff/stage1.toml``), so ``c2_coupling`` misses its 0.5 fF row again. At 20 to 50 ppm per
+  fF that is worth 9 to 23 ppm of gain error, well under what the narrow join saves, and why
+  the narrow stripes couple more is not analysed yet.
 
 Power-up
 --------

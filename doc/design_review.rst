@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation only. A second
 review of the plan and the specification followed later (cases S1 to S4), and a third one read
-the measured first cut and the plan's later sections (cases R12 to R19). Case R31 came from
+the measured first cut and the plan's later sections (cases R12 to R19), and a fourth one the
+drawn stage 1 and its extraction (cases R20 to R30). Case R31 came from
 converting inputs beyond full scale. Each finding below has its failing case, its severity, the
 fix now in the design, and the bench or run that covers it.
 The status column says what the latest runs show, and names what is still missing.
@@ -233,6 +234,109 @@ The status column says what the latest runs show, and names what is still missin
        (at most 5 mV) at every corner.
      - ``comparator`` (rows ``comparator_decision``, ``comparator_kickback``)
      - met at every corner in the CI run of 7cd3e6f (decision 0.73 to 1.28 ns, kickback 2.03 to 2.92 mV)
+   * - R20
+     - The plan's rule of at most 200 ohm made the summing-node switches 36u/36u, and their frozen
+       charge at the E0 edges set most of the one-cycle gain error (609, 1,624, 1,351 and 298 ppm
+       on the extracted stage 1).
+     - serious
+     - Each summing-node switch is the smallest that keeps every loop row at every corner, found
+       by a width sweep: stage 2's unity switches at 6u/6u and the join switches at 4u/4u; stage
+       1's unity switches stay at 36u/36u (R26).
+     - ``residue`` and ``residue_c2_ratio`` at every corner, the loop rows, the width table in the
+       design notes
+     - residue 198, 551, 205 and 47 ppm at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` on
+       93a2da5), so ss_cold still misses and stays in ``signoff/pending``; every loop row held
+       at the four corners in the same runs
+   * - R21
+     - The offset had no margin over 50 seeds (worst 1.045 LSB at tt on the schematic), and no
+       50-seed record existed on the extracted stage 1.
+     - serious
+     - Sigma at most 0.2 LSB, the devices behind the worst seed found by turning mismatch on by
+       block group and sized, and 50 seeds on the extracted stage 1 at every corner.
+     - ``offset`` at every corner; ``make mismatch``
+     - open: mismatch by block group was run for one seed at ff_hot, but the kit's ``mm_ok``
+       changes the draws of the other devices, so each group run is a draw of its own (design
+       notes); the 50-seed records at four corners are not run; listed in ``signoff/pending``
+   * - R22
+     - The first conversion after power-up sampled while the common-mode buffer was still
+       slewing VCM, so at ss_hot its first cycle's gain was 2.0024 and set the residue row there.
+     - serious
+     - The common-mode buffer runs at about five times its current while cm_preset is high, so
+       VCM settles within the present reset; a row of our own compares the first conversion's
+       output common mode with the second's.
+     - ``residue`` (row ``first_conversion``), the README's power-up time
+     - first conversion within 0.05 mV of the second at ss_hot, and the first-cycle step 5.8 ppm
+       against 1,877 ppm (``signoff sim`` on f703b1d); copies starting the first conversion at
+       2.95 and 9.95 us agree within 2 ppm, so no slow loop tail is left
+   * - R23
+     - A fault in ``cells/ota.spice`` voided every bench holding the drawn stage 1, because the
+       layout script held its own copy of every size.
+     - minor
+     - ``layout/stage1.py`` reads every size and net from the cells' netlists, and the OTA faults'
+       builds redraw and re-extract stage 1.
+     - ``[[fault]]`` entries ``ota_miller_bypass`` (``loop2_pm_hold``) and
+       ``ota_nulling_resistor`` (``loop1_pm_sample``, in ``signoff/stage1.toml``)
+     - both caught on copies: ``loop2_pm_hold`` 54.8 to 57.8 deg and ``loop1_pm_sample`` 45.4 to
+       51.3 deg against 60 (``signoff sim`` and ``signoff run signoff/stage1.toml``)
+   * - R24
+     - C2's nets coupled 1.49 and 1.50 fF to the summing nodes against 0.5 fF, 1.23 fF of it the
+       join switch's own facing stripes.
+     - minor
+     - The join switch's stripes carry Metal1 and contacts on their top micron only.
+     - ``c2_coupling`` on the extracted stage 1
+     - 0.36 and 0.37 fF with the 12u join switch; with the 4u join switch of R20 0.80 and 0.82 fF,
+       so the row is listed in ``signoff/pending`` again
+   * - R25
+     - CI would pass 45 minutes once the model, its second run in ``convert`` and the model fault
+       were added.
+     - minor
+     - The model's decks as short as their fit allows, the run-time table kept current, and the
+       wall time of each CI run recorded.
+     - the README's run-time table
+     - open, see R14
+   * - R26
+     - Stage 1's unity switch drives about 4.3 pF and cannot shrink as far as stage 2's.
+     - serious
+     - The sweep judges the loop rows at all four corners on the extracted stage; the cross
+       copies follow the unity switches; a two-step opening or signal-independent far paths come
+       next.
+     - ``loop1`` at every corner; ``residue``
+     - at 18u the sample crossover fell to 24.46 MHz at ss_hot (limit 25), so stage 1 stays at
+       36u; the two-step opening is not tried yet, and ss_cold misses with stage 1's part at
+       about -560 ppm
+   * - R27
+     - Opening the join switch at VCM is no remedy, because both its terminals already sit at the
+       virtual ground at the end of refuge.
+     - serious
+     - The remedy is dropped, and the join switch shrinks to what the refuge loop allows.
+     - ``loop1`` refuge rows; ``residue``
+     - join at 4u/4u; refuge crossover 26.44 MHz at ss_hot (``signoff sim`` on 93a2da5); 2u missed
+       it (23.72 MHz)
+   * - R28
+     - The drawn stage 1 added systematic offset: every net shared by both halves had its trunk on
+       the P side, and the input pair's tail ran beside one drain only.
+     - serious
+     - Shared nets drawn alike over both halves, the drains side by side between shields, the
+       clock lines under a grounded shield; a budget of 0.1 LSB for the drawn stage's offset.
+     - ``reset`` and ``offset`` at every corner
+     - ``reset`` first-residue error 0.03 to 0.09 mV against 0.25 to 0.42 mV before; the offset
+       deck without mismatch gives 0.091 LSB at tt and 0.159 LSB at ff_hot (0.24 and 0.52 LSB
+       before), so ff_hot still misses the 0.1 LSB budget
+   * - R29
+     - A wait before the first conversion would cost every conversion deck 15 to 30 CPU-minutes
+       a microsecond.
+     - serious
+     - The cause found outside CI and fixed within the present reset (R22).
+     - ``residue`` at ss_hot; the first-conversion row
+     - no bench starts later than before
+   * - R30
+     - A patch to a file that a drawn cell includes voids every bench that holds the cell.
+     - minor
+     - Layout scripts read sizes and nets from the netlists, and faults on drawn cells carry a
+       build that redraws and re-extracts.
+     - ``[[fault]]`` entries
+     - built for stage 1 (R23); ``stage2_feedback_switch`` stays in stage 2's own file, which is
+       not drawn
    * - R31
      - An input beyond full scale doubles its excess every cycle until a stage's outputs
        saturate. When the unity switches then close, both outputs reach AVDD and the PMOS pair
