@@ -75,13 +75,19 @@ rises with the first clock, and ``done`` pulses for one clock when the code is r
 ``start`` held high the next conversion samples in the clock in which ``done`` rises. After
 ``rst_n`` is released, two clocks pass before ``start`` is seen.
 
+After power-up, ``rst_n`` may be released 0.45 us after AVDD and DVDD reach full value and
+``start`` raised at 0.75 us, and the first code is valid at ``done``, 7.5 us after the supplies
+reach full value (ss_hot, the slowest corner, with a 0.4 us supply ramp). While cm_preset is
+high the common-mode buffer runs at about five times its current, so VCM settles within the
+reset. ``rst_n`` must not be released earlier.
+
 An input beyond full scale, up to either pin at a rail, gives the clamp code, 1023 or 0, and the
 next conversion is unaffected, with no reset. Each OTA has a clamp that acts in the first half of
 every clock in which its stage is in unity feedback and brings a saturated stage back into the
 input pair's range, and the output-side refresh switches of each CMFB pass the whole output swing,
 so a saturated output stores no false common mode. Inputs with each pin at a rail and 4% beyond
-full scale gave their clamp codes at the four corners (CI run of 9519231) and at the six
-crossings of the operating ranges.
+full scale gave their clamp codes at the four corners (CI run of 39f4308), and at the six
+crossings of the operating ranges on the circuit of 9519231.
 
 Test modes
 ----------
@@ -141,10 +147,9 @@ Results
 -------
 
 Every row of the specification, with its worst figure over the corners tt, ss_cold, ss_hot and
-ff_hot, from one ``.ci/run`` on a clean clone of commit 9519231 (``signoff run`` on
-``signoff/adc.toml`` and ``signoff/stage1.toml``), which ended SIGNOFF FAIL for ``adc`` on the
-offset row and on two rows of ``signoff/pending`` that had closed; the offset miss is now listed
-there and the two rows are removed. Transistor figures simulate stage 1 from its
+ff_hot, from one ``.ci/run`` on a clean clone of commit 39f4308 (``signoff run`` on
+``signoff/adc.toml`` and ``signoff/stage1.toml``), which ended SIGNOFF OPEN for both, every
+miss being listed in ``signoff/pending``. Transistor figures simulate stage 1 from its
 extracted layout and every other block from its schematic. Model figures come from the Python
 model with parameters measured on those transistors at the same corner. Noise figures are
 estimates from ``.noise``, because ngspice has no periodic noise analysis. Rows marked open stand
@@ -163,8 +168,8 @@ of a run ten times finer.
      - status
    * - codes of four DC inputs against the ideal transfer (LSB)
      - ≤ 1.5
-     - 1.17
-     - ff_hot
+     - 0.83
+     - ss_cold, ss_hot
      - transistors
      - met
    * - overrange inputs (each pin at a rail, 4% beyond full scale) against their clamp codes
@@ -175,8 +180,8 @@ of a run ten times finer.
      - met
    * - in-range input converted right after an overrange input (LSB)
      - ≤ 1.5
-     - 1.17
-     - ff_hot
+     - 0.83
+     - ss_cold, ss_hot
      - transistors
      - met
    * - test modes against their ideal codes (LSB)
@@ -187,43 +192,55 @@ of a run ten times finer.
      - met
    * - one-cycle residue gain error (ppm)
      - ≤ 300
-     - 1,519
+     - 551
      - ss_cold
      - transistors
-     - open (tt 509, ss_hot 1,218, ff_hot 405)
+     - open (tt 198, ss_hot 205, ff_hot 47)
+   * - one-cycle residue gain error with C2/C1 at 0.95 and 1.05 (ppm)
+     - ≤ 300
+     - 549
+     - ss_cold
+     - transistors
+     - open (tt 198, ss_hot 204, ff_hot 47)
+   * - first conversion's output common mode against the second's, a row of our own (mV)
+     - ≤ 1
+     - 0.054
+     - ss_hot
+     - transistors
+     - met
    * - shorted-input offset before trim, worst of five seeds (LSB)
      - ≤ 1
-     - 1.05
+     - 0.54
      - ff_hot
      - transistors
-     - open (tt 0.55, ss_cold 0.27, ss_hot 0.67)
+     - met (tt 0.37, ss_cold 0.25, ss_hot 0.25)
    * - power, both supplies (mW)
      - ≤ 20
-     - 10.27
+     - 10.29
      - tt only
      - transistors, and the flow's estimate for the sequencer (0.050 mW)
      - met
    * - stage 1 loop unity-gain frequency, worst phase (MHz)
      - ≥ 25
-     - 25.4
+     - 25.3
      - ss_hot
      - extracted layout
      - met
    * - stage 1 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 65.1
+     - 66.3
      - ff_hot
      - extracted layout
      - met
    * - stage 2 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 70.4
+     - 70.9
      - ff_hot
      - schematic
      - met
    * - common-mode loop phase margin, worst phase (deg)
      - ≥ 45
-     - 57.3
+     - 69.6
      - ff_hot
      - extracted layout
      - met
@@ -247,32 +264,32 @@ of a run ten times finer.
      - met
    * - INL over the full ramp (LSB)
      - ≤ 0.5
-     - 0.56
+     - 0.18
      - ss_cold
      - model
-     - open (tt 0.30, ss_hot 0.30, ff_hot 0.04)
+     - met (tt 0.10, ss_hot 0.08, ff_hot 0.01)
    * - DNL over the full ramp (LSB)
      - ≤ 0.5
-     - 0.43
+     - 0.15
      - ss_cold
      - model
      - met
    * - ENOB, full-scale sine (bit)
      - ≥ 9.3
-     - 9.23
+     - 9.27
      - ss_hot
      - model, noise estimated
-     - open (tt 9.39, ss_cold 9.34, ff_hot 9.34)
+     - open (tt 9.42, ss_cold 9.50, ff_hot 9.31)
    * - shorted-input code noise, stretch row (LSB rms)
      - ≤ 0.35
-     - 0.38
+     - 0.39
      - ss_hot
      - model, noise estimated
-     - missed, gates nothing (tt 0.32, ss_cold 0.28, ff_hot 0.37)
+     - missed, gates nothing (tt 0.33, ss_cold 0.29, ff_hot 0.38)
    * - model against transistor codes, four DC inputs (LSB)
      - ≤ 1
-     - 1
-     - ss_cold, ss_hot, ff_hot
+     - 0
+     - every corner
      - model and transistors
      - met
    * - sequencer bench failures and unknown outputs
@@ -303,7 +320,7 @@ Plots
 -----
 
 The INL, spectrum and loop plots are written by ``scripts/plots.py`` from the run folder of the
-CI run of 9519231, the offset histogram by the same script from the 50-seed record on the
+CI run of 39f4308, the offset histogram by the same script from the 50-seed record on the
 circuit of commit 5f0f128, and the layout picture by ``make picture``.
 
 .. figure:: linearity.png

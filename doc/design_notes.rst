@@ -1193,3 +1193,12 @@ Offset under mismatch
   parts add up to +0.05 mV, not to the whole, so the draws of the remaining devices change with
   the group and each group run is a draw of its own. A sigma per group needs several seeds per
   group, which were not run.
+- With the shared nets drawn alike over both halves ("Stage 1 layout") and the narrower stage 2
+  unity and join switches, the offset deck without mismatch gives -0.213 mV (0.091 LSB) at tt
+  and -0.372 mV (0.159 LSB) at ff_hot, against -0.564 and -1.215 mV before (copies of the decks
+  as ``signoff sim`` writes them on 93a2da5 with the plain model sections, ``ngspice -b``). So
+  tt meets the 0.1 LSB budget for the drawn stage's systematic offset and ff_hot still misses
+  it. The five seeds of the offset row give a worst of 0.367, 0.251, 0.250 and 0.536 LSB at tt,
+  ss_cold, ss_hot and ff_hot (``signoff sim signoff/adc.toml offset`` on 93a2da5), so the row is
+  met and no longer listed in ``signoff/pending``. The 50-seed records on this circuit are not
+  run.

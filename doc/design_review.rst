@@ -169,7 +169,10 @@ The status column says what the latest runs show, and names what is still missin
      - Measure the charge per edge and per stage, then remove it at its cause, sizing each remedy
        against the row that limits it.
      - ``residue`` and ``residue_c2_ratio`` at every corner
-     - open; on the extracted stage 1 the CI run of d2faa7d, with the unity-phase clamps, gives 510, 1,567, 775 and 376 ppm at tt, ss_cold, ss_hot and ff_hot, and the CI run of 68bccf8 gave 605, 1,603, 1,350 and 289 ppm (609, 1,624, 1,351 and 298 ppm in the CI run of 7cd3e6f, at a tighter tolerance); the error budget at tt, ss_cold and ff_hot is in the design notes (at ss_cold the stage 2 sample edge gives -1,555 ppm of the gain of 2, the join edge -614 and stage 1's store edge about -1,018), and five attempts are recorded there
+     - open at ss_cold only: 198, 551, 205 and 47 ppm at tt, ss_cold, ss_hot and ff_hot in the
+       CI run of 39f4308, after the power-up fix (R22) and the switch widths of the sweep (R20);
+       the error budget and the width table are in the design notes, and the attempts are
+       recorded there
    * - R14
      - The first CI run took 65 minutes and 436 CPU-minutes before the extracted stage 1, the
        model, the flow and the faults were added, against a 120-minute limit.
@@ -177,7 +180,8 @@ The status column says what the latest runs show, and names what is still missin
      - CI at most 45 minutes and under 300 CPU-minutes, no run over 30 minutes, with tolerances
        and steps chosen against a reference run.
      - CI wall time and the run-time table in the README
-     - open: the CI run of 9519231 took 75.2 minutes and 509 CPU minutes, and that of d2faa7d
+     - open: the CI run of 39f4308 took 63.3 minutes and 430 CPU minutes with the conversion
+       decks on KLU; that of 9519231 took 75.2 minutes and 509 CPU minutes, and that of d2faa7d
        76.6 minutes and 525 CPU minutes, with eight conversions
        a corner in ``convert`` and its conversion decks at 27.6 to 31.3 CPU minutes each (README,
        run time); the CI run of 68bccf8 took 51.9 minutes and 346 CPU minutes, the longest run 28.5
@@ -223,9 +227,9 @@ The status column says what the latest runs show, and names what is still missin
        nets are labelled. Once the converter benches simulate the extracted stage 1, a fault in
        ``cells/ota.spice`` changes stage 1's schematic as well, so signoff finds the extracted
        netlist no longer matching and voids every bench that holds stage 1: ``ota_miller_bypass``
-       was not caught in the CI run of 8163b8e and stays listed as a miss in ``signoff/pending``.
-       The loop fault aimed at ``loop2_pm_hold`` is now ``stage2_feedback_switch``, in stage 2's
-       own file
+       was not caught in the CI run of 8163b8e. ``stage2_feedback_switch`` carries a loop fault in
+       stage 2's own file, and since the layout reads its sizes and nets from the netlists the OTA
+       faults redraw stage 1 in their build and were caught in the CI run of 39f4308 (R23)
    * - R19
      - ``comparator`` was listed in the configuration, but no row read its figures, so its
        decision time and kickback were held nowhere.
@@ -244,9 +248,9 @@ The status column says what the latest runs show, and names what is still missin
        1's unity switches stay at 36u/36u (R26).
      - ``residue`` and ``residue_c2_ratio`` at every corner, the loop rows, the width table in the
        design notes
-     - residue 198, 551, 205 and 47 ppm at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` on
-       93a2da5), so ss_cold still misses and stays in ``signoff/pending``; every loop row held
-       at the four corners in the same runs
+     - residue 198, 551, 205 and 47 ppm at tt, ss_cold, ss_hot and ff_hot in the CI run of
+       39f4308, so ss_cold still misses and stays in ``signoff/pending``; every loop row held at
+       the four corners in the same run
    * - R21
      - The offset had no margin over 50 seeds (worst 1.045 LSB at tt on the schematic), and no
        50-seed record existed on the extracted stage 1.
@@ -276,8 +280,8 @@ The status column says what the latest runs show, and names what is still missin
        builds redraw and re-extract stage 1.
      - ``[[fault]]`` entries ``ota_miller_bypass`` (``loop2_pm_hold``) and
        ``ota_nulling_resistor`` (``loop1_pm_sample``, in ``signoff/stage1.toml``)
-     - both caught on copies: ``loop2_pm_hold`` 54.8 to 57.8 deg and ``loop1_pm_sample`` 45.4 to
-       51.3 deg against 60 (``signoff sim`` and ``signoff run signoff/stage1.toml``)
+     - both caught in the CI run of 39f4308: ``loop2_pm_hold`` 55.1 to 58.0 deg and
+       ``loop1_pm_sample`` 46.5 to 53.3 deg against 60
    * - R24
      - C2's nets coupled 1.49 and 1.50 fF to the summing nodes against 0.5 fF, 1.23 fF of it the
        join switch's own facing stripes.
@@ -319,7 +323,8 @@ The status column says what the latest runs show, and names what is still missin
      - Shared nets drawn alike over both halves, the drains side by side between shields, the
        clock lines under a grounded shield; a budget of 0.1 LSB for the drawn stage's offset.
      - ``reset`` and ``offset`` at every corner
-     - ``reset`` first-residue error 0.03 to 0.09 mV against 0.25 to 0.42 mV before; the offset
+     - ``reset`` first-residue error 0.03 to 0.09 mV in the CI run of 39f4308, against 0.25 to
+       0.42 mV before; ``offset`` met (worst of five seeds 0.54 LSB at ff_hot); the offset
        deck without mismatch gives 0.091 LSB at tt and 0.159 LSB at ff_hot (0.24 and 0.52 LSB
        before), so ff_hot still misses the 0.1 LSB budget
    * - R29

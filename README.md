@@ -104,37 +104,36 @@ fingers of each transistor joined by `scripts/merge_fingers.py`, the netlist tha
 and the benches of the reference buffer, the common-mode buffer, the bias, the drivers and the
 comparator hold no stage 1. The model rows come from the Python model with parameters measured on
 those transistors at the same corner, and their noise is an estimate from `.noise`. The figures
-are from one `.ci/run` on a clean clone of commit 9519231, with an empty HOME (`signoff run` on
-both configurations). It ended SIGNOFF OPEN for `stage1` and SIGNOFF FAIL for `adc`. `adc` failed
-on the offset row, where one of the five seeds read 1.054 LSB at ff_hot, and on two rows of
-`signoff/pending` under which nothing failed any more (the overrange clamp code and the comparator
-fault). Those two rows are removed and the offset miss is listed there now. The run was not
-repeated after that change of the list. Figures that miss their limit are in bold.
+are from one `.ci/run` on a clean clone of commit 39f4308, with an empty HOME (`signoff run` on
+both configurations). It ended SIGNOFF OPEN for both: every failing item of `adc` (the residue
+rows at ss_cold and ENOB at ss_hot) and of `stage1` (the C2 coupling row) stands in
+`signoff/pending`. Figures that miss their limit are in bold.
 
 | row | source | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| DC codes, worst of four inputs (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 1.17 |
+| DC codes, worst of four inputs (LSB) | transistors | ≤ 1.5 | 0.37 | 0.83 | 0.83 | 0.37 |
 | overrange inputs against their clamp codes, worst of four (codes) | transistors | 0 | 0 | 0 | 0 | 0 |
-| in-range input after an overrange input, worst of four (LSB) | transistors | ≤ 1.5 | 0.83 | 0.83 | 0.83 | 1.17 |
+| in-range input after an overrange input, worst of four (LSB) | transistors | ≤ 1.5 | 0.37 | 0.83 | 0.83 | 0.37 |
 | test modes, worst of three (LSB) | transistors | ≤ 1.5 | 0.50 |  |  |  |
-| one-cycle residue gain error (ppm) | transistors | ≤ 300 | **509** | **1519** | **1218** | **405** |
-| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | **503**, **505** | **1506**, **1509** | **1273**, **1235** | **407**, **415** |
-| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.55 | 0.27 | 0.67 | **1.05** |
-| power, both supplies (mW) | transistors and flow | ≤ 20 | 10.27 |  |  |  |
-| INL, full ramp (LSB) | model | ≤ 0.5 | 0.30 | **0.56** | 0.30 | 0.04 |
-| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.21 | 0.43 | 0.24 | 0.04 |
-| ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.39 | 9.34 | **9.23** | 9.34 |
-| shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.32 | 0.28 | **0.38** | **0.37** |
-| model against transistor codes, four inputs (LSB) | model and transistors | ≤ 1 | 0 | 1 | 1 | 1 |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.6 / 30.5 / 35.6 / 40.3 | 33.5 / 31.5 / 36.2 / 39.4 | 25.6 / 25.4 / 28.1 / 30.9 | 33.2 / 28.7 / 33.7 / 38.7 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 68.3 / 73.0 / 77.2 / 78.9 | 70.6 / 76.5 / 77.9 / 80.5 | 74.9 / 79.7 / 77.8 / 85.0 | 65.1 / 70.2 / 74.7 / 75.8 |
-| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 90.4 / 72.9 | 91.3 / 74.1 | 97.3 / 75.0 | 87.9 / 70.4 |
-| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 66.2 | 79.3 | 78.3 | 57.3 |
+| one-cycle residue gain error (ppm) | transistors | ≤ 300 | 198 | **551** | 205 | 47 |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | 193, 198 | **537**, **549** | 200, 204 | 46, 47 |
+| first conversion's output common mode against the second's (mV) | transistors | ≤ 1 | 0.024 | 0.023 | 0.054 | 0.025 |
+| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.37 | 0.25 | 0.25 | 0.54 |
+| power, both supplies (mW) | transistors and flow | ≤ 20 | 10.29 |  |  |  |
+| INL, full ramp (LSB) | model | ≤ 0.5 | 0.10 | 0.18 | 0.08 | 0.01 |
+| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.08 | 0.15 | 0.07 | 0.01 |
+| ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.42 | 9.50 | **9.27** | 9.31 |
+| shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.33 | 0.29 | **0.39** | **0.38** |
+| model against transistor codes, four inputs (LSB) | model and transistors | ≤ 1 | 0 | 0 | 0 | 0 |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.3 / 31.0 / 35.3 / 40.4 | 33.1 / 32.1 / 35.1 / 39.4 | 25.3 / 26.9 / 26.4 / 31.0 | 33.0 / 29.2 / 33.5 / 38.8 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 69.5 / 75.7 / 72.4 / 79.0 | 72.0 / 79.8 / 72.2 / 80.4 | 77.1 / 84.1 / 69.1 / 85.1 | 66.3 / 72.8 / 70.1 / 75.9 |
+| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 83.8 / 73.3 | 81.9 / 74.7 | 84.6 / 75.6 | 82.3 / 70.9 |
+| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 78.3 | 90.5 | 92.7 | 69.6 |
 | reference buffer PM, worse of two (deg) | schematic | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
 | common-mode buffer PM (deg) | schematic | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
 | bias start-up after a 10 us ramp (us) | schematic | ≤ 10 | 0 | 0 | 0 | 0 |
-| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 25.7 | 19.6 | 17.0 | 24.2 |
-| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.25 | 0.14 | 0.0002 | 0.42 |
+| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 21.4 | 14.9 | 12.9 | 22.0 |
+| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.035 | 0.033 | 0.054 | 0.088 |
 | switch order E1 - E0 / E2 - E1 (ns) | schematic | ≥ 3 | 4.00 / 4.04 | 4.13 / 3.58 | 4.56 / 3.92 | 3.97 / 4.22 |
 | slowest driver (ns) | schematic | ≤ 15 | 10.5 | 10.8 | 12.0 | 10.5 |
 | comparator decision at 1 mV overdrive (ns) | schematic | ≤ 20 | 0.79 | 0.73 | 1.29 | 0.96 |
@@ -149,100 +148,96 @@ and 493.2. `convert` runs them as two decks of four conversions. In the first, e
 (+AVDD, then -AVDD) comes before -1.1 V and +1.1 V; in the second, +1.25 V and -1.25 V, 4% beyond
 full scale, come before -0.043 V and +0.37 V. The overrange rows and the rows on the long reset,
 the comparator, the switch order and the routed sequencer are the project's own. The test modes
-give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row is the 10.220 mW that
+give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row is the 10.236 mW that
 `convert` measures on both supplies over its eight conversions, where the co-simulated sequencer
 draws nothing, plus the flow's 0.050 mW estimate of the routed sequencer. The slack figures are
 the worse of the flow's slow and fast corners.
 
 Every overrange input gave its clamp code at every corner, and every conversion after one met its
-row (worst 1.17 LSB, at ff_hot). In the CI run of d2faa7d the negative rail at ss_cold (vip at
-0 V, vin at 3.0 V) had read 34 for 0. The output-side refresh switches of the CMFB were NMOS only
-then, and after the saturated cycles they stored a false common mode ("OTA and stages" in
-`doc/design_notes.rst`). The same two decks ran at the six crossings too (`doc/crossings.rst`).
+row (worst 0.83 LSB, at ss_cold and ss_hot). In the CI run of d2faa7d the negative rail at ss_cold
+(vip at 0 V, vin at 3.0 V) had read 34 for 0. The output-side refresh switches of the CMFB were
+NMOS only then, and after the saturated cycles they stored a false common mode ("OTA and stages"
+in `doc/design_notes.rst`).
 
-The one-cycle gain error is 509, 1,519, 1,218 and 405 ppm, against 510, 1,567, 775 and 376 ppm in
-the CI run of d2faa7d and 605, 1,603, 1,350 and 289 ppm in that of 68bccf8, before the unity-phase
-clamps. The rise at ss_hot comes with the resistor delays of the switch drivers: with the
-drivers of 9a1898e put back the residue deck gave 786 ppm there (one `signoff sim` run). How the
-new edges raise it is not broken down yet ("Residue gain" in `doc/design_notes.rst`). The error is charge frozen at the E0
-edges of the summing-node switches, with its error budget at tt, ss_cold and ff_hot in
-`doc/design_notes.rst`. With C2 5% off C1 the gain error moves by at most 55 ppm (13 ppm at
-ss_cold), which shows the ratio independence of the multiply-by-two on transistors. The residue deck runs at `reltol=5e-4`, which
-moved the gain error by at most 26 ppm from a run at `5e-5` ("Bench time" in
-`doc/design_notes.rst`).
+The one-cycle gain error is 198, 551, 205 and 47 ppm at tt, ss_cold, ss_hot and ff_hot, against
+509, 1,519, 1,218 and 405 ppm in the CI run of 9519231. Two changes brought it down. At ss_hot
+the first conversion after power-up had sampled while the common-mode buffer was still slewing
+VCM; the buffer now runs at about five times its current while cm_preset is high ("Power-up" in
+`doc/design_notes.rst`). Then a width sweep of the summing-node switches against the loop rows
+put stage 2's unity switches at 6u/6u and the join switches at 4u/4u, the smallest that keep
+every loop row at every corner, while stage 1's unity switches stay at 36u/36u because its
+sample crossover falls under 25 MHz at ss_hot at half that width ("Summing-node switch widths").
+At ss_cold about -560 ppm of the gain of 2 is still stage 1's own frozen charge, which width
+cannot reach, so the row stays open there; the two-step opening of stage 1's unity switch is the
+next remedy. With C2 5% off C1 the gain error moves by at most 14 ppm, which shows the ratio
+independence of the multiply-by-two on transistors. The residue deck runs at `reltol=5e-4`,
+which moved the gain error by at most 26 ppm from a run at `5e-5` ("Bench time").
 
-The offset row misses at ff_hot, where the second of the five seeds reads 1.054 LSB. This
-commit's new devices changed every seed's draw, so the five seeds are not those of earlier runs.
-Nine seeds at ff_hot spread with a standard deviation of 0.42 LSB on this circuit against
-0.26 LSB on that of 9a1898e, both over the 0.2 LSB of the plan's budget ("Offset under mismatch"
-in `doc/design_notes.rst`). The miss is listed in `signoff/pending`.
+The offset row is met: the worst of five seeds is 0.37, 0.25, 0.25 and 0.54 LSB. The drawn stage
+had added a systematic offset, because every net shared by both halves had its trunk on the P
+side. With the shared nets drawn alike over both halves, the offset deck without mismatch gives
+0.09 LSB at tt and 0.16 LSB at ff_hot, against 0.24 and 0.52 LSB before (one run each, "Offset
+under mismatch"), so ff_hot is still over the 0.1 LSB that the plan gives the drawn stage.
 
-The short benches, the `reset` bench and the `convert` bench (both conversion decks, with the
-overrange inputs) also ran once at the six crossings of the specification's ranges, on the
-circuit of 9519231 (`make crossings`, `make crossings-convert` and `signoff sim
-benches/crossings.toml reset`); the table is in `doc/crossings.rst`. Every row holds at every
-crossing: the plate switches now open at least 3.60 ns after the summing-node switches, since
-their late edges are set by rppd resistors, and the loop decks at ff, 3.6 V, -40 C find their
-operating point by plain Newton iteration.
+The model meets INL and DNL at every corner (worst 0.18 and 0.15 LSB at ss_cold), now that the
+fitted one-cycle gain carries less frozen charge. ENOB misses at ss_hot (9.27 bit) through noise:
+the estimate from `.noise` is 0.29 to 0.39 LSB rms of code noise against the 0.25 LSB of the
+plan's budget, because the sampled summing-node noise is about three times kT/C of the summing
+node and each later cycle adds stage 2's copy and the frozen summing-node noise of refuge and
+store. The model's codes for the four DC inputs agree with the transistors' at every corner.
 
-The model misses INL at ss_cold (0.56 LSB) and ENOB at ss_hot (9.23 bit). Its INL comes from the
-one-cycle gain that the cycle fit measures over the full swing: the same frozen charge as the
-residue rows, seen at full scale. ENOB misses through noise. The estimate from `.noise` is 0.28
-to 0.38 LSB rms of code noise against the 0.25 LSB of the plan's budget, because the sampled
-summing-node noise is about three times kT/C of the summing node and each later cycle adds stage
-2's copy and the frozen summing-node noise of refuge and store. Both rows stand in
-`signoff/pending`. The model's codes for the four DC inputs agree with the transistors' within
-1 LSB at every corner.
+The C2 coupling row of stage 1 misses again at 0.82 fF: with the join switch at 4u its
+short-contact drawing couples more than at 12u (0.37 fF), which is not analysed yet. At 20 to
+50 ppm of gain error per fF the 0.3 fF over the row costs far less than the narrow switch saves.
+
+The crossings table (`doc/crossings.rst`) was run on the circuit of 9519231, where every row held
+at the six crossings (`make crossings`, `make crossings-convert` and `signoff sim
+benches/crossings.toml reset`). It was not rerun with the switch widths, the common-mode
+buffer's preset current and the redrawn stage 1 of this run.
 
 A 50-seed shorted-input offset record on the extracted stage 1 ran at tt on the circuit of commit
-5f0f128, before the unity-phase clamps (`make mismatch` with its ss_cold half stopped, summarised
-by `scripts/mismatch.py`): worst 0.539 LSB, mean -0.034 LSB, sigma 0.246 LSB. The earlier record
-on the stage 1 schematic (commit c179c32) gave a worst of 1.045 LSB at tt (mean +0.120, sigma
-0.276 LSB) and 0.770 LSB at ss_cold (mean +0.121, sigma 0.200 LSB). The record is not run on the
-present circuit, nor at ss_cold, ss_hot and ff_hot on the extracted stage 1.
+5f0f128 only (`make mismatch` with its ss_cold half stopped, summarised by `scripts/mismatch.py`):
+worst 0.539 LSB, mean -0.034 LSB, sigma 0.246 LSB. The record is not run on the present circuit,
+nor at ss_cold, ss_hot and ff_hot on the extracted stage 1.
 
-Still open in `signoff/pending`: the residue rows, the offset row at ff_hot, INL and ENOB of the
-model, CI's wall time, the six model test cases that fail, the rest of the 50-seed offset record,
-the C2 coupling row of stage 1, and the OTA fault that the extracted stage 1 keeps from being
-caught.
+Still open in `signoff/pending`: the residue rows at ss_cold, ENOB, CI's wall time, the six model
+test cases that fail, the 50-seed offset records and the C2 coupling row of stage 1.
 
 ### Run time
 
-The `.ci/run` of commit 9519231 on a clean clone, with an empty HOME, took 75.2 minutes of wall
-time and 509 CPU minutes (user time) on the 8-core machine, far over the plan's 45 minutes and
-300 CPU minutes; the miss stands in `signoff/pending`. The machine was otherwise idle until one
-crossing conversion (two ngspice runs) started beside the last 5 minutes of its fault phase.
-`signoff run signoff/adc.toml` spent 62.0 minutes on its spec phase and 12.9 minutes on its
-planted faults, and `signoff run signoff/stage1.toml` ran beside it. Earlier runs took
-76.6 minutes and 525 CPU minutes (d2faa7d), 48.5 minutes and 325 CPU minutes (678af8f) and
-51.9 minutes and 346 CPU minutes (68bccf8).
+The `.ci/run` of commit 39f4308 on a clean clone, with an empty HOME, took 63.3 minutes of wall
+time and 430 CPU minutes (user time) on the otherwise idle 8-core machine, over the plan's 45
+minutes and 300 CPU minutes; the miss stands in `signoff/pending`. `signoff run
+signoff/adc.toml` spent about 52 minutes on its spec phase and 10.5 minutes on its planted
+faults, and `signoff run signoff/stage1.toml` ran beside it. The conversion decks now run on the
+KLU solver, which took a fifth less CPU time for the same figures ("Bench time" in
+`doc/design_notes.rst`). Earlier runs took 75.2 minutes and 509 CPU minutes (9519231),
+76.6 and 525 (d2faa7d), 48.5 and 325 (678af8f) and 51.9 and 346 (68bccf8).
 
-The table gives single ngspice runs of the CI run of d2faa7d: their start and end within the spec phase
-and their own CPU time, sampled every 10 s from the process list. The machine carried up to 16
-runs at once in the first 45 minutes, so CPU times include about a quarter of contention.
+The table gives single ngspice runs of that CI run: their end within `signoff run
+signoff/adc.toml` and their own CPU time, sampled every 10 s from the process list. The machine
+carried up to 12 runs at once in the first 30 minutes, so the CPU times include some contention.
 
 | run | corners | ends at (min) | CPU each (min) | CPU budget of the plan |
 |---|---|---|---|---|
-| convert, rails deck (four conversions) | 4 | 43.2 to 46.6 | 28.5 to 31.3 | 30 min for the bench |
-| convert, edges deck (four conversions, after the cycle deck) | 4 | 49.8 to 53.5 | 27.6 to 29.7 | |
-| convert, cycle, threshold and noise decks | 4 | 10.3 to 47.6 | 6.7 to 7.1, under 1 | |
-| testmodes | tt | 33.8 | 22.1 | 20 min |
-| residue, C2/C1 of 1 | 4 | 12.8 to 25.8 | 8.4 to 9.2 | 10 min |
-| residue, C2/C1 of 0.95 and 1.05 | 4 | 59.6 to 63.5 | 7.2 to 8.4 | 10 min |
-| offset, each of five seeds (reltol 1e-3) | 4 | 19.1 to 51.6 | 3.2 to 4.3 | 5 min |
-| model (cycle deck; threshold and noise decks beside it) | 4 | 55.1 to 55.6 | 5.2 to 5.8 | 10 min |
-| reset, comparator | 4 | 61.0 to 63.4 | 0.7 to 1.4 | |
-| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers | 4 | 48.0 to 60.2 | under 0.2 | 1 to 2 min |
+| convert, rails deck (four conversions) | 4 | 32.6 to 35.8 | 21.7 to 24.1 | 30 min for the bench |
+| convert, edges deck (four conversions, after the cycle deck) | 4 | 39.0 to 42.8 | 21.5 to 23.6 | |
+| convert, cycle, threshold and noise decks | 4 | 8.1 to 36.3 | 5.6 to 6.3, under 0.5 | |
+| testmodes | tt | 26.1 | 17.2 | 20 min |
+| residue, C2/C1 of 1 | 4 | 9.2 to 20.4 | 6.2 to 7.1 | 10 min |
+| residue, C2/C1 of 0.95 and 1.05 | 4 | 46.7 to 51.6 | 6.3 to 7.1 | 10 min |
+| offset, each of five seeds | 4 | 15.0 to 39.7 | 2.3 to 3.3 | 5 min |
+| model (cycle deck; threshold and noise decks beside it) | 4 | 43.8 to 45.1 | 5.6 to 6.3 | 10 min |
+| reset, comparator | 4 | 47.9 to 51.0 | 0.6 to 1.5 | |
+| loop1, loop2, cmfb, refbuf, cmbuf, startup, drivers | 4 | 37.5 to 47.2 | under 0.2 | 1 to 2 min |
+| comparator fault, model bench | 4 | 57.3 to 62.5 | 5.0 to 5.6 | |
 
-Each overrange input is a whole conversion, so `convert` now simulates eight conversions a corner
-where it simulated four, and the conversion decks are on the critical path. The offset and
-test-mode decks went back to `reltol=1e-3` after a seed stopped at 2e-3, and the cycle deck too
-after the comparator fault's run stopped there ("Bench time" in `doc/design_notes.rst`); the
-cycle deck's change is not yet in a CI run. The conversion decks carry `.option rshunt=1e12` and
-simulate the extracted stage 1 with its fingers joined. The CI run of 7cd3e6f, before the model,
-took 34.7 minutes and 267 CPU minutes. Shorter power-up and reset in every conversion deck are not
-tried, because the first conversion at ss_hot already samples before stage 1's common mode has
-settled.
+Each overrange input is a whole conversion, so `convert` simulates eight conversions a corner in
+two decks, each about 22 CPU minutes, and the comparator fault runs the model bench two corners
+at a time after the spec phase. Every conversion costs about 25,000 time points, most of them in
+the bursts after each clock edge, and 79% of the time goes to device load. A looser truncation
+tolerance for the XSPICE devices (`xtrtol=4`) cut a further quarter in copies but stopped the
+convert bench at tt, so it is not kept.
 
 ## Error model
 
@@ -353,20 +348,21 @@ commit 201bafa:
 | x to the far half's C0 plate | 0.20 fF | 0.20 fF |
 | vctrl to hp (P half), to hn (N half) | 1.02 fF | 0.81 fF |
 | tail to d1p (P half), to d1n (N half) | 7.20 fF | 6.78 fF |
-| C2's nets to xp and xn (row at most 0.5 fF) | 0.357 fF | 0.373 fF |
+| C2's nets to xp and xn (row at most 0.5 fF), join switch at 12u | 0.357 fF | 0.373 fF |
+| the same with the join switch at 4u, as drawn now | 0.799 fF | 0.815 fF |
 
-`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8, d2faa7d and 9519231 passed DRC with no error, LVS matched
-(dummies dropped) on the netlist with joined fingers, and the loop rows held on it (figures of 9519231):
+`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8, d2faa7d, 9519231 and 39f4308 passed DRC with no error, LVS matched
+(dummies dropped) on the netlist with joined fingers, and the loop rows held on it (figures of 39f4308):
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.6 / 30.5 / 35.6 / 40.3 | 33.5 / 31.5 / 36.2 / 39.4 | 25.6 / 25.4 / 28.1 / 30.9 | 33.2 / 28.7 / 33.7 / 38.7 |
-| PM, sample / add / refuge / store (deg) | ≥ 60 | 68.3 / 73.0 / 77.2 / 78.9 | 70.6 / 76.5 / 77.9 / 80.5 | 74.9 / 79.7 / 77.8 / 85.0 | 65.1 / 70.2 / 74.7 / 75.8 |
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.3 / 31.0 / 35.3 / 40.4 | 33.1 / 32.1 / 35.1 / 39.4 | 25.3 / 26.9 / 26.4 / 31.0 | 33.0 / 29.2 / 33.5 / 38.8 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 69.5 / 75.7 / 72.4 / 79.0 | 72.0 / 79.8 / 72.2 / 80.4 | 77.1 / 84.1 / 69.1 / 85.1 | 66.3 / 72.8 / 70.1 / 75.9 |
 
-On 201bafa `signoff run signoff/stage1.toml` passed DRC and LVS and met every loop row and the
-C2 coupling row, within 0.4 MHz and 0.2 deg of the figures above, and failed only on the row of
-`signoff/pending` for the C2 coupling, under which nothing fails any more. The picture below is
-written by `make picture` (`layout/picture.py`).
+With the join switch at 12u (afad699) `signoff run signoff/stage1.toml` ended SIGNOFF PASS, the
+C2 coupling row met. With the 4u join switch of the width sweep that row misses again and is
+listed in `signoff/pending`; the CI run of 39f4308 ended SIGNOFF OPEN for `stage1`. The picture
+below is written by `make picture` (`layout/picture.py`).
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
@@ -378,16 +374,17 @@ slip, a slip that moves the model, a layout slip and a logic slip), and the fift
 In the CI run of d2faa7d the comparator fault was not caught: its model bench stopped at ss_cold,
 where the cycle deck hit a time step too small at the first strobe. The cycle deck now runs at
 `reltol=1e-3`, and in the CI run of 9519231 four of the five were caught again, the fifth being
-the listed miss. The table gives the figures of the run of 9519231.
+a listed miss. In the CI run of 39f4308 all six were caught, the four of `signoff/adc.toml` and
+the two of `signoff/stage1.toml`. The table gives the figures of that run.
 
 | fault | slip | caught by |
 |---|---|---|
 | `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench`: 1,024 failures |
-| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 90.7 to 137.4 LSB |
-| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 55.6 deg at ss_hot, and under 60 deg at one more corner (four values from 55.6 to 61.1 deg) |
+| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 91.2 to 138.5 LSB |
+| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 57.7 deg at ss_hot (four values from 57.7 to 62.4 deg) |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC: 4 errors of the latch-up rule LU.a |
-| `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` in `signoff/stage1.toml` at 45.4 to 51.3 deg over the four corners (`signoff run signoff/stage1.toml` on 17f34ad with the entry moved there; not yet in CI) |
-| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors, redrawn and re-extracted in its build | `loop2_pm_hold` at 54.8 to 57.8 deg over the four corners (not yet in CI; `signoff sim signoff/adc.toml loop2` on a patched and rebuilt copy) |
+| `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` in `signoff/stage1.toml` at 46.5 to 53.3 deg over the four corners |
+| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors, redrawn and re-extracted in its build | `loop2_pm_hold` at 55.1 to 58.0 deg over the four corners |
 
 `ota_miller_bypass` was caught (`loop2_pm_hold` at 55.2 to 57.9 deg) while the converter benches
 simulated the stage 1 schematic. Once they simulated its extracted netlist, a patch to
