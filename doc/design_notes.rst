@@ -619,7 +619,12 @@ Proposed widths
   C2's top plates to the summing nodes, against 0.36 and 0.37 fF at 12u (``signoff run
   signoff/stage1.toml``), so ``c2_coupling`` misses its 0.5 fF row again. At 20 to 50 ppm per
   fF that is worth 9 to 23 ppm of gain error, well under what the narrow join saves, and why
-  the narrow stripes couple more is not analysed yet.
+  the narrow stripes couple more is not analysed yet. Redrawn copies with the join switch at
+  12u, 8u, 6u and 4u (``make layout extracted``, ``scripts/coupling.py``) gave 0.373, 0.593,
+  0.704 and 0.815 fF on the N half, so the coupling grows as the device gets shorter. Every
+  device of a row stands on one baseline and its terminals take Metal2 stubs up to the channel
+  above the row's tallest device, so the two stubs of a short join switch run side by side for
+  longer. That is the likely cause, not yet confirmed by a redraw.
 
 Power-up
 --------
