@@ -1,5 +1,5 @@
 import re
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 
 SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
 
@@ -31,11 +31,7 @@ def value(text, where=""):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
     if not match:
         raise NetlistError(f"{where}: cannot read the number {text!r}")
-    try:
-        number = Decimal(match.group(1))
-    except InvalidOperation:
-        raise NetlistError(f"{where}: cannot read the number {text!r}") from None
-    return number.scaleb(SUFFIXES.get(match.group(2), 0))
+    return Decimal(match.group(1)).scaleb(SUFFIXES.get(match.group(2), 0))
 
 
 def microns(text, where=""):
