@@ -55,7 +55,7 @@ $(BUILD)/extracted/stage1_merged.spice: $(BUILD)/gds/stage1.gds scripts/merge_fi
 
 # Short benches at the crossings of the specification's ranges, outside CI. Each run's figures
 # go to build/crossings/CORNER.log; a missed row is recorded there, not hidden.
-CROSSINGS       := ff_cold ff_hot_low ss_cold_shift sf_cold_shift ss_bcs ff_wcs
+CROSSINGS       := ff_cold ff_hot_low ss_cold_shift sf_cold_shift ss_bcs ff_wcs tt_hot_low ss_hot_shift
 CROSSING_BENCHES := drivers loop1 loop2 cmfb refbuf cmbuf startup comparator
 
 crossings: rtl extracted

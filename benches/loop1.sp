@@ -13,8 +13,13 @@ vsp vsp 0 1.5
 vsn vsn 0 1.5
 rsp vsp vip 1k
 rsn vsn vin 1k
-ib1 avdd ib1 10u
-ib2 avdd ib2 10u
+
+* BIAS
+* The OTAs take their currents from the bias block, so the loop follows its corner. The reference
+* and common-mode buffers' outputs go into diodes like their own.
+xbias ib1 ib2 ib_ref ib_cm avdd 0 bias
+xdref ib_ref ib_ref 0 0 sg13_hv_nmos w=5u l=2u ng=1
+xdcm ib_cm ib_cm 0 0 sg13_hv_nmos w=5u l=2u ng=1
 
 * STATIC SWITCH CONTROLS
 .param on_s1u=1 on_join=1 on_c0in=1 on_c0cm=0 on_c0tp=0 on_c0tn=0 on_c0rp=0 on_c0rn=0 on_c1fb=0 on_c1cm=1 on_c1o2=0 on_c2fb=0 on_c2cm=1 on_s2u=1 on_c3in=1 on_c3fb=0
@@ -84,7 +89,8 @@ ecm2 cm2hold 0 vol='(v(o2p)+v(o2n))/2'
 rcm2 cm2hold xs2.xota.vctrl 1g
 * Guesses for every OTA node and the bias diodes, with bp following AVDD. With guesses for only
 * some nodes, Newton at ff, 3.6 V, -40 C fell into the latched state with the outputs at AVDD.
-.nodeset v(ib1)=0.86 v(ib2)=0.86
+.nodeset v(ib1)=0.86 v(ib2)=0.86 v(ib_ref)=0.86 v(ib_cm)=0.86
+.nodeset v(xbias.vbp)={vdd-1.0} v(xbias.vcp)={vdd-1.5} v(xbias.vn)=0.83
 .nodeset v(xs1.xota.bp)={vdd-1.05} v(xs1.xota.tail)=2.3 v(xs1.xota.d1p)=1.8 v(xs1.xota.d1n)=1.8 v(xs1.xota.s1p)=0.95 v(xs1.xota.s1n)=0.95
 + v(xs1.xota.e1p)=0.45 v(xs1.xota.e1n)=0.45 v(o1p)=1.5 v(o1n)=1.5 v(xs1.xota.vctrl)=1.5 v(xs1.xota.md)=1.0 v(xs1.xota.ct)=2.3
 + v(xs1.xota.vcp)=0.9 v(xs1.xota.vcn)=1.35 v(xs1.xota.nld)=1.0 v(xs1.xota.ns)=2.4 v(xs1.xota.zp)=0.95 v(xs1.xota.zn)=0.95

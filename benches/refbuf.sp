@@ -1,7 +1,6 @@
 Reference buffers: loop gain, DC error with the ladder, C0 kick and tap settling
 
 vdd avdd 0 {vdd}
-iib avdd ibias 10u
 vp sp 0 2.1 ac 1
 vn sn 0 0.9 ac 0
 rp sp inp 1k
@@ -9,6 +8,16 @@ rn sn inn 1k
 xdut inp inn vrefp vrefn ibias avdd 0 refbuf
 vladder vrefp ladtop 0
 xladder ladtop vrefn tap3 tap5 tap6 tap7 tap9 0 refladder
+
+* BIAS
+* The buffer takes its current from the bias block, so it follows the corner. The bias has a
+* supply source of its own, so idd_ua stays the buffer's, and its other outputs go into diodes
+* like their clients' own.
+vddb avddb 0 {vdd}
+xbias ib_ota1 ib_ota2 ibias ib_cm avddb 0 bias
+xdota1 ib_ota1 ib_ota1 0 0 sg13_hv_nmos w=2u l=1u ng=1
+xdota2 ib_ota2 ib_ota2 0 0 sg13_hv_nmos w=2u l=1u ng=1
+xdcm ib_cm ib_cm 0 0 sg13_hv_nmos w=5u l=2u ng=1
 
 * C0 KICK AND TAP SAMPLE
 * Each 1 pF C0 sits on VCM, is joined to its reference at 100 ns (d = +1), then
@@ -37,6 +46,7 @@ c0b c0b 0 1p
 * Gmin and source stepping are off. ngspice still tries a transient operating
 * point when Newton fails, and that shows up as an output far from its input.
 .option gminsteps=0 srcsteps=0 itl1=1000
+.nodeset v(xbias.vbp)={vdd-1.0} v(xbias.vcp)={vdd-1.5} v(xbias.vn)=0.83
 .nodeset v(ibias)=0.88 v(xdut.vbp)={vdd-1.03} v(xdut.vcn)=1.24 v(xdut.vcp)={vdd-1.5}
 .nodeset v(vrefp)=2.1 v(xdut.gp)=1.41 v(xdut.tailp)=1.15 v(xdut.dp1)=0.9
 .nodeset v(xdut.fp1)={vdd-0.42} v(xdut.fp2)={vdd-0.42} v(xdut.mp1)=0.33 v(xdut.mp2)=0.33

@@ -14,8 +14,9 @@ vrefp vrefp 0 pwl(0 0 {t_ramp} 2.1)
 vrefn vrefn 0 pwl(0 0 {t_ramp} 0.9)
 vtap3 tap3 0 pwl(0 0 {t_ramp} 1.2)
 vtap9 tap9 0 pwl(0 0 {t_ramp} 1.8)
-ib1 avdd ib1 pwl(0 0 {t_ramp} 10u)
-ib2 avdd ib2 pwl(0 0 {t_ramp} 10u)
+xbias ib1 ib2 ib_ref ib_cm avdd 0 bias
+xdref ib_ref ib_ref 0 0 sg13_hv_nmos w=5u l=2u ng=1    ; the reference and common-mode buffers' diodes
+xdcm ib_cm ib_cm 0 0 sg13_hv_nmos w=5u l=2u ng=1
 
 * INPUT THROUGH 1 KOHM
 vip_src vip_src 0 pwl(0 0 {t_ramp} {1.5+vdiff/2})

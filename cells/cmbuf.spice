@@ -1,6 +1,6 @@
 .subckt cmbuf in vcm ibias preset_b avdd avss
 
-* BIAS
+* BIAS (currents for 10 uA into ibias, which gets 12 uA at tt)
 * In reset (preset_b low) only xmb0 takes the reference current, so every current in the buffer is
 * about five times its normal value and VCM settles within the reset after power-up. xmb0b is 3.8u
 * because a 1u device carries more current per width than the former single 5u diode.

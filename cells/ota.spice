@@ -1,6 +1,6 @@
 .subckt ota inp inn outp outn vcm cc_hi cm1 cm2 cm_preset clamp ibias avdd avss
 
-* BIAS
+* BIAS (currents for 10 uA into ibias, which gets 12 uA at tt)
 xmb0 ibias ibias avss avss sg13_hv_nmos w=2u l=1u ng=1           ; 10 uA reference diode
 xmb1 bp ibias avss avss sg13_hv_nmos w=2u l=1u ng=1              ; 10 uA into the PMOS diode
 xmbp bp bp avdd avdd sg13_hv_pmos w=4u l=1u ng=1                 ; 2.5 uA/um, low Vdsat for the tail

@@ -1,6 +1,6 @@
 .subckt refbuf inp inn vrefp vrefn ibias avdd avss
 
-* BIAS
+* BIAS (currents for 10 uA into ibias, which gets 12 uA at tt)
 xmb0 ibias ibias avss avss sg13_hv_nmos w=5u l=2u ng=1        ; 10 uA reference diode, long for mirror accuracy
 xmb1 vbp ibias avss avss sg13_hv_nmos w=5u l=2u ng=1          ; 10 uA into the PMOS reference
 xmb2 vbp vbp avdd avdd sg13_hv_pmos w=10u l=2u ng=1           ; PMOS unit, 10 uA at about 1 V Vsg
