@@ -2,10 +2,10 @@ Corner crossings
 ================
 
 The short benches ran once at the crossings of the specification's ranges with ``make crossings``
-on commit bda7dbd, whose circuit is that of 9519231; the corners are in ``benches/crossings.toml``.
-The three loop decks (loop1, loop2 and cmfb) simulate the extracted stage 1, and the other short
-benches hold no stage 1. Each figure is the worst of its rows at that corner, and figures that miss their
-limit are in bold.
+on commit bb37264; the corners are in ``benches/crossings.toml``. The three loop decks (loop1,
+loop2 and cmfb) simulate the extracted stage 1, and the other short benches hold no stage 1.
+Every deck takes the OTAs' and buffers' currents from the bias block. Each figure is the worst of
+its rows at that corner, and figures that miss their limit are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -18,6 +18,8 @@ limit are in bold.
      - sf, 3.6 V / 1.08 V, -40 C
      - ss, bcs passives
      - ff, wcs passives
+     - tt, 3.0 V, 125 C
+     - ss, 3.6 V / 1.08 V, 125 C, wcs passives
    * - E1 - E0 (ns)
      - ≥ 3
      - 3.60
@@ -26,6 +28,8 @@ limit are in bold.
      - 3.92
      - 3.63
      - 4.92
+     - 4.27
+     - 4.33
    * - E2 - E1 (ns)
      - ≥ 3
      - 4.11
@@ -34,6 +38,8 @@ limit are in bold.
      - 3.62
      - 3.54
      - 4.70
+     - 4.03
+     - 4.35
    * - slowest driver (ns)
      - ≤ 15
      - 9.7
@@ -42,55 +48,71 @@ limit are in bold.
      - 10.1
      - 10.8
      - 11.9
+     - 11.4
+     - 12.0
    * - stage 1 loop UGB, worst phase (MHz)
      - ≥ 25
-     - 37.3
-     - 29.2
-     - 31.3
-     - 34.0
-     - 28.3
-     - 25.9
+     - 48.2
+     - 39.7
+     - 33.1
+     - 40.1
+     - 37.6
+     - 26.8
+     - 31.8
+     - 26.1
    * - stage 1 loop PM, worst phase (deg)
      - ≥ 60
-     - 62.4
-     - 66.3
-     - 69.2
-     - 65.5
-     - 66.6
-     - 74.0
+     - 68.0
+     - 67.2
+     - 71.2
+     - 69.5
+     - 63.7
+     - 75.3
+     - 68.4
+     - 73.9
    * - stage 2 loop PM, worse phase (deg)
      - ≥ 60
-     - 69.0
-     - 68.5
-     - 75.4
-     - 72.1
-     - 67.8
-     - 76.9
+     - 71.6
+     - 70.5
+     - 76.4
+     - 73.8
+     - 70.4
+     - 77.5
+     - 73.5
+     - 77.6
    * - CMFB loop PM (deg)
      - ≥ 45
-     - 55.7
-     - 65.2
-     - 67.3
-     - 61.2
-     - 70.2
-     - 65.2
+     - 70.4
+     - 82.4
+     - 77.6
+     - 73.9
+     - 89.2
+     - 76.8
+     - 88.5
+     - 81.3
    * - reference buffer PM (deg)
      - ≥ 60
      - 63.2
-     - 64.5
+     - 64.3
      - 64.9
      - 64.6
-     - 64.8
+     - 64.6
      - 66.0
+     - 65.3
+     - 66.2
    * - common-mode buffer PM (deg)
      - ≥ 60
-     - 89.0
-     - 89.0
+     - 88.9
+     - 88.9
      - 89.2
      - 89.1
      - 89.0
      - 89.2
+     - 89.1
+     - 89.2
    * - operating points by plain Newton, steps taken
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -106,6 +128,8 @@ limit are in bold.
      - 0
      - 0
      - 0
+     - 0
+     - 0
    * - comparator decision (ns)
      - ≤ 20
      - 0.48
@@ -114,6 +138,8 @@ limit are in bold.
      - 0.61
      - 1.28
      - 0.95
+     - 1.16
+     - 1.19
    * - comparator kickback (mV)
      - ≤ 5
      - 3.67
@@ -122,11 +148,16 @@ limit are in bold.
      - 3.12
      - 2.02
      - 2.83
+     - 2.30
+     - 2.23
 
-The ``reset`` bench and the ``convert`` bench then ran at each crossing on the same circuit
-(``signoff sim benches/crossings.toml reset`` at each corner, and ``make crossings-convert``). Each
-conversion run holds the two decks of ``convert``: each pin at a rail, then -1.1 V and +1.1 V, and
-4% beyond full scale of both signs, then -0.043 V and +0.37 V.
+
+The ``reset`` bench and the ``convert`` bench then ran at each crossing on the same commit
+(``signoff sim benches/crossings.toml reset`` at the eight corners, and ``make
+crossings-convert``). Each conversion run holds the two decks of ``convert``: each pin at a rail,
+then -1.1 V and +1.1 V, and 4% beyond full scale of both signs, then -0.043 V and +0.37 V. The
+power row counts both supplies over the eight conversions, as in ``convert``, and its limit holds
+at tt alone.
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +170,21 @@ conversion run holds the two decks of ``convert``: each pin at a rail, then -1.1
      - sf, 3.6 V / 1.08 V, -40 C
      - ss, bcs passives
      - ff, wcs passives
+     - tt, 3.0 V, 125 C
+     - ss, 3.6 V / 1.08 V, 125 C, wcs passives
    * - DC codes, worst of four inputs (LSB)
      - ≤ 1.5
+     - 0.37
      - 0.83
+     - 0.37
+     - 0.37
      - 0.83
+     - 0.37
      - 0.83
-     - 0.83
-     - 0.83
-     - 1.17
+     - 0.37
    * - overrange inputs against their clamp codes, worst of four (codes)
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -157,51 +194,57 @@ conversion run holds the two decks of ``convert``: each pin at a rail, then -1.1
      - 0
    * - in-range input after an overrange input, worst of four (LSB)
      - ≤ 1.5
+     - 0.37
      - 0.83
+     - 0.37
+     - 0.37
      - 0.83
+     - 0.37
      - 0.83
-     - 0.83
-     - 0.83
-     - 1.17
+     - 0.37
    * - model against transistor codes (LSB)
      - ≤ 1
      - 0
-     - 1
+     - 0
+     - 0
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - power, both supplies (mW)
      - ≤ 20
-     - 17.71
-     - 9.03
-     - 12.06
-     - 14.58
-     - 8.91
-     - 9.26
+     - 17.18
+     - 12.20
+     - 12.46
+     - 14.65
+     - 12.21
+     - 12.51
+     - 10.23
+     - 12.03
    * - output common mode after a 20 us reset (mV)
      - ≤ 50
-     - 17.9
-     - 25.9
-     - 19.9
-     - 19.2
-     - 17.2
-     - 24.4
+     - 4.8
+     - 40.3
+     - 15.6
+     - 11.8
+     - 7.9
+     - 23.1
+     - 14.7
+     - 15.0
    * - first residue after that reset, error (mV)
      - ≤ 1.6
-     - 0.673
-     - 0.061
-     - 0.475
-     - 0.502
-     - 0.011
-     - 0.380
+     - 0.085
+     - 0.046
+     - 0.073
+     - 0.071
+     - 0.079
+     - 0.078
+     - 0.052
+     - 0.060
 
-The conversion run at ff, 3.6 V, -40 C first stopped in the model's noise deck, whose operating
-point fell back to gmin stepping. It ran again on commit 9519231, which gives that deck the loop
-decks' guesses, and the other five ran on bda7dbd. The power row counts both supplies over the
-eight conversions, as in ``convert``.
 
-Every row holds at every crossing. The switch order at the cold crossings with AVDD at 3.6 V,
-which missed 3 ns before (2.56 ns at ff and 2.68 ns at sf on commit 36a4d5c), now has 3.60 ns and
-3.92 ns, with the late edges set by rppd resistors. The loop decks at ff, 3.6 V, -40 C, which fell
-into the latched state before, now find their operating point by plain Newton iteration.
+Every row holds at every crossing. The stage 1 loop's worst crossover is 26.1 MHz, in the add
+phase at ss, 3.6 V, 125 C, and its worst margin 63.7 deg, in refuge at ss with bcs passives. The
+switch order at the cold crossings with AVDD at 3.6 V, which missed 3 ns on commit 36a4d5c
+(2.56 ns at ff and 2.68 ns at sf), has held since the late edges were set by rppd resistors.

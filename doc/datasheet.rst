@@ -86,8 +86,8 @@ next conversion is unaffected, with no reset. Each OTA has a clamp that acts in 
 every clock in which its stage is in unity feedback and brings a saturated stage back into the
 input pair's range, and the output-side refresh switches of each CMFB pass the whole output swing,
 so a saturated output stores no false common mode. Inputs with each pin at a rail and 4% beyond
-full scale gave their clamp codes at the four corners (CI run of 39f4308), and at the six
-crossings of the operating ranges on the circuit of 9519231.
+full scale gave their clamp codes at the four corners (CI run of bb37264) and at the eight
+crossings of the operating ranges (``make crossings-convert`` on bb37264).
 
 Test modes
 ----------
@@ -147,7 +147,7 @@ Results
 -------
 
 Every row of the specification, with its worst figure over the corners tt, ss_cold, ss_hot and
-ff_hot, from one ``.ci/run`` on a clean clone of commit 39f4308 (``signoff run`` on
+ff_hot, from one ``.ci/run`` on a clean clone of commit bb37264 (``signoff run`` on
 ``signoff/adc.toml`` and ``signoff/stage1.toml``), which ended SIGNOFF OPEN for both, every
 miss being listed in ``signoff/pending``. Transistor figures simulate stage 1 from its
 extracted layout and every other block from its schematic. Model figures come from the Python
@@ -192,67 +192,67 @@ of a run ten times finer.
      - met
    * - one-cycle residue gain error (ppm)
      - ≤ 300
-     - 551
+     - 470
      - ss_cold
      - transistors
-     - open (tt 198, ss_hot 205, ff_hot 47)
+     - open (tt 216, ss_hot 235, ff_hot 11)
    * - one-cycle residue gain error with C2/C1 at 0.95 and 1.05 (ppm)
      - ≤ 300
-     - 549
+     - 471
      - ss_cold
      - transistors
-     - open (tt 198, ss_hot 204, ff_hot 47)
+     - open (tt 215, ss_hot 233, ff_hot 10)
    * - first conversion's output common mode against the second's, a row of our own (mV)
      - ≤ 1
-     - 0.054
-     - ss_hot
+     - 0.034
+     - ff_hot
      - transistors
      - met
    * - shorted-input offset before trim, worst of five seeds (LSB)
      - ≤ 1
-     - 0.54
+     - 0.59
      - ff_hot
      - transistors
-     - met (tt 0.37, ss_cold 0.25, ss_hot 0.25)
+     - met (tt 0.44, ss_cold 0.36, ss_hot 0.33)
    * - power, both supplies (mW)
      - ≤ 20
-     - 10.29
+     - 12.11
      - tt only
      - transistors, and the flow's estimate for the sequencer (0.050 mW)
      - met
    * - stage 1 loop unity-gain frequency, worst phase (MHz)
      - ≥ 25
-     - 25.3
+     - 25.9
      - ss_hot
      - extracted layout
      - met
    * - stage 1 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 66.3
-     - ff_hot
+     - 69.1
+     - ss_hot
      - extracted layout
      - met
    * - stage 2 loop phase margin, worst phase (deg)
      - ≥ 60
-     - 70.9
+     - 72.3
      - ff_hot
      - schematic
      - met
    * - common-mode loop phase margin, worst phase (deg)
      - ≥ 45
-     - 69.6
+     - 72.8
      - ff_hot
      - extracted layout
      - met
    * - reference buffer phase margin (deg)
      - ≥ 60
-     - 64.6
-     - tt
+     - 64.4
+     - ff_hot
      - schematic
      - met
    * - common-mode buffer phase margin (deg)
      - ≥ 60
-     - 89.0
+     - 88.9
      - ff_hot
      - schematic
      - met
@@ -264,28 +264,28 @@ of a run ten times finer.
      - met
    * - INL over the full ramp (LSB)
      - ≤ 0.5
-     - 0.18
+     - 0.16
      - ss_cold
      - model
-     - met (tt 0.10, ss_hot 0.08, ff_hot 0.01)
+     - met (tt 0.10, ss_hot 0.09, ff_hot 0.03)
    * - DNL over the full ramp (LSB)
      - ≤ 0.5
-     - 0.15
+     - 0.13
      - ss_cold
      - model
      - met
    * - ENOB, full-scale sine (bit)
      - ≥ 9.3
-     - 9.27
+     - 9.26
      - ss_hot
      - model, noise estimated
-     - open (tt 9.42, ss_cold 9.50, ff_hot 9.31)
+     - open (tt 9.41, ss_cold 9.49, ff_hot 9.29)
    * - shorted-input code noise, stretch row (LSB rms)
      - ≤ 0.35
      - 0.39
      - ss_hot
      - model, noise estimated
-     - missed, gates nothing (tt 0.33, ss_cold 0.29, ff_hot 0.38)
+     - missed, gates nothing (tt 0.33, ss_cold 0.29, ff_hot 0.39)
    * - model against transistor codes, four DC inputs (LSB)
      - ≤ 1
      - 0
@@ -320,7 +320,7 @@ Plots
 -----
 
 The INL, spectrum and loop plots are written by ``scripts/plots.py`` from the run folder of the
-CI run of 39f4308, the offset histogram by the same script from the 50-seed record on the
+CI run of bb37264, the offset histogram by the same script from the 50-seed record on the
 circuit of commit 5f0f128, and the layout picture by ``make picture``.
 
 .. figure:: linearity.png

@@ -58,6 +58,34 @@ References and bias
   source follower inside each buffer's loop, which leaves at most 0.31 mV of DC error.
 - Decoupling capacitors on taps 3 and 9 slowed their settling, because the charge-sharing step
   then recovers with the ladder's Thevenin resistance. Fix: no tap decoupling.
+- Stage 1's loop crossed unity at 20.4, 20.5, 21.4 and 24.3 MHz in sample, add, refuge and store
+  at ss_hot once ``loop1`` took its current from the bias block, and at 19.7 MHz in add at ss,
+  3.6 V, 125 C (``signoff sim signoff/stage1.toml loop1`` and ``signoff sim
+  benches/crossings.toml loop1``). The loop, buffer, noise and reset decks had fed the OTAs and
+  buffers from ideal 10 uA sources, so no loop row saw the 7.02 uA that the bias gave at ss_hot.
+  Cause: the constant-gm loop sets gm to about 1/R, and the rsil resistor sits 14% high at wcs and
+  rises 3100 ppm/K, so R at ss_hot was about 1.5 times its tt value. Every deck that had an ideal
+  source now takes its current from the bias block.
+- The first fix, an rppd resistor (170 ppm/K, 10% corner) of the same value, met every loop row
+  (worst 26.8 MHz, ss_hot sample) but gave 7.7 uA at ss_cold, where ``residue`` read 1,386 ppm
+  against 551 ppm with rsil. The cycle gains at ss_cold were 1.9973 for the small residues and
+  2.0001 for the largest one, and every residue had settled within 10 ns of its read point, so the
+  charge frozen at ss_cold grows as the OTA slows. It also raised the code noise at ff_hot, where
+  it gave 14.6 uA. In copies of the noise deck at ff_hot with ideal sources, the model's code
+  noise was 0.381 LSB rms at 10 uA and 0.390 at 14.6 uA on the extracted stage 1. On the
+  schematic stage 1 at 14.6 uA, output devices of 110u for 160u took it from 0.459 to 0.441, under
+  the 0.449 of 10 uA, and a tail of 44u for 64u left it at 0.460. The noise follows the output
+  stage's current.
+- Fix: rsil and rppd in series, 4.5 kohm each at tt, about 1600 ppm/K, at which the current at ss
+  is 10.5 uA at -40 C and 10.4 uA at 125 C (12.1 uA at tt, 10.2 to 15.2 uA over every corner and
+  crossing). In the CI run of bb37264 ``loop1`` meets every row, worst 25.9 MHz (ss_hot, sample),
+  and so does ``make crossings`` on the same commit at the eight crossings. ``residue`` reads 216,
+  470, 235 and 11 ppm at tt, ss_cold, ss_hot and ff_hot (CI run of bb37264). ENOB at ff_hot falls
+  under its row, to 9.29 bit with 14.8 uA. The kit's resistors all move together between wcs and
+  bcs, and rppd, the tightest, still moves 10% each way, so a current high enough at ss with wcs
+  passives is about 1.4 times higher with bcs passives. Output devices at 120u for 160u, which
+  would hold the noise, lowered the sample-phase margin at ff, 3.6 V, -40 C by 5 deg and the
+  ss_hot crossover by 5% (schematic stage 1, rppd resistor), so they are not used.
 
 OTA and stages
 --------------

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work, by reading and hand calculation only. A second
 review of the plan and the specification followed later (cases S1 to S4), and a third one read
 the measured first cut and the plan's later sections (cases R12 to R19), and a fourth one the
-drawn stage 1 and its extraction (cases R20 to R30). Case R31 came from
-converting inputs beyond full scale. Each finding below has its failing case, its severity, the
-fix now in the design, and the bench or run that covers it.
+drawn stage 1 and its extraction (cases R20 to R30). Case R31 came from converting inputs beyond
+full scale, and case R38 from running the loops on the bias block's own current. Each finding
+below has its failing case, its severity, the fix now in the design, and the bench or run that
+covers it.
 The status column says what the latest runs show, and names what is still missing.
 
 .. list-table::
@@ -357,8 +358,14 @@ The status column says what the latest runs show, and names what is still missin
      - ``convert``: inputs with each pin at a rail and 4% beyond full scale, both signs, each
        followed by an in-range input (rows ``overrange_clamp`` and ``overrange_next``, every
        corner); ``logic`` checks the clamp controls; ``make crossings-convert`` runs the same
-       decks at the six crossings
-     - CI run of 9519231: every clamp code exact at the four corners and every conversion after
-       an overrange input within 1.17 LSB; the same decks at the six crossings (``make
-       crossings-convert`` on bda7dbd) gave the clamp codes too. The negative rail at ss_cold,
+       decks at the eight crossings
+     - CI run of bb37264: every clamp code exact at the four corners and every conversion after
+       an overrange input within 0.83 LSB; the same decks at the eight crossings (``make
+       crossings-convert`` on bb37264) gave the clamp codes too. The negative rail at ss_cold,
        which read 34 for 0 in the CI run of d2faa7d, was closed by the full refresh switches
+   * - R38
+     - Loop decks used ideal 10 uA; the bias gave 7 uA at ss_hot, where stage 1 crossed 20 MHz.
+     - serious
+     - rsil and rppd in series as bias resistor; decks take the bias block's current.
+     - ``loop1``, ``make crossings``
+     - met, 25.9 MHz worst

@@ -43,7 +43,7 @@ procedure and every row of the specification with its worst figure, source and r
 | reference buffer | `cells/refbuf.spice` | two folded-cascode buffers with source followers and 10 pF each |
 | ladder | `cells/refladder.spice` | 12 rsil segments, taps at 3, 5, 6, 7 and 9 twelfths |
 | common-mode buffer | `cells/cmbuf.spice` | folded-cascode buffer with 20 pF |
-| bias | `cells/bias.spice` | constant-gm reference with start-up, four 10 uA outputs |
+| bias | `cells/bias.spice` | constant-gm reference on rsil and rppd in series, with start-up, four outputs of 12 uA at tt |
 | top | `cells/adc_core.spice` | every analog block and the drivers |
 | sequencer | `rtl/sequencer.sv` | phases, test modes, decisions and digital correction |
 | stage 1 layout | `layout/stage1.py` | KLayout script drawing and wiring stage 1 from the kit's PCells |
@@ -104,9 +104,9 @@ fingers of each transistor joined by `scripts/merge_fingers.py`, the netlist tha
 and the benches of the reference buffer, the common-mode buffer, the bias, the drivers and the
 comparator hold no stage 1. The model rows come from the Python model with parameters measured on
 those transistors at the same corner, and their noise is an estimate from `.noise`. The figures
-are from one `.ci/run` on a clean clone of commit 39f4308, with an empty HOME (`signoff run` on
+are from one `.ci/run` on a clean clone of commit bb37264, with an empty HOME (`signoff run` on
 both configurations). It ended SIGNOFF OPEN for both: every failing item of `adc` (the residue
-rows at ss_cold and ENOB at ss_hot) and of `stage1` (the C2 coupling row) stands in
+rows at ss_cold and ENOB at ss_hot and ff_hot) and of `stage1` (the C2 coupling row) stands in
 `signoff/pending`. Figures that miss their limit are in bold.
 
 | row | source | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -115,25 +115,25 @@ rows at ss_cold and ENOB at ss_hot) and of `stage1` (the C2 coupling row) stands
 | overrange inputs against their clamp codes, worst of four (codes) | transistors | 0 | 0 | 0 | 0 | 0 |
 | in-range input after an overrange input, worst of four (LSB) | transistors | ≤ 1.5 | 0.37 | 0.83 | 0.83 | 0.37 |
 | test modes, worst of three (LSB) | transistors | ≤ 1.5 | 0.50 |  |  |  |
-| one-cycle residue gain error (ppm) | transistors | ≤ 300 | 198 | **551** | 205 | 47 |
-| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | 193, 198 | **537**, **549** | 200, 204 | 46, 47 |
-| first conversion's output common mode against the second's (mV) | transistors | ≤ 1 | 0.024 | 0.023 | 0.054 | 0.025 |
-| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.37 | 0.25 | 0.25 | 0.54 |
-| power, both supplies (mW) | transistors and flow | ≤ 20 | 10.29 |  |  |  |
-| INL, full ramp (LSB) | model | ≤ 0.5 | 0.10 | 0.18 | 0.08 | 0.01 |
-| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.08 | 0.15 | 0.07 | 0.01 |
-| ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.42 | 9.50 | **9.27** | 9.31 |
-| shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.33 | 0.29 | **0.39** | **0.38** |
+| one-cycle residue gain error (ppm) | transistors | ≤ 300 | 216 | **470** | 235 | 11 |
+| the same with C2/C1 at 0.95 and 1.05 (ppm) | transistors | ≤ 300 | 209, 215 | **453**, **471** | 229, 233 | 9, 10 |
+| first conversion's output common mode against the second's (mV) | transistors | ≤ 1 | 0.026 | 0.023 | 0.027 | 0.034 |
+| shorted-input offset, worst of five seeds (LSB) | transistors | ≤ 1 | 0.44 | 0.36 | 0.33 | 0.59 |
+| power, both supplies (mW) | transistors and flow | ≤ 20 | 12.11 |  |  |  |
+| INL, full ramp (LSB) | model | ≤ 0.5 | 0.10 | 0.16 | 0.09 | 0.03 |
+| DNL, full ramp (LSB) | model | ≤ 0.5 | 0.08 | 0.13 | 0.07 | 0.02 |
+| ENOB, full-scale sine (bit) | model, noise estimated | ≥ 9.3 | 9.41 | 9.49 | **9.26** | **9.29** |
+| shorted-input code noise, stretch (LSB rms) | model, noise estimated | ≤ 0.35 | 0.33 | 0.29 | **0.39** | **0.39** |
 | model against transistor codes, four inputs (LSB) | model and transistors | ≤ 1 | 0 | 0 | 0 | 0 |
-| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 34.3 / 31.0 / 35.3 / 40.4 | 33.1 / 32.1 / 35.1 / 39.4 | 25.3 / 26.9 / 26.4 / 31.0 | 33.0 / 29.2 / 33.5 / 38.8 |
-| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 69.5 / 75.7 / 72.4 / 79.0 | 72.0 / 79.8 / 72.2 / 80.4 | 77.1 / 84.1 / 69.1 / 85.1 | 66.3 / 72.8 / 70.1 / 75.9 |
-| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 83.8 / 73.3 | 81.9 / 74.7 | 84.6 / 75.6 | 82.3 / 70.9 |
-| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 78.3 | 90.5 | 92.7 | 69.6 |
-| reference buffer PM, worse of two (deg) | schematic | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.7 |
-| common-mode buffer PM (deg) | schematic | ≥ 60 | 89.1 | 89.2 | 89.2 | 89.0 |
+| stage 1 loop UGB, sample / add / refuge / store (MHz) | extracted | ≥ 25 | 38.3 / 35.2 / 39.7 / 45.6 | 34.1 / 33.3 / 36.2 / 40.7 | 25.9 / 27.7 / 27.0 / 31.8 | 41.7 / 38.4 / 43.3 / 50.4 |
+| stage 1 loop PM, sample / add / refuge / store (deg) | extracted | ≥ 60 | 72.1 / 77.7 / 72.9 / 81.5 | 72.8 / 80.3 / 72.3 / 81.2 | 77.7 / 84.3 / 69.1 / 85.6 | 71.4 / 76.7 / 70.6 / 80.7 |
+| stage 2 loop PM, sample / hold (deg) | schematic | ≥ 60 | 85.7 / 74.2 | 82.4 / 75.0 | 84.9 / 75.9 | 86.3 / 72.3 |
+| CMFB loop PM, worst phase (deg) | extracted | ≥ 45 | 80.3 | 91.2 | 93.2 | 72.8 |
+| reference buffer PM, worse of two (deg) | schematic | ≥ 60 | 64.6 | 64.7 | 66.1 | 64.4 |
+| common-mode buffer PM (deg) | schematic | ≥ 60 | 89.1 | 89.2 | 89.2 | 88.9 |
 | bias start-up after a 10 us ramp (us) | schematic | ≤ 10 | 0 | 0 | 0 | 0 |
-| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 21.4 | 14.9 | 12.9 | 22.0 |
-| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.035 | 0.033 | 0.054 | 0.088 |
+| output common mode after a 20 us reset (mV) | extracted | ≤ 50 | 19.0 | 15.3 | 11.8 | 39.7 |
+| first residue after that reset, error (mV) | extracted | ≤ 1.6 | 0.029 | 0.029 | 0.054 | 0.080 |
 | switch order E1 - E0 / E2 - E1 (ns) | schematic | ≥ 3 | 4.00 / 4.04 | 4.13 / 3.58 | 4.56 / 3.92 | 3.97 / 4.22 |
 | slowest driver (ns) | schematic | ≤ 15 | 10.5 | 10.8 | 12.0 | 10.5 |
 | comparator decision at 1 mV overdrive (ns) | schematic | ≤ 20 | 0.79 | 0.73 | 1.29 | 0.96 |
@@ -148,7 +148,7 @@ and 493.2. `convert` runs them as two decks of four conversions. In the first, e
 (+AVDD, then -AVDD) comes before -1.1 V and +1.1 V; in the second, +1.25 V and -1.25 V, 4% beyond
 full scale, come before -0.043 V and +0.37 V. The overrange rows and the rows on the long reset,
 the comparator, the switch order and the routed sequencer are the project's own. The test modes
-give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row is the 10.236 mW that
+give 512 (shorted, in quarter-LSB steps), 768 and 256. The power row is the 12.063 mW that
 `convert` measures on both supplies over its eight conversions, where the co-simulated sequencer
 draws nothing, plus the flow's 0.050 mW estimate of the routed sequencer. The slack figures are
 the worse of the flow's slow and fast corners.
@@ -159,64 +159,78 @@ row (worst 0.83 LSB, at ss_cold and ss_hot). In the CI run of d2faa7d the negati
 NMOS only then, and after the saturated cycles they stored a false common mode ("OTA and stages"
 in `doc/design_notes.rst`).
 
-The one-cycle gain error is 198, 551, 205 and 47 ppm at tt, ss_cold, ss_hot and ff_hot, against
-509, 1,519, 1,218 and 405 ppm in the CI run of 9519231. Two changes brought it down. At ss_hot
-the first conversion after power-up had sampled while the common-mode buffer was still slewing
-VCM; the buffer now runs at about five times its current while cm_preset is high ("Power-up" in
-`doc/design_notes.rst`). Then a width sweep of the summing-node switches against the loop rows
-put stage 2's unity switches at 6u/6u and the join switches at 4u/4u, the smallest that keep
-every loop row at every corner, while stage 1's unity switches stay at 36u/36u because its
-sample crossover falls under 25 MHz at ss_hot at half that width ("Summing-node switch widths").
-At ss_cold about -560 ppm of the gain of 2 is still stage 1's own frozen charge, which width
-cannot reach, so the row stays open there; the two-step opening of stage 1's unity switch is the
-next remedy. With C2 5% off C1 the gain error moves by at most 14 ppm, which shows the ratio
-independence of the multiply-by-two on transistors. The residue deck runs at `reltol=5e-4`,
-which moved the gain error by at most 26 ppm from a run at `5e-5` ("Bench time").
+Every bench takes the OTAs' and buffers' currents from the bias block. Its resistor is rsil and
+rppd in series, about 1600 ppm/K, so each output gives 12.1 uA at tt, 10.5 uA at ss_cold,
+10.4 uA at ss_hot and 14.8 uA at ff_hot (10.2 to 15.2 uA over the crossings). The stage 1 loop's
+crossover follows that current, and its worst is 25.9 MHz (ss_hot, sample). Why the resistor is
+a series pair is in "References and bias" in `doc/design_notes.rst`.
 
-The offset row is met: the worst of five seeds is 0.37, 0.25, 0.25 and 0.54 LSB. The drawn stage
+The one-cycle gain error is 216, 470, 235 and 11 ppm at tt, ss_cold, ss_hot and ff_hot. At
+ss_hot the common-mode buffer runs at about five times its current while cm_preset is high, so
+the first conversion after power-up samples on a settled VCM ("Power-up" in
+`doc/design_notes.rst`). A width sweep of the summing-node switches against the loop rows put
+stage 2's unity switches at 6u/6u and the join switches at 4u/4u, the smallest that keep every
+loop row at every corner, while stage 1's unity switches stay at 36u/36u because its sample
+crossover falls under 25 MHz at ss_hot at half that width ("Summing-node switch widths"). At
+ss_cold most of what is left is stage 1's own frozen charge, which width cannot reach and which
+grows as the OTA slows, so the row stays open; the
+two-step opening of stage 1's unity switch is the next remedy. With C2 5% off C1 the gain error
+moves by at most 17 ppm, which shows the ratio independence of the multiply-by-two on
+transistors. The residue deck runs at `reltol=5e-4`, which moved the gain error by at most 26 ppm
+from a run at `5e-5` ("Bench time").
+
+The offset row is met: the worst of five seeds is 0.44, 0.36, 0.33 and 0.59 LSB. The drawn stage
 had added a systematic offset, because every net shared by both halves had its trunk on the P
-side. With the shared nets drawn alike over both halves, the offset deck without mismatch gives
-0.09 LSB at tt and 0.16 LSB at ff_hot, against 0.24 and 0.52 LSB before (one run each, "Offset
-under mismatch"), so ff_hot is still over the 0.1 LSB that the plan gives the drawn stage.
+side. With the shared nets drawn alike over both halves, the offset deck without mismatch gave
+0.09 LSB at tt and 0.16 LSB at ff_hot on the circuit of 39f4308, before the bias change, against
+0.24 and 0.52 LSB before (one run each, "Offset under mismatch"), so ff_hot was still over the
+0.1 LSB that the plan gives the drawn stage. That deck was not rerun on the present bias.
 
-The model meets INL and DNL at every corner (worst 0.18 and 0.15 LSB at ss_cold), now that the
-fitted one-cycle gain carries less frozen charge. ENOB misses at ss_hot (9.27 bit) through noise:
-the estimate from `.noise` is 0.29 to 0.39 LSB rms of code noise against the 0.25 LSB of the
-plan's budget, because the sampled summing-node noise is about three times kT/C of the summing
-node and each later cycle adds stage 2's copy and the frozen summing-node noise of refuge and
-store. The model's codes for the four DC inputs agree with the transistors' at every corner.
+The model meets INL and DNL at every corner (worst 0.16 and 0.13 LSB at ss_cold). ENOB misses at
+ss_hot (9.26 bit) and ff_hot (9.29 bit) through noise: the estimate from `.noise` is 0.29 to
+0.39 LSB rms of code noise against the 0.25 LSB of the plan's budget, because the sampled
+summing-node noise is about three times kT/C of the summing node and each later cycle adds
+stage 2's copy and the frozen summing-node noise of refuge and store. The noise also follows the
+OTA output stage's current, and the 14.8 uA of bias at ff_hot costs about 0.02 bit there. The
+model's codes for the four DC inputs agree with the transistors' at every corner.
 
 The C2 coupling row of stage 1 misses again at 0.82 fF: with the join switch at 4u its
 short-contact drawing couples more than at 12u (0.37 fF), which is not analysed yet. At 20 to
 50 ppm of gain error per fF the 0.3 fF over the row costs far less than the narrow switch saves.
 
-The crossings table (`doc/crossings.rst`) was run on the circuit of 9519231, where every row held
-at the six crossings (`make crossings`, `make crossings-convert` and `signoff sim
-benches/crossings.toml reset`). It was not rerun with the switch widths, the common-mode
-buffer's preset current and the redrawn stage 1 of this run.
+The crossings table (`doc/crossings.rst`) ran on bb37264 at the eight crossings of
+`benches/crossings.toml`, which include tt at 3.0 V and 125 C and ss at 3.6 V and 125 C with
+worst-case passives (`make crossings`, `make crossings-convert` and `signoff sim
+benches/crossings.toml reset`). Every row held there, the conversions' codes and clamp codes
+included. The stage 1 loop's worst crossover is 26.1 MHz (ss, 3.6 V, 125 C, add) and its worst
+margin 63.7 deg (ss, bcs passives, 125 C, refuge).
 
 A 50-seed shorted-input offset record on the extracted stage 1 ran at tt on the circuit of commit
 5f0f128 only (`make mismatch` with its ss_cold half stopped, summarised by `scripts/mismatch.py`):
 worst 0.539 LSB, mean -0.034 LSB, sigma 0.246 LSB. The record is not run on the present circuit,
 nor at ss_cold, ss_hot and ff_hot on the extracted stage 1.
 
-Still open in `signoff/pending`: the residue rows at ss_cold, ENOB, CI's wall time, the six model
-test cases that fail, the 50-seed offset records and the C2 coupling row of stage 1.
+Still open in `signoff/pending`: the residue rows at ss_cold, ENOB at ss_hot and ff_hot, CI's
+wall time, the six model test cases that fail, the 50-seed offset records and the C2 coupling row
+of stage 1.
 
 ### Run time
 
-The `.ci/run` of commit 39f4308 on a clean clone, with an empty HOME, took 63.3 minutes of wall
-time and 430 CPU minutes (user time) on the otherwise idle 8-core machine, over the plan's 45
+The `.ci/run` of commit bb37264 on a clean clone, with an empty HOME, took 75.5 minutes of wall
+time and 509 CPU minutes (user time) on the otherwise idle 8-core machine, over the plan's 45
 minutes and 300 CPU minutes; the miss stands in `signoff/pending`. `signoff run
-signoff/adc.toml` spent about 52 minutes on its spec phase and 10.5 minutes on its planted
-faults, and `signoff run signoff/stage1.toml` ran beside it. The conversion decks now run on the
-KLU solver, which took a fifth less CPU time for the same figures ("Bench time" in
-`doc/design_notes.rst`). Earlier runs took 75.2 minutes and 509 CPU minutes (9519231),
-76.6 and 525 (d2faa7d), 48.5 and 325 (678af8f) and 51.9 and 346 (68bccf8).
+signoff/adc.toml` spent 61.5 minutes on its spec phase and 13.6 minutes on its planted faults,
+and `signoff run signoff/stage1.toml` ran beside it. The `convert` bench ran 47 to 50 minutes a
+corner, against about 40 in the CI run of 39f4308 (63.3 minutes and 430 CPU minutes), which had
+the rsil bias. The conversion decks run on the KLU solver, which took a fifth less CPU time for
+the same figures ("Bench time" in `doc/design_notes.rst`). Earlier runs took 75.2 minutes and
+509 CPU minutes (9519231), 76.6 and 525 (d2faa7d), 48.5 and 325 (678af8f) and 51.9 and 346
+(68bccf8).
 
-The table gives single ngspice runs of that CI run: their end within `signoff run
-signoff/adc.toml` and their own CPU time, sampled every 10 s from the process list. The machine
-carried up to 12 runs at once in the first 30 minutes, so the CPU times include some contention.
+The table gives single ngspice runs of the CI run of 39f4308: their end within `signoff run
+signoff/adc.toml` and their own CPU time, sampled every 10 s from the process list. The run of
+bb37264 was not sampled this way. The machine carried up to 12 runs at once in the first
+30 minutes, so the CPU times include some contention.
 
 | run | corners | ends at (min) | CPU each (min) | CPU budget of the plan |
 |---|---|---|---|---|
@@ -351,17 +365,19 @@ commit 201bafa:
 | C2's nets to xp and xn (row at most 0.5 fF), join switch at 12u | 0.357 fF | 0.373 fF |
 | the same with the join switch at 4u, as drawn now | 0.799 fF | 0.815 fF |
 
-`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8, d2faa7d, 9519231 and 39f4308 passed DRC with no error, LVS matched
-(dummies dropped) on the netlist with joined fingers, and the loop rows held on it (figures of 39f4308):
+`signoff run signoff/stage1.toml` in the CI runs of 7cd3e6f, 68bccf8, d2faa7d, 9519231, 39f4308
+and bb37264 passed DRC with no error, LVS matched (dummies dropped) on the netlist with joined
+fingers, and the loop rows held on it, with its OTA on the bias block's current (figures of
+bb37264):
 
 | stage 1 loop, extracted | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 34.3 / 31.0 / 35.3 / 40.4 | 33.1 / 32.1 / 35.1 / 39.4 | 25.3 / 26.9 / 26.4 / 31.0 | 33.0 / 29.2 / 33.5 / 38.8 |
-| PM, sample / add / refuge / store (deg) | ≥ 60 | 69.5 / 75.7 / 72.4 / 79.0 | 72.0 / 79.8 / 72.2 / 80.4 | 77.1 / 84.1 / 69.1 / 85.1 | 66.3 / 72.8 / 70.1 / 75.9 |
+| UGB, sample / add / refuge / store (MHz) | ≥ 25 | 38.3 / 35.2 / 39.7 / 45.6 | 34.1 / 33.3 / 36.2 / 40.7 | 25.9 / 27.7 / 27.0 / 31.8 | 41.7 / 38.4 / 43.3 / 50.4 |
+| PM, sample / add / refuge / store (deg) | ≥ 60 | 72.1 / 77.7 / 72.9 / 81.5 | 72.8 / 80.3 / 72.3 / 81.2 | 77.7 / 84.3 / 69.1 / 85.6 | 71.4 / 76.7 / 70.6 / 80.7 |
 
 With the join switch at 12u (afad699) `signoff run signoff/stage1.toml` ended SIGNOFF PASS, the
 C2 coupling row met. With the 4u join switch of the width sweep that row misses again and is
-listed in `signoff/pending`; the CI run of 39f4308 ended SIGNOFF OPEN for `stage1`. The picture
+listed in `signoff/pending`; the CI run of bb37264 ended SIGNOFF OPEN for `stage1`. The picture
 below is written by `make picture` (`layout/picture.py`).
 
 ![Stage 1 layout](doc/stage1_layout.png)
@@ -374,17 +390,18 @@ slip, a slip that moves the model, a layout slip and a logic slip), and the fift
 In the CI run of d2faa7d the comparator fault was not caught: its model bench stopped at ss_cold,
 where the cycle deck hit a time step too small at the first strobe. The cycle deck now runs at
 `reltol=1e-3`, and in the CI run of 9519231 four of the five were caught again, the fifth being
-a listed miss. In the CI run of 39f4308 all six were caught, the four of `signoff/adc.toml` and
-the two of `signoff/stage1.toml`. The table gives the figures of that run.
+a listed miss. In the CI runs of 39f4308 and bb37264 all six were caught, the four of
+`signoff/adc.toml` and the two of `signoff/stage1.toml`. The table gives the figures of the run of
+bb37264.
 
 | fault | slip | caught by |
 |---|---|---|
 | `logic_decision_swap` | the sequencer reads a residue between the thresholds as d = -1 | `logic_bench`: 1,024 failures |
-| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 91.2 to 138.5 LSB |
-| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 57.7 deg at ss_hot (four values from 57.7 to 62.4 deg) |
+| `comparator_input_pair` | the comparators' input pair takes its channel length as its width (0.5u for 3u), which moves the trip points to 0.56 to 0.67 V, beyond the 0.4 V that the decisions can correct | `dnl` at every corner: 91.2 to 138.6 LSB |
+| `stage2_feedback_switch` | stage 2's feedback switches lose a decimal place of width (1.2u/2u for 12u/20u) | `loop2_pm_hold` at 57.6 deg at ss_hot (four values from 57.6 to 61.9 deg) |
 | `layout_tie_strip` | long fingers lose their second tie strip | stage 1 DRC: 4 errors of the latch-up rule LU.a |
-| `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` in `signoff/stage1.toml` at 46.5 to 53.3 deg over the four corners |
-| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors, redrawn and re-extracted in its build | `loop2_pm_hold` at 55.1 to 58.0 deg over the four corners |
+| `ota_nulling_resistor` | the OTA's nulling resistors at 13 um for 130 um, redrawn and re-extracted in its build | `loop1_pm_sample` in `signoff/stage1.toml` at 47.5 to 53.5 deg over the four corners |
+| `ota_miller_bypass` | the Miller capacitors skip the nulling resistors, redrawn and re-extracted in its build | `loop2_pm_hold` at 54.0 to 57.9 deg over the four corners |
 
 `ota_miller_bypass` was caught (`loop2_pm_hold` at 55.2 to 57.9 deg) while the converter benches
 simulated the stage 1 schematic. Once they simulated its extracted netlist, a patch to
@@ -420,7 +437,7 @@ records run outside CI:
 
 | target | what it runs |
 |---|---|
-| `make crossings` | the short benches at the six crossings of `benches/crossings.toml`, logs in `build/crossings/` |
+| `make crossings` | the short benches at the eight crossings of `benches/crossings.toml`, logs in `build/crossings/` |
 | `make crossings-convert` | one conversion at each crossing, about half an hour a corner |
 | `make mismatch` | the shorted-input offset over 50 mismatch seeds at tt and at ss_cold |
 
