@@ -66,6 +66,11 @@ References and bias
   Cause: the constant-gm loop sets gm to about 1/R, and the rsil resistor sits 14% high at wcs and
   rises 3100 ppm/K, so R at ss_hot was about 1.5 times its tt value. Every deck that had an ideal
   source now takes its current from the bias block.
+- With the bias block in ``loop1``, the operating point at ss_cold went through gmin stepping into
+  the bias block's zero-current state (A0 of -237 dB), because the guesses for its inner nodes
+  (vn at 0.78 V, ns and su) sat too far from the running point (vn at 0.88 V there). Fix: guesses
+  for vbp and vcp relative to ``vdd`` and vn at 0.83 V only, which converge by plain Newton at
+  the four corners and eight crossings in every deck that holds the block.
 - The first fix, an rppd resistor (170 ppm/K, 10% corner) of the same value, met every loop row
   (worst 26.8 MHz, ss_hot sample) but gave 7.7 uA at ss_cold, where ``residue`` read 1,386 ppm
   against 551 ppm with rsil. The cycle gains at ss_cold were 1.9973 for the small residues and
